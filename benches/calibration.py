@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""GWAPS calibration bench: start-up, self-calibration and S-parameters with the held code."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path.cwd()
+VVP = ROOT / "build" / "rtl" / "cal_sar_cosim.vvp"
+TOP = ROOT / "cells" / "gwaps.sp"
+IO = ROOT / "rtl" / "cal_sar_io.sp"
+
+TONE_HZ = 2.4e9
+TONE_DBM = -15.0
+SUPPLY_MIN = 1.62
+RAMP_S = 100e-9
+CLOCK_S = 40e-9
+STEP_S = 20e-12
+
+# After ready the state is lag; sel_lead then moves it to lead. Each window holds 96 cycles of
+# the tone and starts 50 ns after the last change, which is five gate time constants.
+READY_BY_S = 2.47e-6
+LAG_WINDOW = (2.52e-6, 2.56e-6)
+SELECT_AT_S = 2.57e-6
+LEAD_WINDOW = (2.63e-6, 2.67e-6)
+STOP_S = LEAD_WINDOW[1]
+
+THERMOMETER = [f"t{k}" for k in range(15)]
+LOGIC_OUT = ["lag_on", "lead_on"] + THERMOMETER + ["half", "az", "latch", "ready"]
+
+TRAN_VECTORS = ["v(vsrc)", "i(vsup)", "v(rf_src)", "v(rf_out)", "v(lag_on)", "v(lead_on)",
+                "v(az)", "v(ready)", "v(xchip.ib_lead)"]
+
+
+def source_amplitude():
+    """Open-circuit amplitude of a 50 ohm source that makes TONE_DBM available."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (TONE_DBM / 10))
+
+
+def chip(vdd):
+    """The circuit shared by both decks, with identical device order, so one mismatch draw."""
+    t_ports = " ".join(THERMOMETER)
+    d_ports = " ".join(f"d_{name}" for name in LOGIC_OUT)
+    return f"""
+.include {TOP}
+.include {IO}
+
+* supply through the package
+vsup vsrc 0 dc 0 pwl(0 0 {RAMP_S} {vdd})
+rpkg vsrc vpkg 0.2
+lpkg vpkg vdd 1n
+
+xchip rf_in rf_out lag_on lead_on {t_ports} half az latch decision vdd 0 gwaps
+xio clk rst_n sel_lead decision d_clk d_rst_n d_sel_lead d_decision {d_ports}
++ lag_on lead_on {t_ports} half az latch ready vdd 0 cal_sar_io
+cready ready 0 100f
+"""
+
+
+def tran_deck(header, netlist, vdd, data):
+    cross = RAMP_S * SUPPLY_MIN / vdd
+    d_ports = " ".join(f"d_{name}" for name in LOGIC_OUT)
+    return f"""* GWAPS calibration transient
+.include {header}
+.include {netlist}
+{chip(vdd)}
+* bench sources: 50 ohm tone, clock and pins through their drivers' resistance
+vrf rf_src 0 dc 0 sin(0 {source_amplitude():.6f} {TONE_HZ})
+rrf rf_src rf_in 50
+rload rf_out 0 50
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {CLOCK_S / 2 - 1e-9} {CLOCK_S})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {cross} 0 {cross + 1e-9} {vdd})
+rrst rst_src rst_n 1k
+vsel sel_src 0 pwl(0 0 {SELECT_AT_S} 0 {SELECT_AT_S + 1e-9} {vdd})
+rsel sel_src sel_lead 1k
+
+* logic
+abridge_in [d_clk d_rst_n d_sel_lead d_decision] [q_clk q_rst_n q_sel_lead q_decision] to_logic
+.model to_logic adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd})
+asar [q_clk q_rst_n q_sel_lead q_decision] [{" ".join(f"q_{n}" for n in LOGIC_OUT)}] null sar
+.model sar d_cosim simulation="ivlng" sim_args=["{VVP}"]
+abridge_out [{" ".join(f"q_{n}" for n in LOGIC_OUT)}] [{d_ports}] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+.save {" ".join(TRAN_VECTORS)} {" ".join(f"v({n})" for n in THERMOMETER)}
+.control
+set num_threads=1
+tran {STEP_S} {STOP_S} 0 {STEP_S}
+set wr_singlescale
+wrdata {data} {" ".join(TRAN_VECTORS)}
+{"".join(f"meas tran {n}_end find v({n}) at={LEAD_WINDOW[1]}{chr(10)}" for n in THERMOMETER)}
+.endc
+.end
+"""
+
+
+def sp_deck(header, netlist, vdd, data_prefix, code, half_on):
+    """S-parameters of both states at one code, with the logic replaced by static levels."""
+    levels = {name: 0.0 for name in LOGIC_OUT}
+    for k in range(code):
+        levels[f"t{k}"] = vdd
+    levels["half"] = vdd if half_on else 0.0
+    levels["ready"] = vdd
+    sources = "\n".join(
+        f"vd_{name} d_{name} 0 {{{name}_level}}" for name in LOGIC_OUT)
+    params = " ".join(f"{name}_level={levels[name]}" for name in LOGIC_OUT)
+    runs = []
+    for state in ("lag", "lead"):
+        on, off = ("lag_on", "lead_on") if state == "lag" else ("lead_on", "lag_on")
+        runs.append(f"alterparam {on}_level={vdd}\nalterparam {off}_level=0\nreset\n"
+                    f"sp lin 21 2.3g 2.5g\n"
+                    f"wrdata {data_prefix}_{state}.txt s_1_1 s_2_1 s_1_2 s_2_2\n"
+                    f"op\nprint v(xchip.ib_lead)\n")
+    return f"""* GWAPS S-parameters at code {code}
+.include {header}
+.include {netlist}
+.param {params}
+{chip(vdd)}
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+vclk clk 0 0
+vrst rst_n 0 {vdd}
+vsel sel_lead 0 0
+{sources}
+.control
+set num_threads=1
+{"".join(runs)}
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_path, log_path):
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
+                                stderr=subprocess.STDOUT, cwd=deck_path.parent, timeout=3600)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0 or "simulation(s) aborted" in text or "no such vector" in text:
+        raise RuntimeError(f"ngspice failed on {deck_path}, see {log_path}")
+    return text
+
+
+def parse_meas(text, name):
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0] == name and fields[1] == "=":
+            return float(fields[2])
+    raise measure.MeasureError(f"measure {name} did not run")
+
+
+def parse_print(text, vector):
+    for line in text.splitlines():
+        if line.strip().startswith(f"{vector} ="):
+            return float(line.split("=")[1])
+    raise measure.MeasureError(f"{vector} was not printed")
+
+
+def sparams(path):
+    frequency, (s11, s21, s12, s22) = measure.read_wrdata(path, 4)
+    return frequency, s11, s21, s22
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not VVP.exists():
+        raise RuntimeError(f"{VVP} is missing; run make rtl first")
+
+    # transient
+    tran = work / "calibration_tran.sp"
+    tran_data = work / "calibration_tran.txt"
+    tran.write_text(tran_deck(header, netlist, vdd, tran_data))
+    log = run_ngspice(tran, work / "calibration_tran.log")
+    t, (vsrc, isup, rf_src, rf_out, lag_on, lead_on, az, ready, ib_lead) = \
+        measure.read_wrdata(tran_data, len(TRAN_VECTORS), single_scale=True)
+
+    cross = measure.crossing_time(t, vsrc, SUPPLY_MIN * (1 - 1e-6))
+    ready_at = measure.crossing_time(t, ready, vdd / 2)
+    print(f"supply_cross_ns = {cross * 1e9:.3f}")
+    print(f"cal_time_us = {(ready_at - cross) * 1e6:.4f}")
+    if ready_at > READY_BY_S:
+        raise RuntimeError(f"ready rose at {ready_at * 1e6:.3f} us, after the windows start")
+
+    code = measure.thermometer_code([parse_meas(log, f"{n}_end") for n in THERMOMETER], vdd)
+    print(f"held_code = {code}")
+
+    leads = measure.az_lead_times(t, az, lag_on, lead_on, vdd / 2)
+    print(f"az_lead_ns = {min(leads) * 1e9:.3f}")
+
+    phasors = {}
+    powers = {}
+    for state, window in (("lag", LAG_WINDOW), ("lead", LEAD_WINDOW)):
+        out = measure.tone_phasor(t, rf_out, TONE_HZ, *window)
+        reference = measure.tone_phasor(t, rf_src, TONE_HZ, *window)
+        phasors[state] = out / reference
+        powers[state] = measure.window_mean(t, vsrc * -isup, *window)
+    print(f"phase_step_deg = {measure.phase_step_deg(phasors['lead'], phasors['lag']):.3f}")
+    print(f"power_mw = {max(powers.values()) * 1e3:.3f}")
+    lead_bias_tran = measure.window_mean(t, ib_lead, *LEAD_WINDOW)
+
+    # S-parameters, held code and code 8 before calibration
+    results = {}
+    for label, sp_code, half_on in (("held", code, True), ("uncal", 8, False)):
+        deck = work / f"calibration_sp_{label}.sp"
+        prefix = work / f"calibration_sp_{label}"
+        deck.write_text(sp_deck(header, netlist, vdd, prefix, sp_code, half_on))
+        text = run_ngspice(deck, work / f"calibration_sp_{label}.log")
+        results[label] = {state: sparams(f"{prefix}_{state}.txt") for state in ("lag", "lead")}
+        if label == "held":
+            lead_bias_sp = [float(line.split("=")[1]) for line in text.splitlines()
+                            if line.strip().startswith("v(xchip.ib_lead) =")]
+            if len(lead_bias_sp) != 2:
+                raise measure.MeasureError("lead bias was not printed in both states")
+
+    held = results["held"]
+    s21 = {state: measure.at_frequency(held[state][0], held[state][2], TONE_HZ)
+           for state in held}
+    print(f"phase_diff_deg = {measure.phase_step_deg(s21['lead'], s21['lag']):.3f}")
+    print(f"s21_lag_min_db = {measure.band_worst([held['lag'][2]], min):.3f}")
+    print(f"s21_lead_min_db = {measure.band_worst([held['lead'][2]], min):.3f}")
+    print(f"s11_max_db = {measure.band_worst([held[s][1] for s in held], max):.3f}")
+    print(f"s22_max_db = {measure.band_worst([held[s][3] for s in held], max):.3f}")
+    print(f"gain_mismatch_cal_db = {abs(float(measure.db(s21['lead']) - measure.db(s21['lag']))):.3f}")
+    uncal = results["uncal"]
+    u21 = {state: measure.at_frequency(uncal[state][0], uncal[state][2], TONE_HZ)
+           for state in uncal}
+    print(f"gain_mismatch_uncal_db = {abs(float(measure.db(u21['lead']) - measure.db(u21['lag']))):.3f}")
+
+    # Both decks list the random devices in the same order; the lead replica's operating point
+    # shows that they drew alike.
+    print(f"draw_difference_mv = {abs(lead_bias_tran - lead_bias_sp[1]) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, measure.MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"calibration: {error}", file=sys.stderr)
+        sys.exit(1)

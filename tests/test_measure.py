@@ -1,0 +1,192 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+
+
+def uneven_grid(start, stop, count, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    grid = np.concatenate([[0.0], np.cumsum(steps)])
+    return start + (stop - start) * grid / grid[-1]
+
+
+# tone phasor
+
+def test_tone_phasor_amplitude_and_phase():
+    f = 2.4e9
+    t = uneven_grid(0, 50e-9, 40000)
+    v = 0.2 * np.cos(2 * math.pi * f * t + math.radians(30)) + 0.7
+    phasor = measure.tone_phasor(t, v, f, 10e-9, 50e-9)
+    assert abs(phasor) == pytest.approx(0.2, rel=0.01)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(30, abs=0.5)
+
+
+def test_tone_phasor_needs_whole_cycles():
+    t = np.linspace(0, 50e-9, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(t, np.zeros_like(t), 2.4e9, 10e-9, 10.2e-9)
+
+
+def test_tone_phasor_window_outside_record():
+    t = np.linspace(0, 20e-9, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(t, np.zeros_like(t), 2.4e9, 10e-9, 50e-9)
+
+
+# phase step
+
+def test_phase_step_sign_and_order():
+    lead = np.exp(1j * math.radians(100))
+    lag = np.exp(1j * math.radians(10))
+    assert measure.phase_step_deg(lead, lag) == pytest.approx(90)
+    assert measure.phase_step_deg(lag, lead) == pytest.approx(-90)
+
+
+def test_phase_step_wraps():
+    lead = np.exp(1j * math.radians(170))
+    lag = np.exp(1j * math.radians(-170))
+    assert measure.phase_step_deg(lead, lag) == pytest.approx(-20)
+    assert measure.wrap_degrees(-180) == 180
+    assert measure.wrap_degrees(540) == 180
+
+
+def test_phase_step_of_zero_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_step_deg(0j, 1 + 0j)
+
+
+# crossings and averages
+
+def test_crossing_time_rising_and_falling():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert measure.crossing_time(t, v, 1.0) == pytest.approx(0.5)
+    assert measure.crossing_time(t, v, 1.0, rising=False) == pytest.approx(2.5)
+
+
+def test_crossing_time_after():
+    t = np.arange(6.0)
+    v = np.array([0, 2, 0, 2, 0, 2], float)
+    assert measure.crossing_time(t, v, 1.0, after=1.0) == pytest.approx(2.5)
+
+
+def test_crossing_time_missing():
+    t = np.arange(4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_time(t, np.zeros(4), 1.0)
+
+
+def test_window_mean():
+    t = np.linspace(0, 4, 401)
+    assert measure.window_mean(t, 3 * t, 1.0, 3.0) == pytest.approx(6.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, t, 3.0, 5.0)
+
+
+# thermometer code
+
+def test_thermometer_code():
+    assert measure.thermometer_code([1.8] * 5 + [0.0] * 10, 1.8) == 5
+    assert measure.thermometer_code([0.0] * 15, 1.8) == 0
+
+
+def test_thermometer_bubble_fails():
+    levels = [1.8] * 3 + [0.0] + [1.8] + [0.0] * 10
+    with pytest.raises(measure.MeasureError):
+        measure.thermometer_code(levels, 1.8)
+
+
+def test_thermometer_middle_level_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.thermometer_code([0.9] + [0.0] * 14, 1.8)
+
+
+# auto-zero ahead of the state change
+
+def steps(t, edges, start):
+    level = np.full_like(t, start)
+    for edge in edges:
+        level = np.where(t >= edge, 1.0 - level, level)
+    return level
+
+
+def test_az_lead_times_both_orders():
+    t = np.linspace(0, 500, 50001)
+    az = steps(t, [60, 100, 260, 300], 0.0)
+    lag_on = steps(t, [140, 310], 1.0)
+    lead_on = steps(t, [140.5, 310.5], 0.0)
+    leads = measure.az_lead_times(t, az, lag_on, lead_on, 0.5)
+    assert leads == pytest.approx([40.0, 10.0], abs=0.05)
+    swapped = measure.az_lead_times(t, az, lead_on, lag_on, 0.5)
+    assert min(swapped) == pytest.approx(10.0, abs=0.05)
+
+
+def test_az_lead_times_without_fall():
+    t = np.linspace(0, 10, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.az_lead_times(t, np.zeros_like(t), np.ones_like(t), np.zeros_like(t), 0.5)
+
+
+# S-parameters
+
+def test_band_worst_both_orders():
+    high = np.array([1.0, 0.9, 0.8])
+    low = np.array([0.5, 0.6, 0.7])
+    assert measure.band_worst([high, low], min) == pytest.approx(20 * math.log10(0.5))
+    assert measure.band_worst([low, high], min) == pytest.approx(20 * math.log10(0.5))
+    assert measure.band_worst([low, high], max) == pytest.approx(0.0)
+    assert measure.band_worst([high, low], max) == pytest.approx(0.0)
+
+
+def test_db_of_amplitude():
+    assert measure.db(0.5) == pytest.approx(-6.0206, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.db(0.0)
+
+
+def test_at_frequency():
+    frequency = np.array([2.3e9, 2.4e9, 2.5e9])
+    values = np.array([1, 2, 3])
+    assert measure.at_frequency(frequency, values, 2.4e9) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.at_frequency(frequency, values, 2.45e9)
+
+
+# ngspice files
+
+def test_read_wrdata_complex(tmp_path):
+    path = tmp_path / "sp.txt"
+    path.write_text(" 2.4e9 0.5 -0.5 2.4e9 1.0 0.0\n 2.5e9 0.25 0.0 2.5e9 0.0 1.0\n")
+    x, (a, b) = measure.read_wrdata(path, 2)
+    assert list(x) == [2.4e9, 2.5e9]
+    assert a[0] == 0.5 - 0.5j
+    assert b[1] == 1j
+
+
+def test_read_wrdata_single_scale(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text("0 1 2\n1 3 4\n")
+    x, (a, b) = measure.read_wrdata(path, 2, single_scale=True)
+    assert list(b) == [2, 4]
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 3, single_scale=True)
+
+
+def test_read_wrdata_garbled(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("0 1 2\n1 nan? 4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 2)
+    path.write_text("0 1 2\n1 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 2)
+    path.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 2)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_wrdata(tmp_path / "none.txt", 2)
