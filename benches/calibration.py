@@ -42,7 +42,7 @@ def source_amplitude():
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (TONE_DBM / 10))
 
 
-def chip(vdd):
+def chip(vdd, supply):
     """The circuit shared by both decks, with identical device order, so one mismatch draw."""
     t_ports = " ".join(THERMOMETER)
     d_ports = " ".join(f"d_{name}" for name in LOGIC_OUT)
@@ -51,7 +51,7 @@ def chip(vdd):
 .include {IO}
 
 * supply through the package
-vsup vsrc 0 dc 0 pwl(0 0 {RAMP_S} {vdd})
+vsup vsrc 0 {supply}
 rpkg vsrc vpkg 0.2
 lpkg vpkg vdd 1n
 
@@ -68,7 +68,7 @@ def tran_deck(header, netlist, vdd, data):
     return f"""* GWAPS calibration transient
 .include {header}
 .include {netlist}
-{chip(vdd)}
+{chip(vdd, f"dc 0 pwl(0 0 {RAMP_S} {vdd})")}
 * bench sources: 50 ohm tone, clock and pins through their drivers' resistance
 vrf rf_src 0 dc 0 sin(0 {source_amplitude():.6f} {TONE_HZ})
 rrf rf_src rf_in 50
@@ -81,8 +81,10 @@ vsel sel_src 0 pwl(0 0 {SELECT_AT_S} 0 {SELECT_AT_S + 1e-9} {vdd})
 rsel sel_src sel_lead 1k
 
 * logic
+* One threshold, because ivlng takes an unknown input between two thresholds as an extra
+* clock edge.
 abridge_in [d_clk d_rst_n d_sel_lead d_decision] [q_clk q_rst_n q_sel_lead q_decision] to_logic
-.model to_logic adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd})
+.model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
 asar [q_clk q_rst_n q_sel_lead q_decision] [{" ".join(f"q_{n}" for n in LOGIC_OUT)}] null sar
 .model sar d_cosim simulation="ivlng" sim_args=["{VVP}"]
 abridge_out [{" ".join(f"q_{n}" for n in LOGIC_OUT)}] [{d_ports}] from_logic
@@ -121,7 +123,7 @@ def sp_deck(header, netlist, vdd, data_prefix, code, half_on):
 .include {header}
 .include {netlist}
 .param {params}
-{chip(vdd)}
+{chip(vdd, f"dc {vdd}")}
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 vclk clk 0 0
@@ -183,7 +185,7 @@ def main():
         measure.read_wrdata(tran_data, len(TRAN_VECTORS), single_scale=True)
 
     cross = measure.crossing_time(t, vsrc, SUPPLY_MIN * (1 - 1e-6))
-    ready_at = measure.crossing_time(t, ready, vdd / 2)
+    ready_at = measure.crossing_time(t, ready, vdd / 2, after=cross)
     print(f"supply_cross_ns = {cross * 1e9:.3f}")
     print(f"cal_time_us = {(ready_at - cross) * 1e6:.4f}")
     if ready_at > READY_BY_S:
@@ -192,7 +194,8 @@ def main():
     code = measure.thermometer_code([parse_meas(log, f"{n}_end") for n in THERMOMETER], vdd)
     print(f"held_code = {code}")
 
-    leads = measure.az_lead_times(t, az, lag_on, lead_on, vdd / 2)
+    after = t > cross
+    leads = measure.az_lead_times(t[after], az[after], lag_on[after], lead_on[after], vdd / 2)
     print(f"az_lead_ns = {min(leads) * 1e9:.3f}")
 
     phasors = {}

@@ -1,0 +1,87 @@
+* GWAPS core operating point and transconductance of the on amplifier
+
+.param lag_level=0 lead_level=0 ib_step=0
+
+* supplies
+* The replica currents come from their own source, so i(vsup) holds only the core's draw.
+vsup vdd 0 {vdd}
+vbias vbias 0 {vdd}
+ilag vbias ib_lag {250u + ib_step}
+ilead vbias ib_lead {250u + ib_step}
+
+* controls through a driver's resistance
+vlag lag_src 0 {lag_level * vdd}
+rlag lag_src lag_on 1k
+vlead lead_src 0 {lead_level * vdd}
+rlead lead_src lead_on 1k
+
+* ports and coils
+rin rf_in 0 50
+rout rf_out 0 50
+llag lag_a lag_coil 5.328n
+rlag_coil lag_coil lag_b 8.034
+llead lead_m lead_coil 8.916n
+rlead_coil lead_coil 0 13.445
+
+xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vdd 0 core
+
+.control
+set num_threads=1
+
+* both amplifiers off
+alterparam lag_level=0
+alterparam lead_level=0
+alterparam ib_step=0
+reset
+op
+let idle = -i(vsup)
+set idle = "$&idle"
+
+* The gate sits at the replica's gate voltage, so a small step of the replica current
+* gives gm as the change in supply current over the change in v(ib_lag).
+alterparam lag_level=1
+reset
+op
+let id_lag_ma = (-i(vsup) - $idle) * 1e3
+echo "id_lag_ma = $&id_lag_ma"
+echo "vcas_v = $&v(xcore.vcas)"
+echo "vmid_lag_v = $&v(xcore.mid_lag)"
+echo "vdrain_lag_v = $&v(lag_a)"
+alterparam ib_step=5u
+reset
+op
+let i_up = -i(vsup)
+let v_up = v(ib_lag)
+set i_up = "$&i_up"
+set v_up = "$&v_up"
+alterparam ib_step=-5u
+reset
+op
+let gm_lag_ms = ($i_up + i(vsup)) / ($v_up - v(ib_lag)) * 1e3
+echo "gm_lag_ms = $&gm_lag_ms"
+
+alterparam lag_level=0
+alterparam lead_level=1
+alterparam ib_step=0
+reset
+op
+let id_lead_ma = (-i(vsup) - $idle) * 1e3
+echo "id_lead_ma = $&id_lead_ma"
+echo "vmid_lead_v = $&v(xcore.mid_lead)"
+echo "vdrain_lead_v = $&v(xcore.drain_lead)"
+alterparam ib_step=5u
+reset
+op
+let i_up = -i(vsup)
+let v_up = v(ib_lead)
+set i_up = "$&i_up"
+set v_up = "$&v_up"
+alterparam ib_step=-5u
+reset
+op
+let gm_lead_ms = ($i_up + i(vsup)) / ($v_up - v(ib_lead)) * 1e3
+echo "gm_lead_ms = $&gm_lead_ms"
+let idle_ua = $idle * 1e6
+echo "idle_ua = $&idle_ua"
+.endc
+.end

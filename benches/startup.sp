@@ -1,0 +1,114 @@
+* GWAPS bias reference start-up from a supply ramp
+
+.param tramp=0.2u
+
+* supply: ideal ramp from 0 V, package, on-die decoupling
+* The op below uses the DC value, the transients the ramp.
+vsup supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rpkg supply package 1
+lpkg package vdd 1n
+xcdec vdd 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+
+* reference with every block it feeds
+xbias ib_lag ib_dac ib_det ib_cmp vdd 0 bias_ref
+vlag ib_lag lag_load 0
+xcore rf_in rf_out lag_a lag_b lead_m lag_load ib_lead lag_on lead_on vdd 0 core
+xdac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half ib_lead vdd 0 trim_dac
+xdet rf_out ib_det vdet vref vdd 0 detector
+xcmp vdet vref az latch ib_cmp decision vdd 0 comparator
+cdecision decision 0 5f
+
+* coils as on the top level
+llag lag_a lag_coil 5.328n
+rlag lag_coil lag_b 8.034
+llead lead_m lead_coil 8.916n
+rlead lead_coil 0 13.445
+
+* ports
+rin rf_in 0 50
+rout rf_out 0 50
+
+* logic held in reset: lag state, trial code 8, half-step cell off
+* The logic runs on the same supply, so its high lines follow the die's vdd.
+rlag_on vdd lag_on 1k
+rlead_on lead_on 0 1k
+rt0 vdd t0 1k
+rt1 vdd t1 1k
+rt2 vdd t2 1k
+rt3 vdd t3 1k
+rt4 vdd t4 1k
+rt5 vdd t5 1k
+rt6 vdd t6 1k
+rt7 vdd t7 1k
+rt8 t8 0 1k
+rt9 t9 0 1k
+rt10 t10 0 1k
+rt11 t11 0 1k
+rt12 t12 0 1k
+rt13 t13 0 1k
+rt14 t14 0 1k
+rhalf half 0 1k
+raz az 0 1k
+rlatch latch 0 1k
+
+* Guide the operating point to the started state, so that a reference which never starts
+* in the transients is caught by its final current.
+.nodeset v(xbias.ngate)=0.7 v(xbias.ncas)=1.0 v(xbias.start)=0
+
+.control
+set num_threads=1
+save v(supply) i(vlag)
+
+* started-state current at full supply
+op
+let i_on = abs(i(vlag))
+set i_on = "$&i_on"
+
+setplot const
+let start_worst = 0
+let error_worst = 0
+foreach ramp 0.2e-6 20e-6
+  alterparam tramp = $ramp
+  reset
+  let t_stop = $ramp + 2e-6
+  let t_max = $ramp / 200
+  if t_max > 20e-9
+    let t_max = 20e-9
+  end
+  tran $&t_max $&t_stop 0 $&t_max
+
+  * The crossing is taken 0.1 mV under 1.62 V, because at slow_cold the ramp ends exactly there.
+  let cross_s = -1
+  meas tran cross_s when v(supply)=1.6199 rise=1
+  let i_lag = abs(i(vlag))
+  let i_end = i_lag[length(i_lag) - 1]
+  let settle_s = -1
+  if i_end > 1e-6
+    let band_error = abs(i_lag - i_end) / i_end
+    meas tran settle_s when band_error=0.02 cross=last
+  end
+
+  * a crossing or settling time that was not found counts as a failure
+  if cross_s < 0 | settle_s < 0
+    let start_ns = 1e6
+  else
+    let start_ns = (settle_s - cross_s) * 1e9
+    if start_ns < 0
+      let start_ns = 0
+    end
+  end
+  let final_error = abs(i_end - $i_on) / $i_on * 100
+  echo "ramp $ramp s: start $&start_ns ns, final current $&i_end A, $&final_error % from the started state"
+  if start_ns > const.start_worst
+    let const.start_worst = start_ns
+  end
+  if final_error > const.error_worst
+    let const.error_worst = final_error
+  end
+end
+
+setplot const
+echo "ref_start_ns = $&start_worst"
+echo "ref_final_error_pct = $&error_worst"
+.endc
+.end

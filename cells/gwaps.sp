@@ -1,0 +1,39 @@
+* GWAPS top level
+.subckt gwaps rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ half az latch decision vdd vss
+
+* coils, Q = 10 at 2.4 GHz
+llag lag_a lag_coil 5.328n
+rlag lag_coil lag_b 8.034
+llead lead_m lead_coil 8.916n
+rlead lead_coil vss 13.445
+
+* supply decoupling
+* The on amplifier's RF current returns through vdd, and the off path's drain load
+* passes any vdd ripple to the junction. 80 pF (0.8 ohm at 2.4 GHz) keeps that path
+* under 0.15 dB of gain change behind 1 nH of package, where 40 pF allowed 0.3 dB.
+xcdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdec4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* blocks
+xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vdd vss core
+xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
+xdac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half ib_lead vdd vss trim_dac
+xdet rf_out ib_det vdet vref vdd vss detector
+xcmp vdet vref az latch ib_cmp decision vdd vss comparator
+
+* wire loads
+cw_lag_a lag_a vss 10f
+cw_lag_b lag_b vss 10f
+cw_lead_m lead_m vss 10f
+cw_rf_out rf_out vss 15f
+cw_ib_lag ib_lag vss 20f
+cw_ib_lead ib_lead vss 20f
+cw_ib_dac ib_dac vss 20f
+cw_ib_det ib_det vss 20f
+cw_ib_cmp ib_cmp vss 20f
+cw_vdet vdet vss 10f
+cw_vref vref vss 10f
+.ends gwaps
