@@ -1,5 +1,4 @@
 * Comparator trip point after auto-zero
-.param vdd=1.8
 .param level=0.57 delta=0 previous=-3m
 
 vdd vdd 0 {vdd}

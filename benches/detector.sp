@@ -1,5 +1,4 @@
 * Detector slope and settling near -15 dBm
-.param vdd=1.8
 .param pin_dbm=-15 gain_db=1 f0=2.4e9
 .param peak={sqrt(2*50*pow(10, (pin_dbm - 30)/10))*pow(10, gain_db/20)}
 .param down={pow(10, -1/20)} up={pow(10, 1/20)}

@@ -33,8 +33,10 @@ rlatch latch 0 1k
 cdecision decision 0 5f
 
 * 50 ohm source at 290 K and a noiseless 50 ohm load
+* The row runs at 27 C alone, so a shift of -10.15 K puts the source at 290 K. Under
+* ngbehavior=hsa an instance temp is taken as a shift as well, so it is not used here.
 vsource tone 0 dc 0 ac 1
-rsource tone rf_in 50 temp=16.85
+rsource tone rf_in 50 dtemp=-10.15
 rload rf_out 0 50 noisy=0
 
 xchip rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14

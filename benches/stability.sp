@@ -1,5 +1,4 @@
 * Comparator preamp stability in auto-zero
-.param vdd=1.8
 .param inject_v=1 inject_i=0
 
 vdd vdd 0 {vdd}
@@ -19,13 +18,13 @@ ibcmp1 vdd ibcmp1 20u
 xcmp vdet1 vref1 az latch ibcmp1 decision vdd 0 comparator
 
 * the cell's preamp and latch with the auto-zero loop opened
-* Middlebrook's double injection (a voltage run and a current run) at the
-* preamp output gives the loop gain with every real load left in place. The
-* two halves are driven in antiphase, which is the differential loop.
+* Middlebrook's double injection at the preamp output (a voltage run, then a
+* current run) gives the loop gain with every real load left in place. Both
+* halves are driven in antiphase, so this is the differential loop.
 ibcmp2 vdd ibcmp2 20u
 xpre vdet2 vref2 az ibcmp2 outp outn loopp loopn vdd 0 comparator_preamp
 xlat outp outn latch decision2 vdd 0 comparator_latch
-cwoutp outp 0 8f
+cwoutp outp 0 8f   ; the comparator's own wire loads on these nets
 cwoutn outn 0 8f
 vprobep loopp outn dc 0 ac {inject_v}
 vproben loopn outp dc 0 ac {-inject_v}

@@ -1,0 +1,278 @@
+"""Small-signal model of the GWAPS phase-shifter bit."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+Z0 = 50.0
+F0 = 2.4e9
+Q_COIL = 10.0
+BOLTZMANN = 1.380649e-23
+T_SOURCE = 290.0
+
+INPUT, LAG_DRAIN, LEAD_DRAIN, OUTPUT = range(4)
+
+
+# two-port sections
+
+def series(z):
+    return np.array([[1.0, z], [0.0, 1.0]], dtype=complex)
+
+
+def shunt(y):
+    return np.array([[1.0, 0.0], [y, 1.0]], dtype=complex)
+
+
+def cascade(*sections):
+    result = np.eye(2, dtype=complex)
+    for section in sections:
+        result = result @ section
+    return result
+
+
+def abcd_to_y(abcd):
+    (a, b), (c, d) = abcd
+    if b == 0:
+        raise ValueError("a two-port with B = 0 has no Y-parameters")
+    return np.array([[d, c * b - a * d], [-1.0, a]], dtype=complex) / b
+
+
+def s21_between(abcd, z0):
+    """Transmission of a two-port between equal real terminations z0."""
+    (a, b), (c, d) = abcd
+    return 2.0 / (a + b / z0 + c * z0 + d)
+
+
+def coil_resistance(inductance, q=Q_COIL, frequency=F0):
+    return 2 * math.pi * frequency * inductance / q
+
+
+def coil_impedance(omega, inductance, resistance):
+    return 1j * omega * inductance + resistance
+
+
+# blocks
+
+@dataclass
+class Amplifier:
+    """One switching amplifier seen from its drain; gm is zero when it is off.
+
+    reverse is the current into the shorted input per volt on the drain, which the overlap
+    capacitance of the cascode leaves behind.
+    """
+    gm: float
+    divider: complex
+    load_g: float
+    output_g: float
+    drain_c: float
+    reverse: complex = 0j
+
+    def drain_y(self, omega):
+        return self.load_g + self.output_g + 1j * omega * self.drain_c
+
+    @property
+    def transadmittance(self):
+        return self.gm * self.divider
+
+
+@dataclass
+class LagNetwork:
+    """Low-pass pi: c_a at the drain, the coil, c_b, then the DC block to the junction."""
+    c_a: float
+    inductance: float
+    resistance: float
+    c_b: float
+    c_block: float
+
+    def abcd(self, omega):
+        return cascade(shunt(1j * omega * self.c_a),
+                       series(coil_impedance(omega, self.inductance, self.resistance)),
+                       shunt(1j * omega * self.c_b),
+                       series(1 / (1j * omega * self.c_block)))
+
+
+@dataclass
+class LeadNetwork:
+    """High-pass T: c_1 from the drain, the coil and c_m at lead_m, c_2 to the junction."""
+    c_1: float
+    c_m: float
+    inductance: float
+    resistance: float
+    c_2: float
+
+    def abcd(self, omega):
+        coil = coil_impedance(omega, self.inductance, self.resistance)
+        return cascade(series(1 / (1j * omega * self.c_1)),
+                       shunt(1j * omega * self.c_m + 1 / coil),
+                       series(1 / (1j * omega * self.c_2)))
+
+
+@dataclass
+class GmLaw:
+    """ln(gm / gm_ref) = exponent x + curvature x^2, with x = ln(current / current_ref).
+
+    Velocity saturation bends the square-root law, so the exponent falls as the current rises.
+    """
+    gm_ref: float
+    current_ref: float
+    exponent: float
+    curvature: float = 0.0
+
+    @classmethod
+    def fit(cls, currents, gms):
+        currents = np.asarray(currents, float)
+        gms = np.asarray(gms, float)
+        if currents.size < 2 or np.any(currents <= 0) or np.any(gms <= 0):
+            raise ValueError("a gm law needs two or more positive points")
+        reference = float(np.exp(np.mean(np.log(currents))))
+        x = np.log(currents / reference)
+        if currents.size == 2:
+            exponent, offset = np.polyfit(x, np.log(gms), 1)
+            curvature = 0.0
+        else:
+            curvature, exponent, offset = np.polyfit(x, np.log(gms), 2)
+        return cls(float(np.exp(offset)), reference, float(exponent), float(curvature))
+
+    def __call__(self, current):
+        x = np.log(current / self.current_ref)
+        return self.gm_ref * np.exp(self.exponent * x + self.curvature * x ** 2)
+
+
+@dataclass
+class LeadBias:
+    """The lead amplifier against its current: gm from the law, the rest interpolated.
+
+    input_y is the admittance at rf_in with this amplifier on, which moves with its gate
+    capacitance.
+    """
+    currents: np.ndarray
+    dividers: np.ndarray
+    output_g: np.ndarray
+    drain_c: np.ndarray
+    input_y: np.ndarray
+    reverse: np.ndarray
+    load_g: float
+    law: GmLaw
+
+    def _at(self, values, current):
+        order = np.argsort(self.currents)
+        x = np.asarray(self.currents, float)[order]
+        values = np.asarray(values, complex)[order]
+        return complex(np.interp(current, x, values.real)
+                       + 1j * np.interp(current, x, values.imag))
+
+    def amplifier(self, current):
+        return Amplifier(self.law(current), self._at(self.dividers, current), self.load_g,
+                         self._at(self.output_g, current).real,
+                         self._at(self.drain_c, current).real, self._at(self.reverse, current))
+
+    def input_admittance(self, current):
+        return self._at(self.input_y, current)
+
+
+@dataclass
+class Gwaps:
+    """Both states at one corner. dac_currents[code] is the lead amplifier's replica current.
+
+    Each state is one nodal solve at the input, the two drains and the junction. The on
+    amplifier is a current of gm times the gate coupling divider times the input voltage, every
+    drain sees R_D, its output conductance and its capacitance, and each network enters as the
+    Y-parameters of its ABCD cascade.
+    """
+    lag_input_y: complex
+    lag_on: Amplifier
+    lag_off: Amplifier
+    lead_off: Amplifier
+    lead_bias: LeadBias
+    dac_currents: np.ndarray
+    lag_network: LagNetwork
+    lead_network: LeadNetwork
+    junction_y: complex
+    gamma: float
+
+    def amplifiers(self, state, code):
+        if state == "lag":
+            return self.lag_on, self.lead_off
+        if state == "lead":
+            return self.lag_off, self.lead_bias.amplifier(self.dac_currents[code])
+        raise ValueError(f"unknown state {state!r}")
+
+    def input_admittance(self, state, code):
+        if state == "lag":
+            return self.lag_input_y
+        return self.lead_bias.input_admittance(self.dac_currents[code])
+
+    def nodal(self, state, code, frequency=F0):
+        """Admittance matrix of input, lag drain, lead drain and junction, both ports loaded."""
+        omega = 2 * math.pi * frequency
+        lag, lead = self.amplifiers(state, code)
+        y = np.zeros((4, 4), dtype=complex)
+        y[INPUT, INPUT] = 1 / Z0 + self.input_admittance(state, code)
+        y[OUTPUT, OUTPUT] = 1 / Z0 + self.junction_y
+        for node, amplifier, network in ((LAG_DRAIN, lag, self.lag_network),
+                                         (LEAD_DRAIN, lead, self.lead_network)):
+            y[node, node] += amplifier.drain_y(omega)
+            y[node, INPUT] += amplifier.transadmittance
+            y[INPUT, node] += amplifier.reverse
+            pair = [node, OUTPUT]
+            y[np.ix_(pair, pair)] += abcd_to_y(network.abcd(omega))
+        return y
+
+    def s21(self, state, code, frequency=F0):
+        # The source is a current of V/Z0 into the input node, and S21 = 2 v_out / V.
+        transfer = np.linalg.solve(self.nodal(state, code, frequency), np.eye(4)[:, INPUT])
+        return 2 * transfer[OUTPUT] / Z0
+
+    def gain_db(self, state, code, frequency=F0):
+        return 20 * math.log10(abs(self.s21(state, code, frequency)))
+
+    def differential_phase_deg(self, code, frequency=F0):
+        ratio = self.s21("lead", code, frequency) / self.s21("lag", code, frequency)
+        return math.degrees(np.angle(ratio))
+
+    def noise_parts(self, state, code, temperature, frequency=F0):
+        """Output noise of each group over that of the source, so F = 1 + their sum.
+
+        The networks are passive, so their noise currents at the two ends have the correlation
+        4kT Re(Y) and need no inner nodes.
+        """
+        omega = 2 * math.pi * frequency
+        lag, lead = self.amplifiers(state, code)
+        on, off = (lag, lead) if state == "lag" else (lead, lag)
+        on_node, off_node = (LAG_DRAIN, LEAD_DRAIN) if state == "lag" else (LEAD_DRAIN, LAG_DRAIN)
+
+        # Row OUTPUT of the inverse: the output voltage per unit current into each node.
+        to_output = np.linalg.solve(self.nodal(state, code, frequency).T, np.eye(4)[:, OUTPUT])
+        gain = np.abs(to_output) ** 2
+        kt4 = 4 * BOLTZMANN * temperature
+
+        def network_noise(node, network):
+            t = to_output[[node, OUTPUT]]
+            return kt4 * float(np.real(t @ abcd_to_y(network.abcd(omega)).real @ t.conj()))
+
+        parts = {
+            "termination": kt4 * self.input_admittance(state, code).real * gain[INPUT],
+            "device": kt4 * self.gamma * on.gm * gain[on_node],
+            "load_on": kt4 * on.load_g * gain[on_node],
+            "load_off": kt4 * off.load_g * gain[off_node],
+            "coils": network_noise(LAG_DRAIN, self.lag_network)
+            + network_noise(LEAD_DRAIN, self.lead_network),
+            "junction": kt4 * self.junction_y.real * gain[OUTPUT],
+        }
+        source = 4 * BOLTZMANN * T_SOURCE / Z0 * gain[INPUT]
+        return {name: value / source for name, value in parts.items()}
+
+    def noise_figure_db(self, state, code, temperature, frequency=F0):
+        parts = self.noise_parts(state, code, temperature, frequency)
+        return 10 * math.log10(1 + sum(parts.values()))
+
+    def against_code(self, temperature, frequency=F0):
+        """Differential phase, both gains and the lead state's noise figure for every code."""
+        rows = []
+        for code in range(len(self.dac_currents)):
+            rows.append((code, self.differential_phase_deg(code, frequency),
+                         self.gain_db("lag", code, frequency),
+                         self.gain_db("lead", code, frequency),
+                         self.noise_figure_db("lead", code, temperature, frequency)))
+        return rows

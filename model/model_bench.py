@@ -1,0 +1,522 @@
+#!/usr/bin/env python3
+"""GWAPS model bench: the model built from block simulations, against the transistors' phase."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "benches"))
+import gwaps_model as model  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = Path.cwd()
+TOP = ROOT / "cells" / "gwaps.sp"
+
+CODES = (0, 8, 15)
+CODE_COUNT = 16
+THERMOMETER = [f"t{k}" for k in range(15)]
+STEP = 0.02
+FIT_POINTS = 9
+FIT_START, FIT_STOP = 2.0e9, 2.8e9
+OMEGA = 2 * math.pi * model.F0
+
+# Core ports in the order of the rows of every Y column, then the detector's input.
+PORTS = ("i", "a", "b", "m", "o")
+ROWS = PORTS + ("d",)
+
+# Passive parts of the top level, read from the netlist text. The coils and wire loads are plain
+# elements there, outside every block, so no block simulation can show them.
+TOP_ELEMENTS = ("llag", "rlag", "llead", "rlead", "cw_lag_a", "cw_lag_b", "cw_lead_m", "cw_rf_out")
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or left out a value the model needs."""
+
+
+# netlist and log text
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?([a-z]*)$")
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def element_values(text, names):
+    """Value of each named two-terminal element, which must appear exactly once."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if len(fields) >= 4 and fields[0].lower() in names:
+            name = fields[0].lower()
+            if name in found:
+                raise BenchError(f"{name} appears twice")
+            found[name] = spice_number(fields[3])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"not in the netlist: {', '.join(missing)}")
+    return found
+
+
+def read_values(text, names):
+    """Values echoed as 'name = number'; each must appear once and be finite."""
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
+            if fields[0] in values:
+                raise BenchError(f"{fields[0]} was printed twice")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise BenchError(f"{fields[0]} is not a number: {fields[2]!r}")
+            if not math.isfinite(value):
+                raise BenchError(f"{fields[0]} is not finite")
+            values[fields[0]] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    return values
+
+
+def run_ngspice(deck, work, name):
+    deck_path = work / f"{name}.sp"
+    log_path = work / f"{name}.log"
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
+                                stderr=subprocess.STDOUT, cwd=work)
+    text = log_path.read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "aborted" in line or "no such vector" in line
+              or "is not available" in line]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {deck_path} ({failed[:1]}), see {log_path}")
+    return text
+
+
+# decks
+
+def controls(lag_level, lines):
+    """State selects and DAC lines, each through a driver's resistance, the half step on."""
+    text = [f"vlag lag_src 0 {{{lag_level} * supply}}", "rlag lag_src lag_on 1k",
+            f"vlead lead_src 0 {{(1 - {lag_level}) * supply}}", "rlead lead_src lead_on 1k"]
+    text += lines
+    text += ["vhalf half_src 0 {supply}", "rhalf half_src half 1k",
+             "raz az 0 1k", "rlatch latch 0 1k", "cdecision decision 0 5f"]
+    return "\n".join(text)
+
+
+def bias_deck(header, netlist, supply):
+    """Every bias current against the code, each block loaded by the one it feeds."""
+    lines = ["vcode code 0 0"]
+    for k in range(15):
+        lines.append(f"b{k} t{k}_src 0 v = {{supply}} * u(v(code) - {k + 0.5})")
+        lines.append(f"rt{k} t{k}_src t{k} 1k")
+    return f"""* GWAPS bias currents against trim code
+.include {header}
+.include {netlist}
+.param supply={supply}
+vsup vdd 0 {{supply}}
+{controls(0, lines)}
+
+xbias ib_lag_out ib_dac ib_det_out ib_cmp_out vdd 0 bias_ref
+xdac ib_dac {" ".join(THERMOMETER)} half ib_lead_out vdd 0 trim_dac
+vmeter_lag ib_lag_out ib_lag 0
+vmeter_lead ib_lead_out ib_lead 0
+vmeter_det ib_det_out ib_det 0
+vmeter_cmp ib_cmp_out ib_cmp 0
+xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vdd 0 core
+xdet rf_out ib_det vdet vref vdd 0 detector
+xcmp vdet vref az latch ib_cmp decision vdd 0 comparator
+
+* ports, and the coils' DC paths
+rin rf_in 0 50
+rout rf_out 0 50
+rcoil_lag lag_a lag_b 8
+rcoil_lead lead_m 0 13
+
+* Each code starts from the last one's solution. gmin stepping fails at every point here and
+* costs about a second each, so it is left out.
+.options gminsteps=0 itl2=500
+
+.control
+set num_threads=1
+dc vcode 0 {CODE_COUNT - 1} 1
+set wr_singlescale
+wrdata model_bias.txt i(vmeter_lag) i(vmeter_lead) i(vmeter_det) i(vmeter_cmp)
+.endc
+.end
+"""
+
+
+def core_points(currents):
+    """Bias points of the core: the lag state, and the lead state at each code."""
+    points = [("lag", 1, currents["lead"][8], "lag")]
+    points += [(f"lead{code}", 0, currents["lead"][code], "lead") for code in CODES]
+    return points
+
+
+def point_ports(point):
+    """Ports driven at each point. lag_b and rf_out see only passive parts, so once is enough."""
+    return PORTS if point == "lag" else ("i", "a", "m")
+
+
+def core_deck(header, netlist, supply, currents):
+    """Y columns of the core at its ports, gm by a current step, and the drain noise.
+
+    Every RF port is an AC short through its own source, so each run gives one column of the
+    port admittance matrix. The drain and lag_b reach theirs through 1 mF, which leaves the DC
+    levels of the circuit alone, and 1 H joins them at DC as the coil does.
+    """
+    def select(lag_level, i_lead, port=None, step_lag=0.0, step_lead=0.0, c_port="1m"):
+        settings = [f"lag_level={lag_level}", f"i_lead={i_lead:.6e}", f"step_lag={step_lag:.6e}",
+                    f"step_lead={step_lead:.6e}", f"c_port={c_port}"]
+        settings += [f"ac_{p}={int(p == port)}" for p in PORTS]
+        return [f"alterparam {setting}" for setting in settings] + ["reset"]
+
+    lines = []
+    for point, lag_level, i_lead, amplifier in core_points(currents):
+        step = STEP * (currents["lag"] if amplifier == "lag" else i_lead)
+        for sign, label in ((1, "up"), (-1, "down")):
+            lines += select(lag_level, i_lead, **{f"step_{amplifier}": sign * step})
+            lines += ["op", "let drawn = -i(vsup)",
+                      f'echo "{point}_supply_{label} = $&drawn"',
+                      f'echo "{point}_gate_{label} = $&v(ib_{amplifier})"']
+        for port in point_ports(point):
+            lines += select(lag_level, i_lead, port)
+            lines += [f"ac lin {FIT_POINTS} {FIT_START:.6g} {FIT_STOP:.6g}",
+                      f"wrdata core_{point}_{port}.txt i(vpi) i(vpa) i(vpb) i(vpm) i(vpo) i(vpd)"]
+
+    # The lag drain opened, with everything else as in the Y runs, gives its noise current.
+    lines += select(1, currents["lead"][8], c_port="1e-18")
+    lines += [f"noise v(lag_a) vpi lin 1 {model.F0:.6g} {model.F0:.6g}",
+              "let density = onoise_spectrum", 'echo "lag_drain_noise = $&density"']
+
+    return f"""* GWAPS core and detector at their ports
+.include {header}
+.include {netlist}
+.param supply={supply}
+.param i_lag={currents['lag']:.6e} i_lead={currents['lead'][8]:.6e}
+.param i_det={currents['det']:.6e} i_cmp={currents['cmp']:.6e}
+.param lag_level=1 step_lag=0 step_lead=0 c_port=1m
+.param ac_i=0 ac_a=0 ac_b=0 ac_m=0 ac_o=0
+
+* The detector and comparator have their own supply, so i(vsup) is the core's alone.
+vsup vdd 0 {{supply}}
+vfeed feed 0 {{supply}}
+vsup_detector vdd_detector 0 {{supply}}
+ilag feed ib_lag {{i_lag + step_lag}}
+ilead feed ib_lead {{i_lead + step_lead}}
+idet feed ib_det {{i_det}}
+icmp feed ib_cmp {{i_cmp}}
+vlag lag_src 0 {{lag_level * supply}}
+rlag lag_src lag_on 1k
+vlead lead_src 0 {{(1 - lag_level) * supply}}
+rlead lead_src lead_on 1k
+raz az 0 1k
+rlatch latch 0 1k
+cdecision decision 0 5f
+
+* port sources
+vpi rf_in 0 dc 0 ac {{ac_i}}
+vpo rf_out 0 dc 0 ac {{ac_o}}
+vpm lead_m 0 dc 0 ac {{ac_m}}
+vpa drive_a 0 dc 0 ac {{ac_a}}
+cpa drive_a lag_a {{c_port}}
+vpb drive_b 0 dc 0 ac {{ac_b}}
+cpb drive_b lag_b 1m
+lfeed lag_a lag_b 1
+vpd det_in 0 dc 0 ac {{ac_o}}
+
+xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vdd 0 core
+xdet det_in ib_det vdet vref vdd_detector 0 detector
+xcmp vdet vref az latch ib_cmp decision vdd_detector 0 comparator
+
+* KLU breaks .noise, so the default sparse solver is kept.
+.control
+set num_threads=1
+option sparse
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
+def transistor_deck(header, netlist, supply):
+    """S-parameters of the whole top at each code, both states, the half step on."""
+    lines = []
+    for k in range(15):
+        lines.append(f"vt{k} t{k}_src 0 {{code > {k} ? supply : 0}}")
+        lines.append(f"rt{k} t{k}_src t{k} 1k")
+    runs = []
+    for code in CODES:
+        for state, level in (("lag", 1), ("lead", 0)):
+            runs += [f"alterparam code={code}", f"alterparam lag_level={level}", "reset",
+                     "sp lin 3 2.3g 2.5g", f"wrdata transistor_{state}{code}.txt s_2_1"]
+    return f"""* GWAPS transistor S-parameters for the model comparison
+.include {header}
+.include {netlist}
+.include {TOP}
+.param supply={supply} code=8 lag_level=1
+
+vsup vdd 0 {{supply}}
+{controls("lag_level", lines)}
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision vdd 0 gwaps
+
+.control
+set num_threads=1
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+# extraction
+
+def read_bias(path):
+    codes, (lag, lead, det, cmp) = measure.read_wrdata(path, 4, single_scale=True)
+    if not np.array_equal(codes, np.arange(CODE_COUNT)):
+        raise BenchError(f"{path}: the code sweep is not 0 to {CODE_COUNT - 1}")
+    for name, values in (("ib_lag", lag), ("ib_lead", lead), ("ib_det", det), ("ib_cmp", cmp)):
+        if np.any(values <= 0):
+            raise BenchError(f"{path}: {name} does not flow into its load")
+    return {"lag": float(lag[8]), "lead": lead.copy(), "det": float(det[8]),
+            "cmp": float(cmp[8])}
+
+
+def read_column(path):
+    """One column of the port admittance matrix: current into each row's node per volt."""
+    frequency, values = measure.read_wrdata(path, len(ROWS))
+    if not np.allclose(frequency, np.linspace(FIT_START, FIT_STOP, FIT_POINTS), rtol=1e-9):
+        raise BenchError(f"{path}: not the frequencies asked for")
+    return frequency, {row: -np.asarray(value) for row, value in zip(ROWS, values)}
+
+
+def at_f0(frequency, values):
+    return complex(measure.at_frequency(frequency, values, model.F0))
+
+
+def step_gm(values, point):
+    current = values[f"{point}_supply_up"] - values[f"{point}_supply_down"]
+    gate = values[f"{point}_gate_up"] - values[f"{point}_gate_down"]
+    if gate <= 0 or current <= 0:
+        raise BenchError(f"{point}: a current step moved the gate {gate} V, the drain {current} A")
+    return current / gate
+
+
+def fit_lead_network(frequency, admittance, load_g):
+    """c_1 and c_m from lead_m's admittance over frequency with the lead amplifier off.
+
+    admittance is lead_m's own admittance less c_2, so it is j w c_m in parallel with c_1 in
+    series with the off drain (load_g + j w c_d). The drain's conductance must be given: without
+    it a Norton transformation of the capacitors fits the data equally well at any c_m.
+    """
+    omega = 2 * math.pi * np.asarray(frequency)
+    scale = np.array([1e-15, 1e-12, 1e-12])
+
+    def residual(parameters):
+        c_m, c_1, c_d = parameters * scale
+        drain = load_g + 1j * omega * c_d
+        fitted = 1j * omega * c_m + 1j * omega * c_1 * drain / (1j * omega * c_1 + drain)
+        error = (fitted - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    solution = least_squares(residual, [10.0, 2.0, 0.2])
+    worst = float(np.max(np.abs(solution.fun)))
+    if not solution.success or worst > 0.01:
+        raise BenchError(f"the lead network fit is off by {worst:.2%}")
+    c_m, c_1, _ = solution.x * scale
+    if c_1 <= 0:
+        raise BenchError("the lead network fit gave a negative series capacitor")
+    return c_1, c_m
+
+
+def lead_drain(admittance, c_1, c_m):
+    """Drain admittance behind c_1, from lead_m's admittance less c_2 at F0."""
+    series = admittance - 1j * OMEGA * c_m
+    return 1j * OMEGA * c_1 * series / (1j * OMEGA * c_1 - series)
+
+
+def behind_c_1(drain, c_1):
+    """Turns a transfer seen at the shorted lead_m into the same transfer at the drain."""
+    return (1j * OMEGA * c_1 + drain) / (1j * OMEGA * c_1)
+
+
+def build_model(currents, columns, values, top, temperature):
+    """The model's elements from the block runs. columns[point][port] is (frequency, rows)."""
+    def y(point, port, row):
+        frequency, rows = columns[point][port]
+        return at_f0(frequency, rows[row])
+
+    # passive parts
+    c_block = -y("lag", "b", "o").imag / OMEGA
+    c_b = (y("lag", "b", "b") + y("lag", "b", "o")).imag / OMEGA + top["cw_lag_b"]
+    c_2 = -y("lag", "m", "o").imag / OMEGA
+    junction = sum(y("lag", "o", row) for row in PORTS) + y("lag", "o", "d") \
+        + 1j * OMEGA * top["cw_rf_out"]
+
+    # Lead amplifier off, and its network. The two drain loads are drawn alike, so the lag
+    # drain's conductance with its amplifier off stands for the lead's.
+    lag_off_y = y("lead8", "a", "a")
+    frequency, rows = columns["lag"]["m"]
+    c_1, c_m = fit_lead_network(frequency, rows["m"] + rows["o"], lag_off_y.real)
+    off = lead_drain(y("lag", "m", "m") + y("lag", "m", "o"), c_1, c_m)
+    lead_off = model.Amplifier(0.0, 0.0, off.real, 0.0, off.imag / OMEGA,
+                               y("lag", "m", "i") * behind_c_1(off, c_1))
+
+    # lead amplifier on, at each code's current
+    dividers, output_g, drain_c, gms, input_y, reverse = [], [], [], [], [], []
+    for code in CODES:
+        point = f"lead{code}"
+        on = lead_drain(y(point, "m", "m") + y(point, "m", "o"), c_1, c_m)
+        gms.append(step_gm(values, point))
+        dividers.append(y(point, "i", "m") * behind_c_1(on, c_1) / gms[-1])
+        output_g.append(on.real - lead_off.load_g)
+        drain_c.append(on.imag / OMEGA)
+        input_y.append(y(point, "i", "i"))
+        reverse.append(y(point, "m", "i") * behind_c_1(on, c_1))
+    lead_currents = np.array([currents["lead"][code] for code in CODES])
+    law = model.GmLaw.fit(lead_currents, gms)
+    lead_bias = model.LeadBias(lead_currents, np.array(dividers), np.array(output_g),
+                               np.array(drain_c), np.array(input_y), np.array(reverse),
+                               lead_off.load_g, law)
+
+    # Lag drain: c_a is what the lag drain shows when off, less an off amplifier's own
+    # capacitance, which we take from the lead amplifier for the same reason.
+    c_a = lag_off_y.imag / OMEGA - lead_off.drain_c
+    lag_off = model.Amplifier(0.0, 0.0, lag_off_y.real, 0.0, lead_off.drain_c,
+                              y("lead8", "a", "i"))
+    lag_on_y = y("lag", "a", "a")
+    lag_gm = step_gm(values, "lag")
+    lag_on = model.Amplifier(lag_gm, y("lag", "i", "a") / lag_gm, lag_off.load_g,
+                             lag_on_y.real - lag_off.load_g, lag_on_y.imag / OMEGA - c_a,
+                             y("lag", "a", "i"))
+
+    # Effective gamma of the lag amplifier from its drain noise with the drain open.
+    kt4 = 4 * model.BOLTZMANN * temperature
+    noise_current = values["lag_drain_noise"] ** 2 * abs(lag_on_y) ** 2
+    gamma = (noise_current - kt4 * lag_off.load_g) / (kt4 * lag_gm)
+    if gamma <= 0:
+        raise BenchError(f"the lag drain is quieter than its own load (gamma {gamma:.3f})")
+
+    lag_network = model.LagNetwork(c_a + top["cw_lag_a"], top["llag"], top["rlag"], c_b, c_block)
+    lead_network = model.LeadNetwork(c_1, c_m + top["cw_lead_m"], top["llead"], top["rlead"], c_2)
+    return model.Gwaps(
+        lag_input_y=y("lag", "i", "i"), lag_on=lag_on,
+        lag_off=lag_off, lead_off=lead_off, lead_bias=lead_bias, dac_currents=currents["lead"],
+        lag_network=lag_network, lead_network=lead_network, junction_y=junction, gamma=gamma)
+
+
+def core_value_names():
+    names = ["lag_drain_noise"]
+    for point, _, _, _ in core_points({"lead": np.zeros(CODE_COUNT)}):
+        names += [f"{point}_{kind}_{label}" for kind in ("supply", "gate")
+                  for label in ("up", "down")]
+    return names
+
+
+def phase_error_deg(predicted, simulated):
+    """Largest wrapped difference between two equally long lists of phases in degrees."""
+    if not predicted or len(predicted) != len(simulated):
+        raise BenchError("phases to compare are missing")
+    return max(abs(measure.wrap_degrees(p - s)) for p, s in zip(predicted, simulated))
+
+
+def transistor_s21(work):
+    s21 = {}
+    for code in CODES:
+        for state in ("lag", "lead"):
+            frequency, (values,) = measure.read_wrdata(work / f"transistor_{state}{code}.txt", 1)
+            s21[state, code] = complex(measure.at_frequency(frequency, values, model.F0))
+    return s21
+
+
+# bench
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set")
+
+
+def main():
+    header, netlist, work, supply, temperature = environment()
+    top = element_values(TOP.read_text(), TOP_ELEMENTS)
+
+    # The bias and the transistor runs are independent; the core needs the bias currents.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        bias_run = pool.submit(run_ngspice, bias_deck(header, netlist, supply), work, "model_bias")
+        transistor_run = pool.submit(run_ngspice, transistor_deck(header, netlist, supply), work,
+                                     "model_transistors")
+        bias_run.result()
+        currents = read_bias(work / "model_bias.txt")
+        core_log = run_ngspice(core_deck(header, netlist, supply, currents), work, "model_core")
+        transistor_run.result()
+
+    values = read_values(core_log, core_value_names())
+    columns = {point: {port: read_column(work / f"core_{point}_{port}.txt")
+                       for port in point_ports(point)}
+               for point, _, _, _ in core_points(currents)}
+    gwaps = build_model(currents, columns, values, top, temperature)
+    s21 = transistor_s21(work)
+
+    figures = {}
+    predicted, simulated = [], []
+    for code in CODES:
+        predicted.append(gwaps.differential_phase_deg(code))
+        simulated.append(measure.phase_step_deg(s21["lead", code], s21["lag", code]))
+        figures[f"model_phase_code{code}_deg"] = predicted[-1]
+        figures[f"transistor_phase_code{code}_deg"] = simulated[-1]
+        figures[f"model_gain_lead_code{code}_db"] = gwaps.gain_db("lead", code)
+        figures[f"transistor_gain_lead_code{code}_db"] = float(measure.db(s21["lead", code]))
+    figures["model_gain_lag_db"] = gwaps.gain_db("lag", 8)
+    figures["transistor_gain_lag_db"] = float(measure.db(s21["lag", 8]))
+    figures["model_nf_db"] = max(gwaps.noise_figure_db(state, 8, temperature)
+                                 for state in ("lag", "lead"))
+    figures["model_gamma"] = gwaps.gamma
+    figures["model_gm_lag_ms"] = gwaps.lag_on.gm * 1e3
+    figures["model_gm_exponent"] = gwaps.lead_bias.law.exponent
+    figures["model_lead_c1_pf"] = gwaps.lead_network.c_1 * 1e12
+    figures["model_lead_drain_off_ff"] = gwaps.lead_off.drain_c * 1e15
+    figures["phase_error_deg"] = phase_error_deg(predicted, simulated)
+
+    with open(work / "model_against_code.csv", "w") as table:
+        table.write("code,ib_lead_ua,phase_deg,gain_lag_db,gain_lead_db,nf_lead_db\n")
+        for code, phase, gain_lag, gain_lead, nf in gwaps.against_code(temperature):
+            table.write(f"{code},{currents['lead'][code] * 1e6:.3f},{phase:.3f},{gain_lag:.3f},"
+                        f"{gain_lead:.3f},{nf:.3f}\n")
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,260 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import gwaps_model as model  # noqa: E402
+import model_bench as bench  # noqa: E402
+import measure  # noqa: E402
+
+OMEGA = 2 * math.pi * model.F0
+IMAGE = 100.0
+THETA = math.pi / 4
+
+
+def ideal_lag():
+    shunt = math.tan(THETA / 2) / (IMAGE * OMEGA)
+    return model.LagNetwork(shunt, IMAGE * math.sin(THETA) / OMEGA, 0.0, shunt, 1.0)
+
+
+def ideal_lead():
+    series = 1 / (OMEGA * IMAGE * math.tan(THETA / 2))
+    return model.LeadNetwork(series, 0.0, IMAGE / (OMEGA * math.sin(THETA)), 0.0, series)
+
+
+def ideal_chip(gm=0.05, gamma=1.0):
+    """Ideal sections, 100 ohm drain loads, matched input and no parasitics."""
+    load = 1 / IMAGE
+    on = model.Amplifier(gm, 1.0, load, 0.0, 0.0)
+    off = model.Amplifier(0.0, 0.0, load, 0.0, 0.0)
+    currents = np.array([200e-6, 300e-6])
+    lead_bias = model.LeadBias(currents, np.ones(2, complex), np.zeros(2), np.zeros(2),
+                               np.full(2, 1 / model.Z0, complex), np.zeros(2, complex), load,
+                               model.GmLaw(gm, 250e-6, 0.5))
+    return model.Gwaps(1 / model.Z0, on, off, off, lead_bias, np.full(16, 250e-6),
+                       ideal_lag(), ideal_lead(), 0j, gamma)
+
+
+# sections
+
+def test_ideal_lag_section_is_minus_45_degrees():
+    s21 = model.s21_between(ideal_lag().abcd(OMEGA), IMAGE)
+    assert abs(s21) == pytest.approx(1.0, abs=1e-9)
+    assert math.degrees(np.angle(s21)) == pytest.approx(-45.0, abs=1e-6)
+
+
+def test_ideal_lead_section_is_plus_45_degrees():
+    s21 = model.s21_between(ideal_lead().abcd(OMEGA), IMAGE)
+    assert abs(s21) == pytest.approx(1.0, abs=1e-9)
+    assert math.degrees(np.angle(s21)) == pytest.approx(45.0, abs=1e-6)
+
+
+def test_abcd_to_y_of_a_series_element():
+    y = model.abcd_to_y(model.series(20.0))
+    assert np.allclose(y, [[0.05, -0.05], [-0.05, 0.05]])
+    with pytest.raises(ValueError):
+        model.abcd_to_y(model.shunt(0.01))
+
+
+def test_coil_loss_at_q_of_10():
+    assert model.coil_resistance(5.328e-9) == pytest.approx(8.034, abs=1e-3)
+
+
+# both states
+
+def test_ideal_chip_gain_and_sign_of_the_phase_step():
+    chip = ideal_chip()
+    lag = chip.s21("lag", 8)
+    lead = chip.s21("lead", 8)
+    # 25 ohm times gm, inverted, then each section's own phase
+    assert abs(lag) == pytest.approx(1.25, rel=1e-6)
+    assert abs(lead) == pytest.approx(1.25, rel=1e-6)
+    assert math.degrees(np.angle(lag)) == pytest.approx(135.0, abs=1e-4)
+    assert math.degrees(np.angle(lead)) == pytest.approx(-135.0, abs=1e-4)
+    assert chip.differential_phase_deg(8) == pytest.approx(90.0, abs=1e-4)
+
+
+def test_twice_the_gm_is_6_db():
+    assert ideal_chip(0.1).gain_db("lag", 8) - ideal_chip(0.05).gain_db("lag", 8) \
+        == pytest.approx(20 * math.log10(2), abs=1e-9)
+    chip = ideal_chip()
+    chip.lead_bias.law.gm_ref *= 2
+    assert chip.gain_db("lead", 8) - ideal_chip().gain_db("lead", 8) \
+        == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_noise_parts_of_the_ideal_chip():
+    # Matched input, both drains seen as 25 ohm at the junction, source and circuit at 290 K.
+    parts = ideal_chip(gamma=1.5).noise_parts("lag", 8, model.T_SOURCE)
+    assert parts["termination"] == pytest.approx(1.0, rel=1e-6)
+    assert parts["load_on"] == pytest.approx(0.32, rel=1e-6)
+    assert parts["load_off"] == pytest.approx(0.32, rel=1e-6)
+    assert parts["device"] == pytest.approx(1.6 * 1.5, rel=1e-6)
+    assert parts["coils"] == pytest.approx(0.0, abs=1e-12)
+    nf = ideal_chip(gamma=1.5).noise_figure_db("lag", 8, model.T_SOURCE)
+    assert nf == pytest.approx(10 * math.log10(1 + 1 + 0.64 + 2.4), abs=1e-6)
+
+
+def test_coil_loss_adds_noise():
+    chip = ideal_chip()
+    chip.lag_network.resistance = model.coil_resistance(chip.lag_network.inductance)
+    assert chip.noise_parts("lag", 8, model.T_SOURCE)["coils"] > 0.01
+
+
+def test_unknown_state_fails():
+    with pytest.raises(ValueError):
+        ideal_chip().s21("both", 8)
+
+
+# gm law
+
+def test_gm_law_through_a_square_root_law():
+    currents = np.array([180e-6, 260e-6, 380e-6])
+    law = model.GmLaw.fit(currents, 0.05 * np.sqrt(currents / 260e-6))
+    assert law.exponent == pytest.approx(0.5, abs=1e-9)
+    assert law.curvature == pytest.approx(0.0, abs=1e-9)
+    assert law(4 * 260e-6) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_gm_law_passes_its_three_points():
+    currents = [183e-6, 257e-6, 381e-6]
+    gms = [0.0444, 0.0548, 0.0661]
+    law = model.GmLaw.fit(currents, gms)
+    assert [law(current) for current in currents] == pytest.approx(gms, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.GmLaw.fit([183e-6, 0.0], [0.04, 0.05])
+
+
+# bench helpers
+
+def test_spice_numbers():
+    assert bench.spice_number("5.328n") == pytest.approx(5.328e-9)
+    assert bench.spice_number("10f") == pytest.approx(1e-14)
+    assert bench.spice_number("2Meg") == pytest.approx(2e6)
+    assert bench.spice_number("13.445") == pytest.approx(13.445)
+    for garbled in ("", "n5", "1.2.3", "abc"):
+        with pytest.raises(bench.BenchError):
+            bench.spice_number(garbled)
+
+
+TOP_TEXT = """* top
+llag lag_a lag_coil 5.328n
+rlag lag_coil lag_b 8.034
+cw_lag_a lag_a vss 10f  ; wire
+"""
+
+
+def test_element_values():
+    values = bench.element_values(TOP_TEXT, ("llag", "rlag", "cw_lag_a"))
+    assert values == pytest.approx({"llag": 5.328e-9, "rlag": 8.034, "cw_lag_a": 1e-14})
+
+
+def test_element_values_missing_twice_or_garbled():
+    with pytest.raises(bench.BenchError):
+        bench.element_values(TOP_TEXT, ("llag", "llead"))
+    with pytest.raises(bench.BenchError):
+        bench.element_values(TOP_TEXT + "llag a b 1n\n", ("llag",))
+    with pytest.raises(bench.BenchError):
+        bench.element_values(TOP_TEXT.replace("8.034", "eight"), ("rlag",))
+
+
+def test_read_values():
+    text = "Circuit: x\nlag_gate_up = 0.81\nnoise = 1e-9\nother line\n"
+    assert bench.read_values(text, ("lag_gate_up", "noise")) == {"lag_gate_up": 0.81,
+                                                                 "noise": 1e-9}
+
+
+@pytest.mark.parametrize("text", ["lag_gate_up = 0.81\n",
+                                  "lag_gate_up = 0.81\nnoise = $&density\n",
+                                  "lag_gate_up = 0.81\nnoise = nan\n",
+                                  "lag_gate_up = 0.81\nnoise = 1\nnoise = 2\n"])
+def test_read_values_missing_or_garbled(text):
+    with pytest.raises(bench.BenchError):
+        bench.read_values(text, ("lag_gate_up", "noise"))
+
+
+def bias_file(path, codes=range(16), lead_sign=1.0):
+    rows = [f"{code} 250e-6 {lead_sign * (180 + 13 * code) * 1e-6} 10e-6 20e-6" for code in codes]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_read_bias(tmp_path):
+    currents = bench.read_bias(bias_file(tmp_path / "bias.txt"))
+    assert currents["lag"] == pytest.approx(250e-6)
+    assert currents["lead"][15] == pytest.approx(375e-6)
+
+
+def test_read_bias_fails(tmp_path):
+    with pytest.raises(OSError):
+        bench.read_bias(tmp_path / "missing.txt")
+    with pytest.raises(bench.BenchError):
+        bench.read_bias(bias_file(tmp_path / "short.txt", codes=range(12)))
+    with pytest.raises(bench.BenchError):
+        bench.read_bias(bias_file(tmp_path / "reversed.txt", lead_sign=-1.0))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 250e-6 180e-6 10e-6\n1 250e-6 190e-6 10e-6 20e-6\n")
+    with pytest.raises(measure.MeasureError):
+        bench.read_bias(garbled)
+
+
+def column_file(path, frequency):
+    rows = [" ".join(f"{f} {-(k + 1) * 1e-3} {k * 1e-4}" for k in range(len(bench.ROWS)))
+            for f in frequency]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_read_column(tmp_path):
+    grid = np.linspace(bench.FIT_START, bench.FIT_STOP, bench.FIT_POINTS)
+    frequency, rows = bench.read_column(column_file(tmp_path / "column.txt", grid))
+    assert rows["i"][0] == pytest.approx(1e-3)
+    assert rows["d"][0] == pytest.approx(6e-3 - 5e-4j)
+
+
+def test_read_column_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_column(column_file(tmp_path / "grid.txt", np.linspace(1e9, 2e9, 9)))
+    grid = np.linspace(bench.FIT_START, bench.FIT_STOP, bench.FIT_POINTS)
+    garbled = column_file(tmp_path / "garbled.txt", grid)
+    garbled.write_text(garbled.read_text().replace(" ", " x", 1))
+    with pytest.raises(measure.MeasureError):
+        bench.read_column(garbled)
+
+
+def test_lead_network_fit_recovers_its_elements():
+    frequency = np.linspace(bench.FIT_START, bench.FIT_STOP, bench.FIT_POINTS)
+    omega = 2 * np.pi * frequency
+    c_1, c_m, load_g, c_d = 2.3e-12, 20e-15, 10e-3, 0.15e-12
+    drain = load_g + 1j * omega * c_d
+    admittance = 1j * omega * c_m + 1j * omega * c_1 * drain / (1j * omega * c_1 + drain)
+    fitted_c_1, fitted_c_m = bench.fit_lead_network(frequency, admittance, load_g)
+    assert fitted_c_1 == pytest.approx(c_1, rel=1e-6)
+    assert fitted_c_m == pytest.approx(c_m, rel=1e-4)
+    at_f0 = admittance[frequency == model.F0][0]
+    assert bench.lead_drain(at_f0, c_1, c_m) == pytest.approx(load_g + 1j * bench.OMEGA * c_d)
+
+
+def test_phase_error_both_orders_and_wrap():
+    assert bench.phase_error_deg([88.0, 90.0], [89.0, 93.0]) == pytest.approx(3.0)
+    assert bench.phase_error_deg([90.0, 88.0], [93.0, 89.0]) == pytest.approx(3.0)
+    assert bench.phase_error_deg([179.0], [-179.0]) == pytest.approx(2.0)
+    with pytest.raises(bench.BenchError):
+        bench.phase_error_deg([], [])
+    with pytest.raises(bench.BenchError):
+        bench.phase_error_deg([90.0, 91.0], [90.0])
+
+
+def test_failed_simulation_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.run_ngspice("* broken\nx1 a 0 nosuch\n.control\nop\n.endc\n.end\n", tmp_path,
+                          "broken")
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.environment()
