@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a calibration run's S-parameter files.
+"""Datasheet plots, written to doc/img by this script.
 
-Usage: python3 doc/plots.py RUN_FOLDER, where RUN_FOLDER holds calibration_sp_held_lag.txt and
-calibration_sp_held_lead.txt, as left by `signoff sim signoff/gwaps.toml calibration`. The PNG
-files in doc/img are written by this script.
+Usage: python3 doc/plots.py sparameters RUN_FOLDER LABEL, where RUN_FOLDER holds
+calibration_sp_held_lag.txt and calibration_sp_held_lead.txt as left by
+`signoff sim signoff/gwaps.toml calibration`; or python3 doc/plots.py trim CORNER=FOLDER ...,
+where each FOLDER holds model_against_code.csv as left by `signoff sim signoff/gwaps.toml model`.
 """
 
 import sys
@@ -27,8 +28,7 @@ def load(folder, state):
     return frequency / 1e9, s11, s21, s22
 
 
-def main(folder, label):
-    OUT.mkdir(exist_ok=True)
+def sparameters(folder, label):
     lag = load(folder, "lag")
     lead = load(folder, "lead")
 
@@ -51,7 +51,31 @@ def main(folder, label):
     figure.savefig(OUT / "sparameters.png", dpi=90)
 
 
+def trim(runs):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
+    for run in runs:
+        corner, folder = run.split("=", 1)
+        table = np.genfromtxt(Path(folder) / "model_against_code.csv", delimiter=",", names=True)
+        if table.size != 16:
+            raise SystemExit(f"{folder}: expected 16 codes, found {table.size}")
+        gain.plot(table["code"], table["gain_lead_db"] - table["gain_lag_db"], "o-", label=corner)
+        phase.plot(table["code"], table["phase_deg"], "o-", label=corner)
+    gain.axhline(0, color="grey", linewidth=0.8)
+    gain.set_ylabel("lead - lag gain (dB)")
+    gain.legend(fontsize=7)
+    phase.axhspan(78, 102, color="0.9")
+    phase.set_ylabel("lead - lag phase (deg)")
+    phase.set_xlabel("trim code, half step on")
+    figure.suptitle("Trim law at 2.4 GHz, model", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "trim.png", dpi=90)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plots.py RUN_FOLDER LABEL")
-    main(sys.argv[1], sys.argv[2])
+    OUT.mkdir(exist_ok=True)
+    if len(sys.argv) == 4 and sys.argv[1] == "sparameters":
+        sparameters(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) >= 3 and sys.argv[1] == "trim":
+        trim(sys.argv[2:])
+    else:
+        sys.exit("usage: plots.py sparameters RUN_FOLDER LABEL | plots.py trim CORNER=FOLDER ...")

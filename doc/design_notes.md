@@ -37,6 +37,93 @@ off path's drain load moved the state balance by 0.29 dB. 80 pF brings it to 0.1
 about 15% more current, which moved the first network solve by 0.5 dB. Every scratch run now
 uses the same start-up file as signoff.
 
+## Bias reference and trim DAC
+
+**Low DC supply rejection.** The first cut gave 24 dB, because the cascode-bias branches hung
+off uncascoded mirrors and the beta multiplier's nfets ran at 66 mV of Vds. Each bias branch is
+now cascoded by the other line and the ncas diode is sized for 0.21 V across xmn1 at slow_cold,
+which gives 32 to 37 dB.
+
+**Low rejection at 10 MHz.** 8 to 15 dB at first, because 20 fF of ground-referenced wire on
+pgate injected charge comparable to a 10 uA branch current. pgate and pcas are now routed over a
+vdd shield, with MIM on pcas and ncas, 40 uA branches and a 13 kohm filter to the output gates,
+which gives 23 to 28 dB.
+
+**Model error at ss.** A pfet_01v8 of w = 0.42 and l = 20 as the start-up pull-up hit a negative
+Pclm in the ss bin. It is now a pfet_01v8_lvt of l = 8.
+
+**Dead reference after a slow ramp.** With the start-up sensing ngate, the 20 us ramp at
+slow_cold parked in a state with ngate high, ncas low and both cascodes off, which the start-up
+took for a running reference. It now senses ncas. The planted fault `startup_sense_ngate` puts
+the old connection back.
+
+**Start-up overshoot.** A strong kick and large line capacitors overshot to 2.5 mA and took
+490 ns to settle. A kick device of w = 1 and l = 1, smaller capacitors and the output filter
+bring the worst case to 253 ns.
+
+**Mismatch of ib_lag.** pfet_01v8_lvt mirrors of 20 um2 gave a sigma of 6%. With L = 2 for both
+polarities and 40 uA branches it is 2.0% over 30 seeds.
+
+**Floating DAC diode gate.** The DAC's input diode first had its gate on a net that nothing
+drove. The gate is now ib_dac itself.
+
+**Supply rejection read through the wrong vdd.** `{vdd}` inside `.control` resolved to the AC
+vector v(vdd) and inflated rejection by 5.1 dB. The bench now normalises by the die's DC voltage
+from the operating point.
+
+**Trim steps over corners.** See `doc/attempts/trim_corners.md`. The gain per unit of log current
+depends on the absolute replica current, which the reference moves by -29% and +43%, so no
+fixed set of cell ratios fits the step window at all three corners. Not fixed in this cut.
+
+## Detector and comparator
+
+**Preamp gain too low.** 80 kohm loads gave a gain of 14 at tt and 12 at fast_hot, because the
+lvt pair's output resistance shunted them. pfet sources now carry half of each side's current,
+so 160 kohm loads give the same drop, and the gain is 24 at tt.
+
+**Auto-zero loop too slow at slow_cold.** Plain transmission gates barely conduct at 0.8 V on a
+1.62 V supply, and the loop's crossover fell to 5 MHz. lvt switches bring it to 21 MHz.
+
+**Trip point followed the previous decision.** The set-reset latch loaded the two StrongARM
+outputs differently with the held state. Two inverters on each StrongARM output before the
+NAND pair removed it (0.001 mV nominal trip).
+
+**Latch offset.** An 8/0.5 input pair gave 3.6 mV of sigma over 20 scratch samples. A 16/0.5
+lvt pair and 4/0.3 cross-coupled devices give about 2.1 mV, which the preamp divides by 24.
+
+**Detector slope.** A 10 uA follower of 20 um was not deep enough in weak inversion, and its gate
+capacitance ate the tone, so the slope was 3.1 mV/dB. A density of 0.25 uA/um with the body tied
+to the source gives 3.64 mV/dB at tt. The plan's 4.6 mV/dB assumed the full 63 mV on the gate
+and an ideal slope factor.
+
+**Detector and sampling noise.** A scratch `.noise` estimate (not a project bench) put the
+follower and sink noise on a 0.5 pF hold at about 0.7 mV at 3 sigma. The follower, its
+capacitors and its current were scaled up by 4 and the comparator's input capacitors raised to
+2 pF. The same scratch estimate then gives 0.52 mV at 3 sigma above 1 MHz, since auto-zero
+removes the slower part. Transient runs are noiseless, so this part of the comparator error is
+not in any simulated figure.
+
+## Model
+
+**Degenerate lead network fit.** lead_m's admittance alone cannot separate the T's middle
+capacitance, its first capacitor and the drain conductance. The fit now holds the drain
+conductance at the lag drain's off value, since both come from the same R_D drawing.
+
+**One power law for gm.** It was 0.16 dB off at code 8, because velocity saturation bends the
+exponent from 0.63 to 0.48. The model now uses a law quadratic in log-log through three
+extracted points.
+
+**Feedback through the cascode.** Leaving out the drain-to-input term (about -j63 uS) put the
+model's gain 0.03 to 0.13 dB high.
+
+**Slow bias sweep.** gmin stepping failed at each of the 16 codes of the model's bias sweep,
+which took 21 s. That deck alone now sets `gminsteps=0 itl2=500`, and takes 4 s with the same
+currents within 3e-7.
+
+**Noise source at 317 K.** Under ngbehavior=hsa an instance `temp` acts as a shift from the
+circuit temperature, so `temp=16.85` put the noise bench's source at 317 K and read the noise
+figure 0.39 dB low. The bench now sets `dtemp=-10.15`, which gives 290 K at 27 C.
+
 ## Calibration bench
 
 **The SAR ran at twice the clock rate.** With an adc_bridge of two thresholds, the clock's 1 ns
