@@ -149,18 +149,15 @@ def run_ngspice(deck_path, log_path):
 
 
 def parse_meas(text, name):
+    """Value of a measure printed as `name = value` in an ngspice log."""
     for line in text.splitlines():
         fields = line.split()
         if len(fields) >= 3 and fields[0] == name and fields[1] == "=":
-            return float(fields[2])
+            try:
+                return float(fields[2])
+            except ValueError:
+                raise measure.MeasureError(f"measure {name} printed {fields[2]!r}")
     raise measure.MeasureError(f"measure {name} did not run")
-
-
-def parse_print(text, vector):
-    for line in text.splitlines():
-        if line.strip().startswith(f"{vector} ="):
-            return float(line.split("=")[1])
-    raise measure.MeasureError(f"{vector} was not printed")
 
 
 def sparams(path):

@@ -71,7 +71,7 @@ about it, and the run that now shows it. Figures name their run; a run is
      - medium
      - Noise and compression run at code 8 without a calibration, and every fault aims at a
        short bench.
-     - One calibration run at slow_cold took about 25 minutes of wall time with one other run beside it (``signoff sim signoff/gwaps.toml calibration --corner slow_cold --samples 0``). The wall time of the whole CI run is recorded in ``doc/ci_time.md``.
+     - One calibration run at slow_cold took about 25 minutes of wall time with one other run beside it (``signoff sim signoff/gwaps.toml calibration --corner slow_cold --samples 0``). The whole CI run (``.ci/run`` on a fresh clone with an empty HOME, 8 cores) took 1660 s, with the eight calibration runs side by side.
    * - 8
      - The noise budget left out both drain loads, which with the termination give 6.2 to
        6.7 dB against the 6 dB stretch row.
