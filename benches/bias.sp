@@ -1,4 +1,5 @@
 * GWAPS bias reference supply rejection into the lag replica
+.include $ROOT/cells/gwaps.sp
 
 * supply: ideal source with the test voltage in series, package, on-die decoupling
 vsup supply 0 dc {vdd} ac 1
@@ -17,11 +18,8 @@ xdet rf_out ib_det vdet vref vdd 0 detector
 xcmp vdet vref az latch ib_cmp decision vdd 0 comparator
 cdecision decision 0 5f
 
-* coils as on the top level, which here only close the DC paths
-llag lag_a lag_coil 5.328n
-rlag lag_coil lag_b 8.034
-llead lead_m lead_coil 8.916n
-rlead lead_coil 0 13.445
+* the top level's coils, which here only close the DC paths
+xcoils lag_a lag_b lead_m 0 coils
 
 * ports
 rin rf_in 0 50

@@ -1,4 +1,5 @@
 * GWAPS core operating point and transconductance of the on amplifier
+.include $ROOT/cells/gwaps.sp
 
 .param lag_level=0 lead_level=0 ib_step=0
 
@@ -15,13 +16,10 @@ rlag lag_src lag_on 1k
 vlead lead_src 0 {lead_level * vdd}
 rlead lead_src lead_on 1k
 
-* ports and coils
+* ports and the top level's coils
 rin rf_in 0 50
 rout rf_out 0 50
-llag lag_a lag_coil 5.328n
-rlag_coil lag_coil lag_b 8.034
-llead lead_m lead_coil 8.916n
-rlead_coil lead_coil 0 13.445
+xcoils lag_a lag_b lead_m 0 coils
 
 xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vdd 0 core
 

@@ -59,7 +59,7 @@ let load_on = (onoise_r.xchip.xcore.xrd_lag.rbody^2 + onoise_r.xchip.xcore.xrd_l
 let load_off = (onoise_r.xchip.xcore.xrd_lead.rbody^2 + onoise_r.xchip.xcore.xrd_lead.rhead^2) / source
 let device = onoise.m.xchip.xcore.xm_lag.msky130_fd_pr__nfet_01v8^2 / source
 let gate_bias = (onoise_r.xchip.xcore.xrb_lag.rbody^2 + onoise_r.xchip.xcore.xrb_lag.rhead^2 + onoise_r.xchip.xcore.xrb_lead.rbody^2 + onoise_r.xchip.xcore.xrb_lead.rhead^2) / source
-let coils = (onoise_r.xchip.rlag^2 + onoise_r.xchip.rlead^2) / source
+let coils = (onoise_r.xchip.xcoils.rlag^2 + onoise_r.xchip.xcoils.rlead^2) / source
 echo "nf_lag_db = $&nf_db"
 echo "f_termination_lag = $&termination"
 echo "f_load_on_lag = $&load_on"
@@ -80,7 +80,7 @@ let load_on = (onoise_r.xchip.xcore.xrd_lead.rbody^2 + onoise_r.xchip.xcore.xrd_
 let load_off = (onoise_r.xchip.xcore.xrd_lag.rbody^2 + onoise_r.xchip.xcore.xrd_lag.rhead^2) / source
 let device = onoise.m.xchip.xcore.xm_lead.msky130_fd_pr__nfet_01v8^2 / source
 let gate_bias = (onoise_r.xchip.xcore.xrb_lag.rbody^2 + onoise_r.xchip.xcore.xrb_lag.rhead^2 + onoise_r.xchip.xcore.xrb_lead.rbody^2 + onoise_r.xchip.xcore.xrb_lead.rhead^2) / source
-let coils = (onoise_r.xchip.rlag^2 + onoise_r.xchip.rlead^2) / source
+let coils = (onoise_r.xchip.xcoils.rlag^2 + onoise_r.xchip.xcoils.rlead^2) / source
 echo "nf_lead_db = $&nf_db"
 echo "f_termination_lead = $&termination"
 echo "f_load_on_lead = $&load_on"

@@ -1,4 +1,5 @@
 * GWAPS bias reference start-up from a supply ramp
+.include $ROOT/cells/gwaps.sp
 
 .param tramp=0.2u
 
@@ -18,11 +19,8 @@ xdet rf_out ib_det vdet vref vdd 0 detector
 xcmp vdet vref az latch ib_cmp decision vdd 0 comparator
 cdecision decision 0 5f
 
-* coils as on the top level
-llag lag_a lag_coil 5.328n
-rlag lag_coil lag_b 8.034
-llead lead_m lead_coil 8.916n
-rlead lead_coil 0 13.445
+* the top level's coils, which here only close the DC paths
+xcoils lag_a lag_b lead_m 0 coils
 
 * ports
 rin rf_in 0 50

@@ -1,12 +1,18 @@
 * GWAPS top level
-.subckt gwaps rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ half az latch decision vdd vss
 
-* coils, Q = 10 at 2.4 GHz
+* Coils, Q = 10 at 2.4 GHz. They are lumped models outside the core, and the core's
+* benches place this same subcircuit.
+.subckt coils lag_a lag_b lead_m vss
 llag lag_a lag_coil 5.328n
 rlag lag_coil lag_b 8.034
 llead lead_m lead_coil 8.916n
 rlead lead_coil vss 13.445
+.ends coils
+
+.subckt gwaps rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ half az latch decision vdd vss
+
+xcoils lag_a lag_b lead_m vss coils
 
 * supply decoupling
 * The on amplifier's RF current returns through vdd, and the off path's drain load

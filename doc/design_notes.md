@@ -1,7 +1,9 @@
 # Design notes
 
 Each failure met while designing GWAPS is kept here with its cause and its fix, newest last
-within each block.
+within each block. Figures of a failed version come from scratch runs of that version, which
+are not kept. Figures of the design as it stands come from the project's benches at tt
+(`signoff sim signoff/gwaps.toml BENCH --corner tt --samples 0`) unless another run is named.
 
 ## Core and top level
 
