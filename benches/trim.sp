@@ -4,8 +4,7 @@
 
 * supply through the package
 vsup supply 0 {vdd}
-rpkg supply package 0.2
-lpkg package vdd 1n
+xpackage supply 0 vdd vss package
 
 * thermometer lines at the trial code, through the buffers' resistance
 vt0 t0_src 0 {code > 0 ? vdd : 0}
@@ -57,7 +56,7 @@ vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .include $ROOT/cells/gwaps.sp
-xtop rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half az latch decision vdd 0 gwaps
+xtop rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half az latch decision vdd vss gwaps
 
 .control
 set num_threads=1

@@ -9,6 +9,17 @@ llead lead_m lead_coil 8.916n
 rlead lead_coil vss 13.445
 .ends coils
 
+* Package
+* One model for every bench. The supply comes in through 0.2 ohm and 1 nH. The ground is an
+* exposed pad with many downbonds, about 45 pH, which the datasheet asks for: the output
+* current returns through it with a phase that differs by 90 degrees between the states, so
+* more ground inductance unbalances the two gains.
+.subckt package supply board vdd vss
+rsup supply supply_bond 0.2
+lsup supply_bond vdd 1n
+lgnd vss board 45p
+.ends package
+
 .subckt gwaps rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + half az latch decision vdd vss
 
@@ -24,9 +35,11 @@ xcdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcdec4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * blocks
-xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vdd vss core
+xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss core
 xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
-xdac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half ib_lead vdd vss trim_dac
+xdac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf ib_lead vdd vss trim_dac
 xdet rf_out ib_det vdet vref vdd vss detector
 xcmp vdet vref az latch ib_cmp decision vdd vss comparator
 
