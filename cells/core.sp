@@ -31,7 +31,7 @@ xrd_lag5 vdd lag_a vss sky130_fd_pr__res_high_po_5p73 l=9.22
 * stays at one current density. A step is then a ratio of finger counts.
 xcc_lead gate_lead rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrb_lead gate_lead bias_lead vss sky130_fd_pr__res_high_po_1p41 l=3.14
-xm_lead mid_lead gate_lead vss vss sky130_fd_pr__nfet_01v8 w=285.6 l=0.15 nf=340 ad=41.412 as=41.6556 pd=98.6 ps=100.86   ; 340 fingers
+xm_lead mid_lead gate_lead vss vss sky130_fd_pr__nfet_01v8 w=286.44 l=0.15 nf=341 ad=41.6556 as=41.6556 pd=99.18 ps=100.86   ; 341 fingers
 xmc_lead drain_lead vcas mid_lead vss sky130_fd_pr__nfet_01v8 w=142.8 l=0.15 nf=170 ad=20.706 as=20.9496 pd=49.3 ps=51.56
 xrd_lead0 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
 xrd_lead1 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
@@ -46,7 +46,7 @@ xrd_lead5 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
 xm_lead0 mid_lead0 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 nf=9 ad=1.218 as=1.218 pd=2.9 ps=4.58
 xmc_lead0 drain_lead cg0 mid_lead0 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=5 ad=0.7308 as=0.7308 pd=1.74 ps=3.42
 xccg0 cg0 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF holds the cascode gate at RF ground behind its switch
-xm_lead1 mid_lead1 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=10 ad=1.218 as=1.4616 pd=2.9 ps=5.16
+xm_lead1 mid_lead1 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 nf=9 ad=1.218 as=1.218 pd=2.9 ps=4.58
 xmc_lead1 drain_lead cg1 mid_lead1 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=5 ad=0.7308 as=0.7308 pd=1.74 ps=3.42
 xccg1 cg1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xm_lead2 mid_lead2 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=10 ad=1.218 as=1.4616 pd=2.9 ps=5.16
@@ -70,23 +70,23 @@ xccg7 cg7 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xm_lead8 mid_lead8 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74
 xmc_lead8 drain_lead cg8 mid_lead8 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
 xccg8 cg8 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xm_lead9 mid_lead9 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=13 ad=1.7052 as=1.7052 pd=4.06 ps=5.74
-xmc_lead9 drain_lead cg9 mid_lead9 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
+xm_lead9 mid_lead9 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74
+xmc_lead9 drain_lead cg9 mid_lead9 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
 xccg9 cg9 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xm_lead10 mid_lead10 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=13 ad=1.7052 as=1.7052 pd=4.06 ps=5.74
-xmc_lead10 drain_lead cg10 mid_lead10 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
+xm_lead10 mid_lead10 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74
+xmc_lead10 drain_lead cg10 mid_lead10 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
 xccg10 cg10 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xm_lead11 mid_lead11 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 nf=14 ad=1.7052 as=1.9488 pd=4.06 ps=6.32
+xm_lead11 mid_lead11 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=13 ad=1.7052 as=1.7052 pd=4.06 ps=5.74
 xmc_lead11 drain_lead cg11 mid_lead11 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
 xccg11 cg11 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xm_lead12 mid_lead12 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 nf=14 ad=1.7052 as=1.9488 pd=4.06 ps=6.32
+xm_lead12 mid_lead12 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=13 ad=1.7052 as=1.7052 pd=4.06 ps=5.74
 xmc_lead12 drain_lead cg12 mid_lead12 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
 xccg12 cg12 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xm_lead13 mid_lead13 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 nf=14 ad=1.7052 as=1.9488 pd=4.06 ps=6.32
 xmc_lead13 drain_lead cg13 mid_lead13 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
 xccg13 cg13 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xm_lead14 mid_lead14 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=15 ad=1.9488 as=1.9488 pd=4.64 ps=6.32
-xmc_lead14 drain_lead cg14 mid_lead14 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=8 ad=0.9744 as=1.218 pd=2.32 ps=4.58
+xm_lead14 mid_lead14 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 nf=14 ad=1.7052 as=1.9488 pd=4.06 ps=6.32
+xmc_lead14 drain_lead cg14 mid_lead14 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
 xccg14 cg14 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xm_leadh mid_leadh gate_lead vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0   ; half slice, on after ready
 xmc_leadh drain_lead cghalf mid_leadh vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=3 ad=0.4872 as=0.4872 pd=1.16 ps=2.84
@@ -102,8 +102,8 @@ xmrc_lead ib_lead vcas rep_lead vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12
 * Two lvt diodes in weak inversion follow the threshold, which cancels the fall of their
 * current at low supply, so the input devices keep 0.3 V across them at every corner.
 xrcas vdd vcas vss sky130_fd_pr__res_high_po_0p69 l=54.87   ; 26 kohm, about 25 uA
-xmcas vcas vcas cas_x vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; wide, so near threshold
-xmcas2 cas_x cas_x vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmcas vcas vcas cas_x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so near threshold
+xmcas2 cas_x cas_x vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40             ; 3.2 pF, cascode gates at RF ground
 
 * bias switches
