@@ -123,13 +123,13 @@ xmoff_lead bias_lead lead_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58
 * lag network, pi with the drain capacitance in its first leg
 * The DC block sits between lag_b and the junction rather than at the drain, so the
 * drain capacitance joins the first shunt leg with nothing in series.
-xc1_lag lag_a vss sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83      ; 0.20 pF, plus 0.18 pF of drain
-xc2_lag lag_b vss sky130_fd_pr__cap_mim_m3_1 w=8.59 l=8.59      ; 0.15 pF
-xcblk_lag rf_out lag_b sky130_fd_pr__cap_mim_m3_1 w=89.77 l=89.77   ; 16 pF DC block, bottom plate in the shunt leg
+xc1_lag lag_a vss sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64      ; 0.28 pF, with the drain's own 0.18 pF in the same leg
+xc2_lag lag_b vss sky130_fd_pr__cap_mim_m3_1 w=9.88 l=9.88      ; 0.20 pF
+xcblk_lag rf_out lag_b sky130_fd_pr__cap_mim_m3_1 w=60.28 l=60.28   ; 7.3 pF DC block, bottom plate in the shunt leg
 
 * lead network, high-pass T
-xc1_lead drain_lead lead_m sky130_fd_pr__cap_mim_m3_1 w=34.02 l=34.02   ; 2.34 pF
-xc2_lead rf_out lead_m sky130_fd_pr__cap_mim_m3_1 w=28.96 l=28.96       ; 1.69 pF, both bottom plates on the shunt coil's node
+xc1_lead drain_lead lead_m sky130_fd_pr__cap_mim_m3_1 w=31.74 l=31.74   ; 2.03 pF
+xc2_lead rf_out lead_m sky130_fd_pr__cap_mim_m3_1 w=39.74 l=39.74       ; 3.18 pF, both bottom plates on the shunt coil's node
 
 * junction at 0 V
 xrhold rf_out vss vss sky130_fd_pr__res_high_po_0p69 l=10.04   ; 5 kohm, 1% of the port

@@ -3,10 +3,10 @@
 * Coils, Q = 10 at 2.4 GHz. They are lumped models outside the core, and the core's
 * benches place this same subcircuit.
 .subckt coils lag_a lag_b lead_m vss
-llag lag_a lag_coil 5.328n
-rlag lag_coil lag_b 8.034
-llead lead_m lead_coil 8.916n
-rlead lead_coil vss 13.445
+llag lag_a lag_coil 6.558n
+rlag lag_coil lag_b 9.889
+llead lead_m lead_coil 10.353n
+rlead lead_coil vss 15.612
 .ends coils
 
 * Package
