@@ -74,6 +74,15 @@ while code_now < 16
 end
 setplot const
 
+* supply power of the whole chip in the lead state at the top code, the most it can draw
+let power_code15 = 0
+alterparam code = 15
+reset
+op
+let const.power_code15 = -i(vsup) * v(supply) * 1e3
+setplot const
+echo "power_code15_mw = $&power_code15"
+
 let trim_up = s21_db[15] - s21_db[8]
 let trim_down = s21_db[8] - s21_db[0]
 let step_max = 0

@@ -14,10 +14,10 @@ rlead lead_coil vss 15.612
 * exposed pad with many downbonds, about 45 pH, which the datasheet asks for: the output
 * current returns through it with a phase that differs by 90 degrees between the states, so
 * more ground inductance unbalances the two gains.
-.subckt package supply board vdd vss
+.subckt package supply board vdd vss ground=45p
 rsup supply supply_bond 0.2
 lsup supply_bond vdd 1n
-lgnd vss board 45p
+lgnd vss board {ground}
 .ends package
 
 .subckt gwaps rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
