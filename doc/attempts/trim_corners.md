@@ -27,3 +27,47 @@ steps at all three corners, and at fast_hot the top codes sit past the gain peak
 Two ways out remain for the next attempt. Either the core keeps its gain slope up to about
 1.6 times the fast_hot code-8 current, or the amplifier's current is held to a few percent over
 corners while S21 stays above -2 dB at fast_hot.
+
+## Attempt 2: constant-density slices, switched at their cascode gates
+
+The lead amplifier is now a base of 341 fingers plus 15 trim slices and a half slice, every
+finger 0.84 um wide (the middle of one model bin) in both amplifiers and both replicas. Each
+slice has its own cascode, and the trim DAC switches that cascode's gate between vcas and
+ground, so an off slice carries no current. The lead replica runs at a fixed 250 uA, the same
+as the lag replica, so the on-slices run at one current density at every code and a step is a
+ratio of finger counts. It no longer depends on the reference's absolute current.
+
+The slice sizes came from an integer search. The first set aimed at 3.0% of the width already
+on per step and was checked with the trim bench:
+
+| Run | trim_up_db | trim_down_db | trim_step_max_db |
+|---|---|---|---|
+| `signoff sim signoff/gwaps.toml trim --corner tt --samples 0` | 1.626 | 1.763 | 0.239 |
+| `... trim --corner slow_cold --samples 0` | 1.648 | 1.762 | 0.243 |
+| `... trim --corner fast_hot --samples 0` | 1.536 | 1.711 | 0.229 |
+
+Every corner passed, but ten samples at tt (`signoff sim signoff/gwaps.toml trim --corner tt`)
+reached 0.253 dB at sample 7. A step's sigma is about 0.0065 dB there, and the nominal
+0.239 dB left less than two sigmas. fast_hot's gain per unit of ln(width) was 7% below
+slow_cold's, which left no room to shrink the steps, and the input devices had only 0.22 V
+across them at fast_hot.
+
+## Attempt 3: a higher cascode bias and smaller up steps
+
+The two lvt diodes that set vcas were narrowed from 20 um to 4 um. vcas rose by 0.13 to
+0.23 V, and the input devices now keep 0.41 to 0.42 V at every corner. The gain slope at
+fast_hot came within 3% of slow_cold's, so the up steps could shrink to about 2.8% of the
+width already on. The slices are 9, 9, 10, 10, 10, 11, 11, 11, 12, 12, 12, 13, 13, 14 and 14
+fingers with a half slice of 6. After the networks were solved again for the new loading:
+
+| Run | trim_up_db | trim_down_db | trim_step_max_db | power_code15_mw |
+|---|---|---|---|---|
+| `signoff sim signoff/gwaps.toml trim --corner tt --samples 0` | 1.562 | 1.750 | 0.229 | 11.38 |
+| `... trim --corner slow_cold --samples 0` | 1.573 | 1.742 | 0.232 | 7.11 |
+| `... trim --corner fast_hot --samples 0` | 1.534 | 1.740 | 0.227 | 18.27 |
+
+Ten samples at tt (`signoff sim signoff/gwaps.toml trim --corner tt`) gave steps of 0.231 to
+0.239 dB, trim_up of 1.539 to 1.582 dB and trim_down of 1.716 to 1.768 dB, so every trim row
+is met. The tightest figure is trim_up at fast_hot, 2.3% above its limit. A further gain in
+margin would need finer slices, and so narrower fingers, because a whole finger is about 8% of
+a slice.
