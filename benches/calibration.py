@@ -20,7 +20,15 @@ TONE_DBM = -15.0
 SUPPLY_MIN = 1.62
 RAMP_S = 100e-9
 CLOCK_S = 40e-9
+
+# Time steps
+# The trapezoidal rule runs the circuit's reactances fast by a step-dependent amount (2.418 GHz
+# at 20 ps, 2.521 GHz at 50 ps). The search only compares gains, which a 50 ps step moves by about
+# 0.02 dB, but the phase step would read 1.75 degrees high. So the run takes 50 ps at most, and
+# a grid of breakpoints forces 20 ps or less from 5 ns ahead of each measurement window.
+COARSE_STEP_S = 50e-12
 STEP_S = 20e-12
+FINE_LEAD_S = 5e-9
 
 # After ready the state is lag; sel_lead then moves it to lead. Each window holds 96 cycles of
 # the tone and starts 50 ns after the last change, which is five gate time constants.
@@ -43,23 +51,41 @@ def source_amplitude():
 
 
 def chip(vdd, supply):
-    """The circuit shared by both decks, with identical device order, so one mismatch draw."""
+    """The circuit shared by both decks, with identical device order, so one mismatch draw.
+
+    Every bench source refers to node 0, the board's ground, and the chip's vss sits behind the
+    package's ground inductance.
+    """
     t_ports = " ".join(THERMOMETER)
     d_ports = " ".join(f"d_{name}" for name in LOGIC_OUT)
     return f"""
 .include {TOP}
 .include {IO}
 
-* supply through the package
+* supply and ground through the package
 vsup vsrc 0 {supply}
-rpkg vsrc vpkg 0.2
-lpkg vpkg vdd 1n
+xpackage vsrc 0 vdd vss package
 
-xchip rf_in rf_out lag_on lead_on {t_ports} half az latch decision vdd 0 gwaps
+xchip rf_in rf_out lag_on lead_on {t_ports} half az latch decision vdd vss gwaps
 xio clk rst_n sel_lead decision d_clk d_rst_n d_sel_lead d_decision {d_ports}
-+ lag_on lead_on {t_ports} half az latch ready vdd 0 cal_sar_io
++ lag_on lead_on {t_ports} half az latch ready vdd vss cal_sar_io
 cready ready 0 100f
 """
+
+
+def fine_grid():
+    """Breakpoints every STEP_S from FINE_LEAD_S ahead of each window to its end."""
+    times = []
+    for start, stop in (LAG_WINDOW, LEAD_WINDOW):
+        count = round((stop - start + FINE_LEAD_S) / STEP_S)
+        times += [start - FINE_LEAD_S + k * STEP_S for k in range(count + 1)]
+    return times
+
+
+def grid_lines():
+    """fine_grid() as the continuation lines of a PWL source at 0 V."""
+    points = [f"{time:.5e} 0" for time in fine_grid()]
+    return "\n".join("+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8))
 
 
 def tran_deck(header, netlist, vdd, data):
@@ -80,6 +106,13 @@ rrst rst_src rst_n 1k
 vsel sel_src 0 pwl(0 0 {SELECT_AT_S} 0 {SELECT_AT_S + 1e-9} {vdd})
 rsel sel_src sel_lead 1k
 
+* step grid
+* Every corner of a PWL source is a breakpoint, so this flat one holds the step to STEP_S over
+* the windows and drives nothing.
+vgrid grid 0 pwl(0 0
+{grid_lines()})
+rgrid grid 0 1k
+
 * logic
 * One threshold, because ivlng takes an unknown input between two thresholds as an extra
 * clock edge.
@@ -93,7 +126,7 @@ abridge_out [{" ".join(f"q_{n}" for n in LOGIC_OUT)}] [{d_ports}] from_logic
 .save {" ".join(TRAN_VECTORS)} {" ".join(f"v({n})" for n in THERMOMETER)}
 .control
 set num_threads=1
-tran {STEP_S} {STOP_S} 0 {STEP_S}
+tran {STEP_S} {STOP_S} 0 {COARSE_STEP_S}
 set wr_singlescale
 wrdata {data} {" ".join(TRAN_VECTORS)}
 {"".join(f"meas tran {n}_end find v({n}) at={LEAD_WINDOW[1]}{chr(10)}" for n in THERMOMETER)}
@@ -143,8 +176,9 @@ def run_ngspice(deck_path, log_path):
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
                                 stderr=subprocess.STDOUT, cwd=deck_path.parent, timeout=3600)
     text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "no such vector" in text:
-        raise RuntimeError(f"ngspice failed on {deck_path}, see {log_path}")
+    failed = measure.log_failures(text)
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed on {deck_path} ({failed[:1]}), see {log_path}")
     return text
 
 
@@ -193,17 +227,20 @@ def main():
 
     after = t > cross
     leads = measure.az_lead_times(t[after], az[after], lag_on[after], lead_on[after], vdd / 2)
-    print(f"az_lead_ns = {min(leads) * 1e9:.3f}")
+    print(f"az_lead_ns = {measure.worst_of(leads, min) * 1e9:.3f}")
 
     phasors = {}
     powers = {}
     for state, window in (("lag", LAG_WINDOW), ("lead", LEAD_WINDOW)):
+        step = measure.largest_step(t, *window)
+        if step > STEP_S * (1 + 1e-6):
+            raise RuntimeError(f"{state} window ran at a {step * 1e12:.1f} ps step")
         out = measure.tone_phasor(t, rf_out, TONE_HZ, *window)
         reference = measure.tone_phasor(t, rf_src, TONE_HZ, *window)
         phasors[state] = out / reference
         powers[state] = measure.window_mean(t, vsrc * -isup, *window)
     print(f"phase_step_deg = {measure.phase_step_deg(phasors['lead'], phasors['lag']):.3f}")
-    print(f"power_mw = {max(powers.values()) * 1e3:.3f}")
+    print(f"power_mw = {measure.worst_of(powers.values(), max) * 1e3:.3f}")
     lead_bias_tran = measure.window_mean(t, ib_lead, *LEAD_WINDOW)
 
     # S-parameters, held code and code 8 before calibration

@@ -4,7 +4,8 @@
 .param lag_level=1
 .param lead_level={1 - lag_level}
 
-vsup vdd 0 {vdd}
+vsup supply 0 {vdd}
+xpackage supply 0 vdd vss package
 
 * controls through a driver's resistance, code 8 with the half step off
 vlag lag_src 0 {lag_level * vdd}
@@ -30,7 +31,7 @@ rt14 t14 0 1k
 rhalf half 0 1k
 raz az 0 1k
 rlatch latch 0 1k
-cdecision decision 0 5f
+cdecision decision vss 5f
 
 * tone from 50 ohm, stepped through ten levels of nine cycles each
 * Levels are -30 -20 -16 -13 -11 -9 -7 -5 -3 -1 dBm available; the first one also covers
@@ -44,7 +45,7 @@ rsource tone rf_in 50
 rload rf_out 0 50
 
 xchip rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ half az latch decision vdd 0 gwaps
++ half az latch decision vdd vss gwaps
 
 .save v(rf_out)
 

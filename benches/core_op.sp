@@ -5,7 +5,8 @@
 
 * supplies
 * The replica currents come from their own source, so i(vsup) holds only the core's draw.
-vsup vdd 0 {vdd}
+vsup supply 0 {vdd}
+xpackage supply 0 vdd vss package
 vbias vbias 0 {vdd}
 ilag vbias ib_lag {250u + ib_step}
 ilead vbias ib_lead {250u + ib_step}
@@ -19,9 +20,28 @@ rlead lead_src lead_on 1k
 * ports and the top level's coils
 rin rf_in 0 50
 rout rf_out 0 50
-xcoils lag_a lag_b lead_m 0 coils
+xcoils lag_a lag_b lead_m vss coils
 
-xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vdd 0 core
+* trim code 8 with the half step off, the cascode gates through the switches' resistance
+rcg0 vcas cg0 2k
+rcg1 vcas cg1 2k
+rcg2 vcas cg2 2k
+rcg3 vcas cg3 2k
+rcg4 vcas cg4 2k
+rcg5 vcas cg5 2k
+rcg6 vcas cg6 2k
+rcg7 vcas cg7 2k
+rcg8 cg8 vss 2k
+rcg9 cg9 vss 2k
+rcg10 cg10 vss 2k
+rcg11 cg11 vss 2k
+rcg12 cg12 vss 2k
+rcg13 cg13 vss 2k
+rcg14 cg14 vss 2k
+rcghalf cghalf vss 2k
+
+xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss core
 
 .control
 set num_threads=1
@@ -42,7 +62,7 @@ reset
 op
 let id_lag_ma = (-i(vsup) - $idle) * 1e3
 echo "id_lag_ma = $&id_lag_ma"
-echo "vcas_v = $&v(xcore.vcas)"
+echo "vcas_v = $&v(vcas)"
 echo "vmid_lag_v = $&v(xcore.mid_lag)"
 echo "vdrain_lag_v = $&v(lag_a)"
 alterparam ib_step=5u

@@ -11,6 +11,13 @@ class MeasureError(ValueError):
 
 # ngspice output
 
+def log_failures(text):
+    """Lines of an ngspice log that show a failed analysis, measure or vector."""
+    return [line for line in text.splitlines()
+            if line.lstrip().lower().startswith("error") or "aborted" in line
+            or "no such vector" in line or "is not available" in line]
+
+
 def read_wrdata(path, columns, single_scale=False):
     """Read a wrdata file of `columns` vectors.
 
@@ -58,6 +65,15 @@ def read_wrdata(path, columns, single_scale=False):
 
 
 # waveforms
+
+def largest_step(t, start, stop):
+    """Longest time step that ends inside start..stop."""
+    t = np.asarray(t, float)
+    inside = (t[1:] > start) & (t[1:] <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no time point in {start}..{stop}")
+    return float(np.max(np.diff(t)[inside]))
+
 
 def crossing_time(t, v, level, rising=True, after=0.0):
     """First time after `after` at which v crosses `level` in the given direction."""
@@ -173,6 +189,22 @@ def az_lead_times(t, az, lag_on, lead_on, level):
     return leads
 
 
+# picking a worst
+
+def worst_of(values, worst):
+    """The worst of several figures, where `worst` is min or max.
+
+    A value that is not finite raises, because min and max would pass it or not depending on
+    where it stands in the list.
+    """
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no figures to pick from")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"a figure is not finite: {values}")
+    return worst(values)
+
+
 # S-parameters
 
 def db(value):
@@ -195,4 +227,4 @@ def band_worst(sweeps, worst):
     """Worst of several sweeps in dB: `worst` is min or max."""
     if not sweeps:
         raise MeasureError("no sweep to judge")
-    return float(worst(worst(db(sweep)) for sweep in sweeps))
+    return worst_of([worst_of(db(sweep), worst) for sweep in sweeps], worst)

@@ -4,7 +4,8 @@
 .param lag_level=1
 .param lead_level={1 - lag_level}
 
-vsup vdd 0 {vdd}
+vsup supply 0 {vdd}
+xpackage supply 0 vdd vss package
 
 * controls through a driver's resistance, code 8 with the half step off
 vlag lag_src 0 {lag_level * vdd}
@@ -30,7 +31,7 @@ rt14 t14 0 1k
 rhalf half 0 1k
 raz az 0 1k
 rlatch latch 0 1k
-cdecision decision 0 5f
+cdecision decision vss 5f
 
 * 50 ohm source at 290 K and a noiseless 50 ohm load
 * The row runs at 27 C alone, so a shift of -10.15 K puts the source at 290 K. Under
@@ -40,7 +41,7 @@ rsource tone rf_in 50 dtemp=-10.15
 rload rf_out 0 50 noisy=0
 
 xchip rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ half az latch decision vdd 0 gwaps
++ half az latch decision vdd vss gwaps
 
 .control
 set num_threads=1
@@ -48,52 +49,59 @@ option sparse
 
 * Each part's output noise power over the source's gives its share of F - 1. The
 * spectrum of each run is the current plot right after it.
-* lag state
-alterparam lag_level=1
-reset
-noise v(rf_out) vsource lin 1 2.4g 2.4g 1
-let source = onoise_rsource^2
-let nf_db = 10 * log10(onoise_spectrum^2 / source)
-let termination = (onoise_r.xchip.xcore.xrterm.rbody^2 + onoise_r.xchip.xcore.xrterm.rhead^2) / source
-let load_on = (onoise_r.xchip.xcore.xrd_lag.rbody^2 + onoise_r.xchip.xcore.xrd_lag.rhead^2) / source
-let load_off = (onoise_r.xchip.xcore.xrd_lead.rbody^2 + onoise_r.xchip.xcore.xrd_lead.rhead^2) / source
-let device = onoise.m.xchip.xcore.xm_lag.msky130_fd_pr__nfet_01v8^2 / source
-let gate_bias = (onoise_r.xchip.xcore.xrb_lag.rbody^2 + onoise_r.xchip.xcore.xrb_lag.rhead^2 + onoise_r.xchip.xcore.xrb_lead.rbody^2 + onoise_r.xchip.xcore.xrb_lead.rhead^2) / source
-let coils = (onoise_r.xchip.xcoils.rlag^2 + onoise_r.xchip.xcoils.rlead^2) / source
-echo "nf_lag_db = $&nf_db"
-echo "f_termination_lag = $&termination"
-echo "f_load_on_lag = $&load_on"
-echo "f_load_off_lag = $&load_off"
-echo "f_device_lag = $&device"
-echo "f_gate_bias_lag = $&gate_bias"
-echo "f_coils_lag = $&coils"
-set nf_lag = "$&nf_db"
+let nf_max_db = -1000
+foreach lag_on 1 0
+  alterparam lag_level=$lag_on
+  if $lag_on = 1
+    set state = lag
+    set other = lead
+  else
+    set state = lead
+    set other = lag
+  end
+  reset
+  noise v(rf_out) vsource lin 1 2.4g 2.4g 1
+  let source = onoise_rsource^2
+  let nf_db = 10 * log10(onoise_spectrum^2 / source)
 
-* lead state
-alterparam lag_level=0
-reset
-noise v(rf_out) vsource lin 1 2.4g 2.4g 1
-let source = onoise_rsource^2
-let nf_db = 10 * log10(onoise_spectrum^2 / source)
-let termination = (onoise_r.xchip.xcore.xrterm.rbody^2 + onoise_r.xchip.xcore.xrterm.rhead^2) / source
-let load_on = (onoise_r.xchip.xcore.xrd_lead.rbody^2 + onoise_r.xchip.xcore.xrd_lead.rhead^2) / source
-let load_off = (onoise_r.xchip.xcore.xrd_lag.rbody^2 + onoise_r.xchip.xcore.xrd_lag.rhead^2) / source
-let device = onoise.m.xchip.xcore.xm_lead.msky130_fd_pr__nfet_01v8^2 / source
-let gate_bias = (onoise_r.xchip.xcore.xrb_lag.rbody^2 + onoise_r.xchip.xcore.xrb_lag.rhead^2 + onoise_r.xchip.xcore.xrb_lead.rbody^2 + onoise_r.xchip.xcore.xrb_lead.rhead^2) / source
-let coils = (onoise_r.xchip.xcoils.rlag^2 + onoise_r.xchip.xcoils.rlead^2) / source
-echo "nf_lead_db = $&nf_db"
-echo "f_termination_lead = $&termination"
-echo "f_load_on_lead = $&load_on"
-echo "f_load_off_lead = $&load_off"
-echo "f_device_lead = $&device"
-echo "f_gate_bias_lead = $&gate_bias"
-echo "f_coils_lead = $&coils"
-set nf_lead = "$&nf_db"
+  * resistors of six strips, each a head and a body
+  let termination = 0
+  let load_on = 0
+  let load_off = 0
+  foreach strip 0 1 2 3 4 5
+    let termination = termination + onoise_r.xchip.xcore.xrterm{$strip}.x0.rbody^2 + onoise_r.xchip.xcore.xrterm{$strip}.x0.rhead^2
+    let load_on = load_on + onoise_r.xchip.xcore.xrd_{$state}{$strip}.x0.rbody^2 + onoise_r.xchip.xcore.xrd_{$state}{$strip}.x0.rhead^2
+    let load_off = load_off + onoise_r.xchip.xcore.xrd_{$other}{$strip}.x0.rbody^2 + onoise_r.xchip.xcore.xrd_{$other}{$strip}.x0.rhead^2
+  end
 
-let nf_max_db = $nf_lag
-if $nf_lead > $nf_lag
-  let nf_max_db = $nf_lead
+  * input devices, in the lead state the base and the eight slices on at code 8
+  let device = onoise.m.xchip.xcore.xm_{$state}.msky130_fd_pr__nfet_01v8^2
+  if $lag_on = 0
+    foreach slice 0 1 2 3 4 5 6 7
+      let device = device + onoise.m.xchip.xcore.xm_lead{$slice}.msky130_fd_pr__nfet_01v8^2
+    end
+  end
+
+  let gate_bias = onoise_r.xchip.xcore.xrb_lag.x0.rbody^2 + onoise_r.xchip.xcore.xrb_lag.x0.rhead^2
+  let gate_bias = gate_bias + onoise_r.xchip.xcore.xrb_lead.x0.rbody^2 + onoise_r.xchip.xcore.xrb_lead.x0.rhead^2
+  let coils = onoise_r.xchip.xcoils.rlag^2 + onoise_r.xchip.xcoils.rlead^2
+  let termination = termination / source
+  let load_on = load_on / source
+  let load_off = load_off / source
+  let device = device / source
+  let gate_bias = gate_bias / source
+  let coils = coils / source
+  echo "nf_{$state}_db = $&nf_db"
+  echo "f_termination_{$state} = $&termination"
+  echo "f_load_on_{$state} = $&load_on"
+  echo "f_load_off_{$state} = $&load_off"
+  echo "f_device_{$state} = $&device"
+  echo "f_gate_bias_{$state} = $&gate_bias"
+  echo "f_coils_{$state} = $&coils"
+  if nf_db > const.nf_max_db
+    let const.nf_max_db = nf_db
+  end
 end
-echo "nf_max_db = $&nf_max_db"
+echo "nf_max_db = $&const.nf_max_db"
 .endc
 .end

@@ -6,30 +6,31 @@
 * supply: ideal ramp from 0 V, package, on-die decoupling
 * The op below uses the DC value, the transients the ramp.
 vsup supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-rpkg supply package 1
-lpkg package vdd 1n
-xcdec vdd 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+xpackage supply 0 vdd vss package
+xcdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 
 * reference with every block it feeds
-xbias ib_lag ib_dac ib_det ib_cmp vdd 0 bias_ref
+xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
 vlag ib_lag lag_load 0
-xcore rf_in rf_out lag_a lag_b lead_m lag_load ib_lead lag_on lead_on vdd 0 core
-xdac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half ib_lead vdd 0 trim_dac
-xdet rf_out ib_det vdet vref vdd 0 detector
-xcmp vdet vref az latch ib_cmp decision vdd 0 comparator
-cdecision decision 0 5f
+xcore rf_in rf_out lag_a lag_b lead_m lag_load ib_lead lag_on lead_on vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss core
+xdac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf ib_lead vdd vss trim_dac
+xdet rf_out ib_det vdet vref vdd vss detector
+xcmp vdet vref az latch ib_cmp decision vdd vss comparator
+cdecision decision vss 5f
 
 * the top level's coils, which here only close the DC paths
-xcoils lag_a lag_b lead_m 0 coils
+xcoils lag_a lag_b lead_m vss coils
 
 * ports
 rin rf_in 0 50
 rout rf_out 0 50
 
 * logic held in reset: lag state, trial code 8, half-step cell off
-* The logic runs on the same supply, so its high lines follow the die's vdd.
+* The logic runs on the same supply, so its lines follow the die's rails.
 rlag_on vdd lag_on 1k
-rlead_on lead_on 0 1k
+rlead_on lead_on vss 1k
 rt0 vdd t0 1k
 rt1 vdd t1 1k
 rt2 vdd t2 1k
@@ -38,16 +39,16 @@ rt4 vdd t4 1k
 rt5 vdd t5 1k
 rt6 vdd t6 1k
 rt7 vdd t7 1k
-rt8 t8 0 1k
-rt9 t9 0 1k
-rt10 t10 0 1k
-rt11 t11 0 1k
-rt12 t12 0 1k
-rt13 t13 0 1k
-rt14 t14 0 1k
-rhalf half 0 1k
-raz az 0 1k
-rlatch latch 0 1k
+rt8 t8 vss 1k
+rt9 t9 vss 1k
+rt10 t10 vss 1k
+rt11 t11 vss 1k
+rt12 t12 vss 1k
+rt13 t13 vss 1k
+rt14 t14 vss 1k
+rhalf half vss 1k
+raz az vss 1k
+rlatch latch vss 1k
 
 * Guide the operating point to the started state, so that a reference which never starts
 * in the transients is caught by its final current.

@@ -100,16 +100,15 @@ xmrc_lead ib_lead vcas rep_lead vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12
 
 * cascode gate bias
 * Two lvt diodes in weak inversion follow the threshold, which cancels the fall of their
-* current at low supply, so the input devices keep 0.3 V across them at every corner.
+* current at low supply, so the input devices keep 0.41 V across them at every corner.
 xrcas vdd vcas vss sky130_fd_pr__res_high_po_0p69 l=54.87   ; 26 kohm, about 25 uA
-xmcas vcas vcas cas_x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so near threshold
+xmcas vcas vcas cas_x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; narrow, which sets the input devices' Vds
 xmcas2 cas_x cas_x vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40             ; 3.2 pF, cascode gates at RF ground
 
 * bias switches
 * The on switch passes the replica's 0.85 V at slow_cold, where a plain nfet with its
-* body at vss is nearly off (50 kohm) and the gate took 230 ns to settle, so it is an
-* lvt transmission gate.
+* body at vss is nearly off, so it is an lvt transmission gate.
 xmpi_lag lag_off lag_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; minimum inverter
 xmni_lag lag_off lag_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmon_lag bias_lag lag_on ib_lag vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; with the pfet, 0.5 kohm at slow_cold
@@ -120,6 +119,7 @@ xmni_lead lead_off lead_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145
 xmon_lead bias_lead lead_on ib_lead vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmonp_lead bias_lead lead_off ib_lead vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmoff_lead bias_lead lead_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * lag network, pi with the drain capacitance in its first leg
 * The DC block sits between lag_b and the junction rather than at the drain, so the
 * drain capacitance joins the first shunt leg with nothing in series.

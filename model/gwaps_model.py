@@ -11,7 +11,7 @@ Q_COIL = 10.0
 BOLTZMANN = 1.380649e-23
 T_SOURCE = 290.0
 
-INPUT, LAG_DRAIN, LEAD_DRAIN, OUTPUT = range(4)
+INPUT, LAG_DRAIN, LEAD_DRAIN, OUTPUT, GROUND = range(5)
 
 
 # two-port sections
@@ -109,107 +109,106 @@ class LeadNetwork:
 
 
 @dataclass
-class GmLaw:
-    """ln(gm / gm_ref) = exponent x + curvature x^2, with x = ln(current / current_ref).
+class WidthLaw:
+    """gm = gm_ref (n / n_ref)^exponent, with n the input fingers that are on.
 
-    Velocity saturation bends the square-root law, so the exponent falls as the current rises.
+    Every finger of the lead amplifier runs at the replica's current density, so gm follows the
+    width and the exponent stays close to 1. What is left of it is the drain's IR drop and the
+    edge fingers' junctions.
     """
     gm_ref: float
-    current_ref: float
+    fingers_ref: float
     exponent: float
-    curvature: float = 0.0
 
     @classmethod
-    def fit(cls, currents, gms):
-        currents = np.asarray(currents, float)
+    def fit(cls, fingers, gms):
+        fingers = np.asarray(fingers, float)
         gms = np.asarray(gms, float)
-        if currents.size < 2 or np.any(currents <= 0) or np.any(gms <= 0):
-            raise ValueError("a gm law needs two or more positive points")
-        reference = float(np.exp(np.mean(np.log(currents))))
-        x = np.log(currents / reference)
-        if currents.size == 2:
-            exponent, offset = np.polyfit(x, np.log(gms), 1)
-            curvature = 0.0
-        else:
-            curvature, exponent, offset = np.polyfit(x, np.log(gms), 2)
-        return cls(float(np.exp(offset)), reference, float(exponent), float(curvature))
+        if fingers.size < 2 or np.any(fingers <= 0) or np.any(gms <= 0):
+            raise ValueError("a width law needs two or more positive points")
+        if np.ptp(fingers) == 0:
+            raise ValueError("a width law needs two or more widths")
+        reference = float(np.exp(np.mean(np.log(fingers))))
+        exponent, offset = np.polyfit(np.log(fingers / reference), np.log(gms), 1)
+        return cls(float(np.exp(offset)), reference, float(exponent))
 
-    def __call__(self, current):
-        x = np.log(current / self.current_ref)
-        return self.gm_ref * np.exp(self.exponent * x + self.curvature * x ** 2)
+    def __call__(self, fingers):
+        return self.gm_ref * (fingers / self.fingers_ref) ** self.exponent
 
 
 @dataclass
-class LeadBias:
-    """The lead amplifier against its current: gm from the law, the rest interpolated.
+class LeadAmplifier:
+    """The lead amplifier against the fingers that are on: gm from the law, the rest interpolated.
 
-    input_y is the admittance at rf_in with this amplifier on, which moves with its gate
-    capacitance.
+    An off slice keeps its input device on the gate and its cascode on the drain, so the gate
+    coupling divider, the input admittance and the drain's capacitance move with the code too.
+    input_y is the admittance at rf_in with this amplifier on.
     """
-    currents: np.ndarray
+    fingers: np.ndarray
     dividers: np.ndarray
     output_g: np.ndarray
     drain_c: np.ndarray
     input_y: np.ndarray
     reverse: np.ndarray
     load_g: float
-    law: GmLaw
+    law: WidthLaw
 
-    def _at(self, values, current):
-        order = np.argsort(self.currents)
-        x = np.asarray(self.currents, float)[order]
+    def _at(self, values, fingers):
+        order = np.argsort(self.fingers)
+        x = np.asarray(self.fingers, float)[order]
         values = np.asarray(values, complex)[order]
-        return complex(np.interp(current, x, values.real)
-                       + 1j * np.interp(current, x, values.imag))
+        return complex(np.interp(fingers, x, values.real)
+                       + 1j * np.interp(fingers, x, values.imag))
 
-    def amplifier(self, current):
-        return Amplifier(self.law(current), self._at(self.dividers, current), self.load_g,
-                         self._at(self.output_g, current).real,
-                         self._at(self.drain_c, current).real, self._at(self.reverse, current))
+    def amplifier(self, fingers):
+        return Amplifier(self.law(fingers), self._at(self.dividers, fingers), self.load_g,
+                         self._at(self.output_g, fingers).real,
+                         self._at(self.drain_c, fingers).real, self._at(self.reverse, fingers))
 
-    def input_admittance(self, current):
-        return self._at(self.input_y, current)
+    def input_admittance(self, fingers):
+        return self._at(self.input_y, fingers)
 
 
 @dataclass
 class Gwaps:
-    """Both states at one corner. dac_currents[code] is the lead amplifier's replica current.
+    """Both states at one corner. on_fingers[code] is the lead amplifier's input width in fingers.
 
-    Each state is one nodal solve at the input, the two drains and the junction. The on
-    amplifier is a current of gm times the gate coupling divider times the input voltage, every
-    drain sees R_D, its output conductance and its capacitance, and each network enters as the
-    Y-parameters of its ABCD cascade.
+    Each state is one nodal solve at the input, the two drains, the junction and the chip's
+    ground. The on amplifier is a current of gm times the gate coupling divider times the input
+    voltage, every drain sees R_D, its output conductance and its capacitance, and each network
+    enters as the Y-parameters of its ABCD cascade. Everything on the chip returns to the chip's
+    ground, which ground_l joins to the board's, where both ports return.
     """
     lag_input_y: complex
     lag_on: Amplifier
     lag_off: Amplifier
     lead_off: Amplifier
-    lead_bias: LeadBias
-    dac_currents: np.ndarray
+    lead: LeadAmplifier
+    on_fingers: np.ndarray
     lag_network: LagNetwork
     lead_network: LeadNetwork
     junction_y: complex
     gamma: float
+    ground_l: float = 0.0
 
     def amplifiers(self, state, code):
         if state == "lag":
             return self.lag_on, self.lead_off
         if state == "lead":
-            return self.lag_off, self.lead_bias.amplifier(self.dac_currents[code])
+            return self.lag_off, self.lead.amplifier(self.on_fingers[code])
         raise ValueError(f"unknown state {state!r}")
 
     def input_admittance(self, state, code):
         if state == "lag":
             return self.lag_input_y
-        return self.lead_bias.input_admittance(self.dac_currents[code])
+        return self.lead.input_admittance(self.on_fingers[code])
 
-    def nodal(self, state, code, frequency=F0):
-        """Admittance matrix of input, lag drain, lead drain and junction, both ports loaded."""
-        omega = 2 * math.pi * frequency
+    def chip(self, state, code, omega):
+        """Admittance matrix of the chip alone, every node against the chip's ground."""
         lag, lead = self.amplifiers(state, code)
         y = np.zeros((4, 4), dtype=complex)
-        y[INPUT, INPUT] = 1 / Z0 + self.input_admittance(state, code)
-        y[OUTPUT, OUTPUT] = 1 / Z0 + self.junction_y
+        y[INPUT, INPUT] = self.input_admittance(state, code)
+        y[OUTPUT, OUTPUT] = self.junction_y
         for node, amplifier, network in ((LAG_DRAIN, lag, self.lag_network),
                                          (LEAD_DRAIN, lead, self.lead_network)):
             y[node, node] += amplifier.drain_y(omega)
@@ -219,9 +218,31 @@ class Gwaps:
             y[np.ix_(pair, pair)] += abcd_to_y(network.abcd(omega))
         return y
 
+    def nodal(self, state, code, frequency=F0):
+        """The chip with its ground as a fifth node, both ports loaded against the board.
+
+        Rows and columns of the chip's matrix sum to zero once its ground is added, so the
+        amplifiers' currents return there. With no ground inductance the two grounds are one
+        and the matrix keeps four rows.
+        """
+        omega = 2 * math.pi * frequency
+        chip = self.chip(state, code, omega)
+        y = np.zeros((5, 5), dtype=complex)
+        y[:4, :4] = chip
+        y[:4, GROUND] = -chip.sum(axis=1)
+        y[GROUND, :4] = -chip.sum(axis=0)
+        y[GROUND, GROUND] = chip.sum()
+        y[INPUT, INPUT] += 1 / Z0
+        y[OUTPUT, OUTPUT] += 1 / Z0
+        if self.ground_l == 0:
+            return y[:4, :4]
+        y[GROUND, GROUND] += 1 / (1j * omega * self.ground_l)
+        return y
+
     def s21(self, state, code, frequency=F0):
         # The source is a current of V/Z0 into the input node, and S21 = 2 v_out / V.
-        transfer = np.linalg.solve(self.nodal(state, code, frequency), np.eye(4)[:, INPUT])
+        y = self.nodal(state, code, frequency)
+        transfer = np.linalg.solve(y, np.eye(len(y))[:, INPUT])
         return 2 * transfer[OUTPUT] / Z0
 
     def gain_db(self, state, code, frequency=F0):
@@ -235,7 +256,8 @@ class Gwaps:
         """Output noise of each group over that of the source, so F = 1 + their sum.
 
         The networks are passive, so their noise currents at the two ends have the correlation
-        4kT Re(Y) and need no inner nodes.
+        4kT Re(Y) and need no inner nodes. Every noise current of the chip returns to the chip's
+        ground, and the source's to the board's.
         """
         omega = 2 * math.pi * frequency
         lag, lead = self.amplifiers(state, code)
@@ -243,7 +265,11 @@ class Gwaps:
         on_node, off_node = (LAG_DRAIN, LEAD_DRAIN) if state == "lag" else (LEAD_DRAIN, LAG_DRAIN)
 
         # Row OUTPUT of the inverse: the output voltage per unit current into each node.
-        to_output = np.linalg.solve(self.nodal(state, code, frequency).T, np.eye(4)[:, OUTPUT])
+        y = self.nodal(state, code, frequency)
+        to_output = np.linalg.solve(y.T, np.eye(len(y))[:, OUTPUT])
+        to_board = to_output[:4]
+        if len(y) > GROUND:
+            to_output = to_output[:4] - to_output[GROUND]
         gain = np.abs(to_output) ** 2
         kt4 = 4 * BOLTZMANN * temperature
 
@@ -260,7 +286,7 @@ class Gwaps:
             + network_noise(LEAD_DRAIN, self.lead_network),
             "junction": kt4 * self.junction_y.real * gain[OUTPUT],
         }
-        source = 4 * BOLTZMANN * T_SOURCE / Z0 * gain[INPUT]
+        source = 4 * BOLTZMANN * T_SOURCE / Z0 * abs(to_board[INPUT]) ** 2
         return {name: value / source for name, value in parts.items()}
 
     def noise_figure_db(self, state, code, temperature, frequency=F0):
@@ -270,7 +296,7 @@ class Gwaps:
     def against_code(self, temperature, frequency=F0):
         """Differential phase, both gains and the lead state's noise figure for every code."""
         rows = []
-        for code in range(len(self.dac_currents)):
+        for code in range(len(self.on_fingers)):
             rows.append((code, self.differential_phase_deg(code, frequency),
                          self.gain_db("lag", code, frequency),
                          self.gain_db("lead", code, frequency),

@@ -20,10 +20,11 @@ import measure  # noqa: E402
 
 ROOT = Path.cwd()
 TOP = ROOT / "cells" / "gwaps.sp"
+CORE = ROOT / "cells" / "core.sp"
 
 CODES = (0, 8, 15)
-CODE_COUNT = 16
 THERMOMETER = [f"t{k}" for k in range(15)]
+CASCODE_GATES = [f"cg{k}" for k in range(15)] + ["cghalf"]
 STEP = 0.02
 FIT_POINTS = 9
 FIT_START, FIT_STOP = 2.0e9, 2.8e9
@@ -33,9 +34,16 @@ OMEGA = 2 * math.pi * model.F0
 PORTS = ("i", "a", "b", "m", "o")
 ROWS = PORTS + ("d",)
 
-# Passive parts of the top level, read from the netlist text. The coils and wire loads are plain
-# elements there, outside every block, so no block simulation can show them.
-TOP_ELEMENTS = ("llag", "rlag", "llead", "rlead", "cw_lag_a", "cw_lag_b", "cw_lead_m", "cw_rf_out")
+# Passive parts of the top level, read from the netlist text. The coils, wire loads and the
+# package's ground are plain elements there, outside every block, so no block simulation shows them.
+TOP_ELEMENTS = ("llag", "rlag", "llead", "rlead", "cw_lag_a", "cw_lag_b", "cw_lead_m", "cw_rf_out",
+                "lgnd")
+
+# lead amplifier's input devices: base, trim slices xm_lead0.. and the half slice
+LEAD_BASE = "xm_lead"
+LEAD_HALF = "xm_leadh"
+
+BIAS_NAMES = ("ib_lag", "ib_dac", "ib_lead", "ib_det", "ib_cmp")
 
 
 class BenchError(RuntimeError):
@@ -72,6 +80,34 @@ def element_values(text, names):
     return found
 
 
+def finger_counts(text, names):
+    """nf of each named transistor, which must appear exactly once."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields or fields[0].lower() not in names:
+            continue
+        name = fields[0].lower()
+        if name in found:
+            raise BenchError(f"{name} appears twice")
+        counts = [field[3:] for field in fields if field.lower().startswith("nf=")]
+        if len(counts) != 1 or not counts[0].isdigit() or int(counts[0]) < 1:
+            raise BenchError(f"{name} has no finger count")
+        found[name] = int(counts[0])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"not in the netlist: {', '.join(missing)}")
+    return found
+
+
+def on_fingers(text, slices=len(THERMOMETER)):
+    """Input fingers of the lead amplifier that are on at each code, half slice included."""
+    names = [f"{LEAD_BASE}{k}" for k in range(slices)]
+    counts = finger_counts(text, [LEAD_BASE, LEAD_HALF] + names)
+    widths = [counts[name] for name in names]
+    return counts[LEAD_BASE] + counts[LEAD_HALF] + np.concatenate([[0], np.cumsum(widths)])
+
+
 def read_values(text, names):
     """Values echoed as 'name = number'; each must appear once and be finite."""
     values = {}
@@ -101,9 +137,7 @@ def run_ngspice(deck, work, name):
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
                                 stderr=subprocess.STDOUT, cwd=work)
     text = log_path.read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "aborted" in line or "no such vector" in line
-              or "is not available" in line]
+    failed = measure.log_failures(text)
     if result.returncode != 0 or failed:
         raise BenchError(f"ngspice failed on {deck_path} ({failed[:1]}), see {log_path}")
     return text
@@ -111,64 +145,72 @@ def run_ngspice(deck, work, name):
 
 # decks
 
-def controls(lag_level, lines):
-    """State selects and DAC lines, each through a driver's resistance, the half step on."""
-    text = [f"vlag lag_src 0 {{{lag_level} * supply}}", "rlag lag_src lag_on 1k",
-            f"vlead lead_src 0 {{(1 - {lag_level}) * supply}}", "rlead lead_src lead_on 1k"]
-    text += lines
+def controls():
+    """State selects and trim lines at lag_level and code, through drivers' resistance.
+
+    The half step is on, as after ready.
+    """
+    text = ["vlag lag_src 0 {lag_level * supply}", "rlag lag_src lag_on 1k",
+            "vlead lead_src 0 {(1 - lag_level) * supply}", "rlead lead_src lead_on 1k"]
+    for k in range(15):
+        text += [f"vt{k} t{k}_src 0 {{code > {k} ? supply : 0}}", f"rt{k} t{k}_src t{k} 1k"]
     text += ["vhalf half_src 0 {supply}", "rhalf half_src half 1k",
              "raz az 0 1k", "rlatch latch 0 1k", "cdecision decision 0 5f"]
     return "\n".join(text)
 
 
-def bias_deck(header, netlist, supply):
-    """Every bias current against the code, each block loaded by the one it feeds."""
-    lines = ["vcode code 0 0"]
-    for k in range(15):
-        lines.append(f"b{k} t{k}_src 0 v = {{supply}} * u(v(code) - {k + 0.5})")
-        lines.append(f"rt{k} t{k}_src t{k} 1k")
-    return f"""* GWAPS bias currents against trim code
+def core_instance(vdd, ground):
+    gates = " ".join(CASCODE_GATES)
+    return (f"xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas {gates} "
+            f"{vdd} {ground} core")
+
+
+def dac_instance(output, vdd):
+    return (f"xdac ib_dac {' '.join(THERMOMETER)} half vcas {' '.join(CASCODE_GATES)} {output} "
+            f"{vdd} 0 trim_dac")
+
+
+def bias_deck(header, netlist, supply, top):
+    """Every bias current at code 8, each block loaded by the one it feeds."""
+    echoes = []
+    for name in BIAS_NAMES:
+        echoes += [f"let {name} = i(vmeter_{name[3:]})", f'echo "{name} = $&{name}"']
+    return f"""* GWAPS bias currents
 .include {header}
 .include {netlist}
-.param supply={supply}
+.param supply={supply} code=8 lag_level=1
 vsup vdd 0 {{supply}}
-{controls(0, lines)}
+{controls()}
 
-xbias ib_lag_out ib_dac ib_det_out ib_cmp_out vdd 0 bias_ref
-xdac ib_dac {" ".join(THERMOMETER)} half ib_lead_out vdd 0 trim_dac
+xbias ib_lag_out dac_sink ib_det_out ib_cmp_out vdd 0 bias_ref
+{dac_instance("ib_lead_out", "vdd")}
 vmeter_lag ib_lag_out ib_lag 0
+vmeter_dac ib_dac dac_sink 0
 vmeter_lead ib_lead_out ib_lead 0
 vmeter_det ib_det_out ib_det 0
 vmeter_cmp ib_cmp_out ib_cmp 0
-xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vdd 0 core
+{core_instance("vdd", "0")}
 xdet rf_out ib_det vdet vref vdd 0 detector
 xcmp vdet vref az latch ib_cmp decision vdd 0 comparator
 
 * ports, and the coils' DC paths
 rin rf_in 0 50
 rout rf_out 0 50
-rcoil_lag lag_a lag_b 8
-rcoil_lead lead_m 0 13
-
-* Each code starts from the last one's solution. gmin stepping fails at every point here and
-* costs about a second each, so it is left out.
-.options gminsteps=0 itl2=500
+rcoil_lag lag_a lag_b {top['rlag']:.6g}
+rcoil_lead lead_m 0 {top['rlead']:.6g}
 
 .control
 set num_threads=1
-dc vcode 0 {CODE_COUNT - 1} 1
-set wr_singlescale
-wrdata model_bias.txt i(vmeter_lag) i(vmeter_lead) i(vmeter_det) i(vmeter_cmp)
+op
+{chr(10).join(echoes)}
 .endc
 .end
 """
 
 
-def core_points(currents):
-    """Bias points of the core: the lag state, and the lead state at each code."""
-    points = [("lag", 1, currents["lead"][8], "lag")]
-    points += [(f"lead{code}", 0, currents["lead"][code], "lead") for code in CODES]
-    return points
+def core_points():
+    """Bias points of the core: the lag state at code 8, and the lead state at each code."""
+    return [("lag", 1, 8, "lag")] + [(f"lead{code}", 0, code, "lead") for code in CODES]
 
 
 def point_ports(point):
@@ -181,56 +223,53 @@ def core_deck(header, netlist, supply, currents):
 
     Every RF port is an AC short through its own source, so each run gives one column of the
     port admittance matrix. The drain and lag_b reach theirs through 1 mF, which leaves the DC
-    levels of the circuit alone, and 1 H joins them at DC as the coil does.
+    levels of the circuit alone, and 1 H joins them at DC as the coil does. The trim DAC sets
+    the slices' cascode gates and mirrors the lead replica's current from ib_dac, so the lead
+    amplifier's current step is made there.
     """
-    def select(lag_level, i_lead, port=None, step_lag=0.0, step_lead=0.0, c_port="1m"):
-        settings = [f"lag_level={lag_level}", f"i_lead={i_lead:.6e}", f"step_lag={step_lag:.6e}",
-                    f"step_lead={step_lead:.6e}", f"c_port={c_port}"]
+    def select(lag_level, code, port=None, step_lag=0.0, step_dac=0.0, c_port="1m"):
+        settings = [f"lag_level={lag_level}", f"code={code}", f"step_lag={step_lag:.6e}",
+                    f"step_dac={step_dac:.6e}", f"c_port={c_port}"]
         settings += [f"ac_{p}={int(p == port)}" for p in PORTS]
         return [f"alterparam {setting}" for setting in settings] + ["reset"]
 
     lines = []
-    for point, lag_level, i_lead, amplifier in core_points(currents):
-        step = STEP * (currents["lag"] if amplifier == "lag" else i_lead)
+    for point, lag_level, code, amplifier in core_points():
+        feed = "lag" if amplifier == "lag" else "dac"
+        step = STEP * currents[f"ib_{feed}"]
         for sign, label in ((1, "up"), (-1, "down")):
-            lines += select(lag_level, i_lead, **{f"step_{amplifier}": sign * step})
+            lines += select(lag_level, code, **{f"step_{feed}": sign * step})
             lines += ["op", "let drawn = -i(vsup)",
                       f'echo "{point}_supply_{label} = $&drawn"',
                       f'echo "{point}_gate_{label} = $&v(ib_{amplifier})"']
         for port in point_ports(point):
-            lines += select(lag_level, i_lead, port)
+            lines += select(lag_level, code, port)
             lines += [f"ac lin {FIT_POINTS} {FIT_START:.6g} {FIT_STOP:.6g}",
                       f"wrdata core_{point}_{port}.txt i(vpi) i(vpa) i(vpb) i(vpm) i(vpo) i(vpd)"]
 
     # The lag drain opened, with everything else as in the Y runs, gives its noise current.
-    lines += select(1, currents["lead"][8], c_port="1e-18")
+    lines += select(1, 8, c_port="1e-18")
     lines += [f"noise v(lag_a) vpi lin 1 {model.F0:.6g} {model.F0:.6g}",
               "let density = onoise_spectrum", 'echo "lag_drain_noise = $&density"']
 
     return f"""* GWAPS core and detector at their ports
 .include {header}
 .include {netlist}
-.param supply={supply}
-.param i_lag={currents['lag']:.6e} i_lead={currents['lead'][8]:.6e}
-.param i_det={currents['det']:.6e} i_cmp={currents['cmp']:.6e}
-.param lag_level=1 step_lag=0 step_lead=0 c_port=1m
+.param supply={supply} code=8 lag_level=1
+.param i_lag={currents['ib_lag']:.6e} i_dac={currents['ib_dac']:.6e}
+.param i_det={currents['ib_det']:.6e} i_cmp={currents['ib_cmp']:.6e}
+.param step_lag=0 step_dac=0 c_port=1m
 .param ac_i=0 ac_a=0 ac_b=0 ac_m=0 ac_o=0
 
-* The detector and comparator have their own supply, so i(vsup) is the core's alone.
+* The DAC, detector and comparator have their own supplies, so i(vsup) is the core's alone.
 vsup vdd 0 {{supply}}
 vfeed feed 0 {{supply}}
 vsup_detector vdd_detector 0 {{supply}}
 ilag feed ib_lag {{i_lag + step_lag}}
-ilead feed ib_lead {{i_lead + step_lead}}
+idac ib_dac 0 {{i_dac + step_dac}}
 idet feed ib_det {{i_det}}
 icmp feed ib_cmp {{i_cmp}}
-vlag lag_src 0 {{lag_level * supply}}
-rlag lag_src lag_on 1k
-vlead lead_src 0 {{(1 - lag_level) * supply}}
-rlead lead_src lead_on 1k
-raz az 0 1k
-rlatch latch 0 1k
-cdecision decision 0 5f
+{controls()}
 
 * port sources
 vpi rf_in 0 dc 0 ac {{ac_i}}
@@ -243,7 +282,8 @@ cpb drive_b lag_b 1m
 lfeed lag_a lag_b 1
 vpd det_in 0 dc 0 ac {{ac_o}}
 
-xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vdd 0 core
+{core_instance("vdd", "0")}
+{dac_instance("ib_lead", "feed")}
 xdet det_in ib_det vdet vref vdd_detector 0 detector
 xcmp vdet vref az latch ib_cmp decision vdd_detector 0 comparator
 
@@ -259,10 +299,6 @@ option sparse
 
 def transistor_deck(header, netlist, supply):
     """S-parameters of the whole top at each code, both states, the half step on."""
-    lines = []
-    for k in range(15):
-        lines.append(f"vt{k} t{k}_src 0 {{code > {k} ? supply : 0}}")
-        lines.append(f"rt{k} t{k}_src t{k} 1k")
     runs = []
     for code in CODES:
         for state, level in (("lag", 1), ("lead", 0)):
@@ -274,12 +310,13 @@ def transistor_deck(header, netlist, supply):
 .include {TOP}
 .param supply={supply} code=8 lag_level=1
 
-vsup vdd 0 {{supply}}
-{controls("lag_level", lines)}
+vsup board_supply 0 {{supply}}
+xpackage board_supply 0 vdd vss package
+{controls()}
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
-xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision vdd 0 gwaps
+xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision vdd vss gwaps
 
 .control
 set num_threads=1
@@ -291,15 +328,13 @@ set num_threads=1
 
 # extraction
 
-def read_bias(path):
-    codes, (lag, lead, det, cmp) = measure.read_wrdata(path, 4, single_scale=True)
-    if not np.array_equal(codes, np.arange(CODE_COUNT)):
-        raise BenchError(f"{path}: the code sweep is not 0 to {CODE_COUNT - 1}")
-    for name, values in (("ib_lag", lag), ("ib_lead", lead), ("ib_det", det), ("ib_cmp", cmp)):
-        if np.any(values <= 0):
-            raise BenchError(f"{path}: {name} does not flow into its load")
-    return {"lag": float(lag[8]), "lead": lead.copy(), "det": float(det[8]),
-            "cmp": float(cmp[8])}
+def bias_currents(text):
+    """The bias deck's currents, each of which must flow into its load."""
+    currents = read_values(text, BIAS_NAMES)
+    for name, value in currents.items():
+        if value <= 0:
+            raise BenchError(f"{name} does not flow into its load ({value:.3e} A)")
+    return currents
 
 
 def read_column(path):
@@ -360,8 +395,11 @@ def behind_c_1(drain, c_1):
     return (1j * OMEGA * c_1 + drain) / (1j * OMEGA * c_1)
 
 
-def build_model(currents, columns, values, top, temperature):
-    """The model's elements from the block runs. columns[point][port] is (frequency, rows)."""
+def build_model(fingers, columns, values, top, temperature):
+    """The model's elements from the block runs. columns[point][port] is (frequency, rows).
+
+    fingers[code] is the lead amplifier's input width in fingers at each code.
+    """
     def y(point, port, row):
         frequency, rows = columns[point][port]
         return at_f0(frequency, rows[row])
@@ -382,7 +420,7 @@ def build_model(currents, columns, values, top, temperature):
     lead_off = model.Amplifier(0.0, 0.0, off.real, 0.0, off.imag / OMEGA,
                                y("lag", "m", "i") * behind_c_1(off, c_1))
 
-    # lead amplifier on, at each code's current
+    # lead amplifier on, at each code's width
     dividers, output_g, drain_c, gms, input_y, reverse = [], [], [], [], [], []
     for code in CODES:
         point = f"lead{code}"
@@ -393,11 +431,10 @@ def build_model(currents, columns, values, top, temperature):
         drain_c.append(on.imag / OMEGA)
         input_y.append(y(point, "i", "i"))
         reverse.append(y(point, "m", "i") * behind_c_1(on, c_1))
-    lead_currents = np.array([currents["lead"][code] for code in CODES])
-    law = model.GmLaw.fit(lead_currents, gms)
-    lead_bias = model.LeadBias(lead_currents, np.array(dividers), np.array(output_g),
-                               np.array(drain_c), np.array(input_y), np.array(reverse),
-                               lead_off.load_g, law)
+    widths = np.array([fingers[code] for code in CODES], float)
+    law = model.WidthLaw.fit(widths, gms)
+    lead = model.LeadAmplifier(widths, np.array(dividers), np.array(output_g), np.array(drain_c),
+                               np.array(input_y), np.array(reverse), lead_off.load_g, law)
 
     # Lag drain: c_a is what the lag drain shows when off, less an off amplifier's own
     # capacitance, which we take from the lead amplifier for the same reason.
@@ -421,13 +458,14 @@ def build_model(currents, columns, values, top, temperature):
     lead_network = model.LeadNetwork(c_1, c_m + top["cw_lead_m"], top["llead"], top["rlead"], c_2)
     return model.Gwaps(
         lag_input_y=y("lag", "i", "i"), lag_on=lag_on,
-        lag_off=lag_off, lead_off=lead_off, lead_bias=lead_bias, dac_currents=currents["lead"],
-        lag_network=lag_network, lead_network=lead_network, junction_y=junction, gamma=gamma)
+        lag_off=lag_off, lead_off=lead_off, lead=lead, on_fingers=np.asarray(fingers),
+        lag_network=lag_network, lead_network=lead_network, junction_y=junction, gamma=gamma,
+        ground_l=top["lgnd"])
 
 
 def core_value_names():
     names = ["lag_drain_noise"]
-    for point, _, _, _ in core_points({"lead": np.zeros(CODE_COUNT)}):
+    for point, _, _, _ in core_points():
         names += [f"{point}_{kind}_{label}" for kind in ("supply", "gate")
                   for label in ("up", "down")]
     return names
@@ -437,7 +475,8 @@ def phase_error_deg(predicted, simulated):
     """Largest wrapped difference between two equally long lists of phases in degrees."""
     if not predicted or len(predicted) != len(simulated):
         raise BenchError("phases to compare are missing")
-    return max(abs(measure.wrap_degrees(p - s)) for p, s in zip(predicted, simulated))
+    errors = [abs(measure.wrap_degrees(p - s)) for p, s in zip(predicted, simulated)]
+    return measure.worst_of(errors, max)
 
 
 def transistor_s21(work):
@@ -463,22 +502,23 @@ def environment():
 def main():
     header, netlist, work, supply, temperature = environment()
     top = element_values(TOP.read_text(), TOP_ELEMENTS)
+    fingers = on_fingers(CORE.read_text())
 
     # The bias and the transistor runs are independent; the core needs the bias currents.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        bias_run = pool.submit(run_ngspice, bias_deck(header, netlist, supply), work, "model_bias")
+        bias_run = pool.submit(run_ngspice, bias_deck(header, netlist, supply, top), work,
+                               "model_bias")
         transistor_run = pool.submit(run_ngspice, transistor_deck(header, netlist, supply), work,
                                      "model_transistors")
-        bias_run.result()
-        currents = read_bias(work / "model_bias.txt")
+        currents = bias_currents(bias_run.result())
         core_log = run_ngspice(core_deck(header, netlist, supply, currents), work, "model_core")
         transistor_run.result()
 
     values = read_values(core_log, core_value_names())
     columns = {point: {port: read_column(work / f"core_{point}_{port}.txt")
                        for port in point_ports(point)}
-               for point, _, _, _ in core_points(currents)}
-    gwaps = build_model(currents, columns, values, top, temperature)
+               for point, _, _, _ in core_points()}
+    gwaps = build_model(fingers, columns, values, top, temperature)
     s21 = transistor_s21(work)
 
     figures = {}
@@ -492,20 +532,22 @@ def main():
         figures[f"transistor_gain_lead_code{code}_db"] = float(measure.db(s21["lead", code]))
     figures["model_gain_lag_db"] = gwaps.gain_db("lag", 8)
     figures["transistor_gain_lag_db"] = float(measure.db(s21["lag", 8]))
-    figures["model_nf_db"] = max(gwaps.noise_figure_db(state, 8, temperature)
-                                 for state in ("lag", "lead"))
+    figures["model_nf_db"] = measure.worst_of(
+        [gwaps.noise_figure_db(state, 8, temperature) for state in ("lag", "lead")], max)
     figures["model_gamma"] = gwaps.gamma
     figures["model_gm_lag_ms"] = gwaps.lag_on.gm * 1e3
-    figures["model_gm_exponent"] = gwaps.lead_bias.law.exponent
+    figures["model_gm_lead_code8_ms"] = gwaps.lead.law(fingers[8]) * 1e3
+    figures["model_gm_exponent"] = gwaps.lead.law.exponent
+    figures["model_ib_lead_ua"] = currents["ib_lead"] * 1e6
     figures["model_lead_c1_pf"] = gwaps.lead_network.c_1 * 1e12
     figures["model_lead_drain_off_ff"] = gwaps.lead_off.drain_c * 1e15
     figures["phase_error_deg"] = phase_error_deg(predicted, simulated)
 
     with open(work / "model_against_code.csv", "w") as table:
-        table.write("code,ib_lead_ua,phase_deg,gain_lag_db,gain_lead_db,nf_lead_db\n")
+        table.write("code,fingers,phase_deg,gain_lag_db,gain_lead_db,nf_lead_db\n")
         for code, phase, gain_lag, gain_lead, nf in gwaps.against_code(temperature):
-            table.write(f"{code},{currents['lead'][code] * 1e6:.3f},{phase:.3f},{gain_lag:.3f},"
-                        f"{gain_lead:.3f},{nf:.3f}\n")
+            table.write(f"{code},{fingers[code]},{phase:.3f},{gain_lag:.3f},{gain_lead:.3f},"
+                        f"{nf:.3f}\n")
 
     for name, value in figures.items():
         if not math.isfinite(value):

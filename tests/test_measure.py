@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -190,3 +191,37 @@ def test_read_wrdata_garbled(tmp_path):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "none.txt", 2)
+
+
+# picking a worst
+
+def test_worst_of_both_orders():
+    assert measure.worst_of([9.8, 10.25], max) == 10.25
+    assert measure.worst_of([10.25, 9.8], max) == 10.25
+    assert measure.worst_of([39.9, 41.2, 40.0], min) == 39.9
+    assert measure.worst_of([41.2, 40.0, 39.9], min) == 39.9
+
+
+@pytest.mark.parametrize("values", [[], [10.25, math.nan], [math.nan, 10.25], [math.inf, 1.0]])
+def test_worst_of_empty_or_not_finite(values):
+    with pytest.raises(measure.MeasureError):
+        measure.worst_of(values, max)
+
+
+def test_largest_step():
+    t = np.array([0.0, 50.0, 100.0, 110.0, 120.0, 125.0, 175.0])
+    assert measure.largest_step(t, 100.0, 125.0) == pytest.approx(10.0)
+    assert measure.largest_step(t, 0.0, 175.0) == pytest.approx(50.0)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_step(t, 126.0, 170.0)
+
+
+# simulator log
+
+def test_log_failures():
+    cases = Path(__file__).resolve().parent / "cases"
+    failed = measure.log_failures((cases / "ngspice_measure_error.log").read_text())
+    assert len(failed) == 1 and "t2_end" in failed[0]
+    assert measure.log_failures((cases / "ngspice_clean.log").read_text()) == []
+    assert measure.log_failures("doAnalyses: TRAN:  Timestep too small\n"
+                                "tran simulation(s) aborted\n") != []

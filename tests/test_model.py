@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,14 +12,17 @@ import gwaps_model as model  # noqa: E402
 import model_bench as bench  # noqa: E402
 import measure  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 OMEGA = 2 * math.pi * model.F0
 IMAGE = 100.0
 THETA = math.pi / 4
 
 
 def ideal_lag():
+    # A 1 mF DC block vanishes at 2.4 GHz and still leaves the nodal matrix well conditioned.
     shunt = math.tan(THETA / 2) / (IMAGE * OMEGA)
-    return model.LagNetwork(shunt, IMAGE * math.sin(THETA) / OMEGA, 0.0, shunt, 1.0)
+    return model.LagNetwork(shunt, IMAGE * math.sin(THETA) / OMEGA, 0.0, shunt, 1e-3)
 
 
 def ideal_lead():
@@ -25,17 +30,20 @@ def ideal_lead():
     return model.LeadNetwork(series, 0.0, IMAGE / (OMEGA * math.sin(THETA)), 0.0, series)
 
 
-def ideal_chip(gm=0.05, gamma=1.0):
-    """Ideal sections, 100 ohm drain loads, matched input and no parasitics."""
+def ideal_chip(gm=0.05, gamma=1.0, ground_l=0.0):
+    """Ideal sections, 100 ohm drain loads, matched input and no parasitics.
+
+    The lead amplifier has 428 fingers on at every code, where its gm equals the lag's.
+    """
     load = 1 / IMAGE
     on = model.Amplifier(gm, 1.0, load, 0.0, 0.0)
     off = model.Amplifier(0.0, 0.0, load, 0.0, 0.0)
-    currents = np.array([200e-6, 300e-6])
-    lead_bias = model.LeadBias(currents, np.ones(2, complex), np.zeros(2), np.zeros(2),
+    widths = np.array([347.0, 518.0])
+    lead = model.LeadAmplifier(widths, np.ones(2, complex), np.zeros(2), np.zeros(2),
                                np.full(2, 1 / model.Z0, complex), np.zeros(2, complex), load,
-                               model.GmLaw(gm, 250e-6, 0.5))
-    return model.Gwaps(1 / model.Z0, on, off, off, lead_bias, np.full(16, 250e-6),
-                       ideal_lag(), ideal_lead(), 0j, gamma)
+                               model.WidthLaw(gm, 428.0, 1.0))
+    return model.Gwaps(1 / model.Z0, on, off, off, lead, np.full(16, 428.0),
+                       ideal_lag(), ideal_lead(), 0j, gamma, ground_l)
 
 
 # sections
@@ -81,9 +89,48 @@ def test_twice_the_gm_is_6_db():
     assert ideal_chip(0.1).gain_db("lag", 8) - ideal_chip(0.05).gain_db("lag", 8) \
         == pytest.approx(20 * math.log10(2), abs=1e-9)
     chip = ideal_chip()
-    chip.lead_bias.law.gm_ref *= 2
+    chip.lead.law.gm_ref *= 2
     assert chip.gain_db("lead", 8) - ideal_chip().gain_db("lead", 8) \
         == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_lead_gain_follows_the_fingers_on():
+    chip = ideal_chip()
+    chip.on_fingers = np.array([347.0] + [428.0] * 14 + [856.0])
+    assert chip.gain_db("lead", 15) - chip.gain_db("lead", 8) \
+        == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert chip.gain_db("lead", 0) - chip.gain_db("lead", 8) \
+        == pytest.approx(20 * math.log10(347 / 428), abs=1e-9)
+    assert chip.gain_db("lag", 15) == pytest.approx(chip.gain_db("lag", 8), abs=1e-12)
+
+
+def ngspice_values(deck, names):
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return bench.read_values(result.stdout, names)
+
+
+def test_ground_inductance_against_ngspice():
+    # The same ideal circuit in ngspice, behind 1 nH of ground, far more than the package's,
+    # so a sign or a missing return path shows.
+    spice = ngspice_values(CASES / "ideal_chip.sp", ("lag_db", "lag_deg", "lead_db", "lead_deg"))
+    chip = ideal_chip(ground_l=1e-9)
+    assert chip.gain_db("lag", 8) == pytest.approx(spice["lag_db"], abs=1e-4)
+    assert chip.gain_db("lead", 8) == pytest.approx(spice["lead_db"], abs=1e-4)
+    assert math.degrees(np.angle(chip.s21("lag", 8))) == pytest.approx(spice["lag_deg"], abs=0.01)
+    assert math.degrees(np.angle(chip.s21("lead", 8))) == pytest.approx(spice["lead_deg"],
+                                                                       abs=0.01)
+    # It lifts the lead state and drops the lag state.
+    assert spice["lead_db"] - spice["lag_db"] > 0.4
+
+
+def test_a_vanishing_ground_inductance_is_no_inductance():
+    chip, grounded = ideal_chip(ground_l=1e-18), ideal_chip()
+    for state in ("lag", "lead"):
+        assert chip.s21(state, 8) == pytest.approx(grounded.s21(state, 8), rel=1e-6)
+        assert chip.noise_figure_db(state, 8, model.T_SOURCE) \
+            == pytest.approx(grounded.noise_figure_db(state, 8, model.T_SOURCE), abs=1e-6)
 
 
 def test_noise_parts_of_the_ideal_chip():
@@ -109,23 +156,29 @@ def test_unknown_state_fails():
         ideal_chip().s21("both", 8)
 
 
-# gm law
+# width law
 
-def test_gm_law_through_a_square_root_law():
-    currents = np.array([180e-6, 260e-6, 380e-6])
-    law = model.GmLaw.fit(currents, 0.05 * np.sqrt(currents / 260e-6))
+def test_width_law_through_proportional_points():
+    fingers = np.array([347.0, 428.0, 518.0])
+    law = model.WidthLaw.fit(fingers, 0.05 * fingers / 428.0)
+    assert law.exponent == pytest.approx(1.0, abs=1e-9)
+    assert law(856.0) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_width_law_exponent_below_one():
+    fingers = np.array([347.0, 428.0, 518.0])
+    law = model.WidthLaw.fit(fingers, 0.05 * np.sqrt(fingers / 428.0))
     assert law.exponent == pytest.approx(0.5, abs=1e-9)
-    assert law.curvature == pytest.approx(0.0, abs=1e-9)
-    assert law(4 * 260e-6) == pytest.approx(0.1, rel=1e-9)
+    assert law(4 * 428.0) == pytest.approx(0.1, rel=1e-9)
 
 
-def test_gm_law_passes_its_three_points():
-    currents = [183e-6, 257e-6, 381e-6]
-    gms = [0.0444, 0.0548, 0.0661]
-    law = model.GmLaw.fit(currents, gms)
-    assert [law(current) for current in currents] == pytest.approx(gms, rel=1e-9)
+def test_width_law_needs_two_widths():
     with pytest.raises(ValueError):
-        model.GmLaw.fit([183e-6, 0.0], [0.04, 0.05])
+        model.WidthLaw.fit([428.0, 0.0], [0.05, 0.04])
+    with pytest.raises(ValueError):
+        model.WidthLaw.fit([428.0, 428.0], [0.05, 0.051])
+    with pytest.raises(ValueError):
+        model.WidthLaw.fit([428.0], [0.05])
 
 
 # bench helpers
@@ -176,29 +229,82 @@ def test_read_values_missing_or_garbled(text):
         bench.read_values(text, ("lag_gate_up", "noise"))
 
 
-def bias_file(path, codes=range(16), lead_sign=1.0):
-    rows = [f"{code} 250e-6 {lead_sign * (180 + 13 * code) * 1e-6} 10e-6 20e-6" for code in codes]
-    path.write_text("\n".join(rows) + "\n")
-    return path
+BIAS_LOG = """Circuit: * GWAPS bias currents
+ib_lag = 2.497e-04
+ib_dac = 2.512e-05
+ib_lead = 2.503e-04
+ib_det = 1.002e-05
+ib_cmp = 2.004e-05
+"""
 
 
-def test_read_bias(tmp_path):
-    currents = bench.read_bias(bias_file(tmp_path / "bias.txt"))
-    assert currents["lag"] == pytest.approx(250e-6)
-    assert currents["lead"][15] == pytest.approx(375e-6)
+def test_bias_currents():
+    currents = bench.bias_currents(BIAS_LOG)
+    assert currents["ib_lead"] == pytest.approx(250.3e-6)
+    assert currents["ib_dac"] == pytest.approx(25.12e-6)
 
 
-def test_read_bias_fails(tmp_path):
-    with pytest.raises(OSError):
-        bench.read_bias(tmp_path / "missing.txt")
+def test_bias_currents_missing_or_reversed():
     with pytest.raises(bench.BenchError):
-        bench.read_bias(bias_file(tmp_path / "short.txt", codes=range(12)))
+        bench.bias_currents(BIAS_LOG.replace("ib_dac = 2.512e-05\n", ""))
     with pytest.raises(bench.BenchError):
-        bench.read_bias(bias_file(tmp_path / "reversed.txt", lead_sign=-1.0))
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 250e-6 180e-6 10e-6\n1 250e-6 190e-6 10e-6 20e-6\n")
-    with pytest.raises(measure.MeasureError):
-        bench.read_bias(garbled)
+        bench.bias_currents(BIAS_LOG.replace("ib_lead = 2.503e-04", "ib_lead = -2.503e-04"))
+
+
+# lead amplifier's fingers
+
+def test_on_fingers_from_the_netlist():
+    fingers = bench.on_fingers((CASES / "lead_slices.sp").read_text(), slices=3)
+    assert list(fingers) == [340 + 6, 355, 365, 376]
+
+
+def test_on_fingers_of_the_core_grow_by_each_slice():
+    fingers = bench.on_fingers((CELLS / "core.sp").read_text())
+    assert len(fingers) == 16
+    assert np.all(np.diff(fingers) > 0)
+
+
+@pytest.mark.parametrize("edit", [("nf=10", "nf=ten"), ("nf=10", "w=8.4"),
+                                  ("xm_lead2 ", "xm_lead1 "), ("xm_leadh ", "xm_lead_half ")])
+def test_on_fingers_missing_twice_or_garbled(edit):
+    text = (CASES / "lead_slices.sp").read_text().replace(*edit)
+    with pytest.raises(bench.BenchError):
+        bench.on_fingers(text, slices=3)
+
+
+def test_on_fingers_slice_missing():
+    with pytest.raises(bench.BenchError):
+        bench.on_fingers((CASES / "lead_slices.sp").read_text(), slices=4)
+
+
+# decks
+
+def subcircuit_ports(path, name):
+    text = path.read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt {name} (.*)$", text, re.MULTILINE)
+    return match.group(1).split()
+
+
+def instance_nodes(deck, instance):
+    line = next(line for line in deck.splitlines() if line.startswith(instance + " "))
+    return line.split()[1:-1]
+
+
+@pytest.mark.parametrize("deck", [
+    bench.bias_deck("header.spice", "cells.spice", 1.8, {"rlag": 8.0, "rlead": 13.0}),
+    bench.core_deck("header.spice", "cells.spice", 1.8,
+                    dict.fromkeys(bench.BIAS_NAMES, 1e-4))])
+def test_decks_place_the_core_and_dac_with_every_port(deck):
+    for instance, cell in (("xcore", "core"), ("xdac", "trim_dac")):
+        nodes = instance_nodes(deck, instance)
+        assert len(nodes) == len(subcircuit_ports(CELLS / f"{cell}.sp", cell))
+    assert instance_nodes(deck, "xcore")[9:26] == instance_nodes(deck, "xdac")[17:34]
+
+
+def test_transistor_deck_places_the_package():
+    deck = bench.transistor_deck("header.spice", "cells.spice", 1.8)
+    assert "xpackage board_supply 0 vdd vss package" in deck
+    assert instance_nodes(deck, "xchip")[-2:] == ["vdd", "vss"]
 
 
 def column_file(path, frequency):
