@@ -1,8 +1,18 @@
 * Comparator trip point after auto-zero
 .param level=0.57 delta=0 previous=-3m
 
-vdd vdd 0 {vdd}
-ibcmp vdd ibcmp 20u
+vsup supply 0 {vdd}
+xpackage supply 0 vdd vss package
+xcdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200   ; the top level's decoupling
+
+* bias from the reference
+* Its other outputs feed a detector and the first devices of the lag replica and the DAC, so
+* every mirror sits where it does in the chip.
+xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
+xmlagload ib_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
+xmdacload ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+rport rf_out 0 25
+xdet rf_out ib_det detector_vdet detector_vref vdd vss detector
 
 * Two SAR steps in 40 ns cycles. The first starts in auto-zero and leaves the
 * preamp swung and decision at 0, so the trial step shows any memory. Trial
@@ -10,19 +20,21 @@ ibcmp vdd ibcmp 20u
 * latch 640 to 680 ns.
 vazin azin 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0)
 vlatchin latchin 0 pwl(0 0 240n 0 240.1n {vdd} 280n {vdd} 280.1n 0 640n 0 640.1n {vdd} 680n {vdd} 680.1n 0)
-xbufaz azin 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
-xbuflatch latchin 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
+xbufaz azin vss vss vdd vdd az sky130_fd_sc_hd__buf_2
+xbuflatch latchin vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 
 * detector-like sources, 1/gm of its followers and their hold caps
 vdetsrc detsrc 0 pwl(0 {level} 120n {level} 120.5n {level+previous} 280n {level+previous} 280.5n {level} 520n {level} 520.5n {level+delta})
 rdet detsrc vdet 3.9k
-cdet vdet 0 2p
+cdet vdet vss 2p
 vrefsrc refsrc 0 {level}
 rref refsrc vref 3.9k
-cref vref 0 2p
+cref vref vss 2p
 
-xcmp vdet vref az latch ibcmp decision vdd 0 comparator
-xload decision 0 0 vdd vdd logic_in sky130_fd_sc_hd__buf_1
+xcmp vdet vref az latch ib_cmp decision vdd vss comparator
+xload decision vss vss vdd vdd logic_in sky130_fd_sc_hd__buf_2
+
+.include $ROOT/cells/gwaps.sp
 
 .control
 set num_threads=1
@@ -50,7 +62,9 @@ foreach trial 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   end
   alterparam delta = $delta
   reset
-  tran 0.1n 700n
+
+  * A 0.5 ns step limit gave the same trip point as 0.1 ns on tt sample 2, in a third of the time.
+  tran 0.1n 700n 0 0.5n
   let half = 0.5*v(vdd)[0]
   meas tran decided find v(decision) at=695n
   meas tran set_low min v(xcmp.xlatch.setn) from=640n to=685n

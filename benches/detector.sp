@@ -57,13 +57,6 @@ cprobe2 probe2 0 0.5p
 set num_threads=1
 tran 10.4167p 260n 0 10.4167p
 
-let shift = v(xchip.vdet) - v(xchip.vref)
-meas tran level_low avg shift from=120n to=140n
-meas tran level_high avg shift from=240n to=260n
-meas tran ripple pp v(xchip.vdet) from=240n to=260n
-let slope = level_high - level_low
-let tolerance = 0.05 * slope
-
 * tone at rf_out over the last 20 ns of each level, from its fundamental
 let phase = 2 * pi * 2.4e9 * time
 let in_phase = v(rf_out) * cos(phase)
@@ -75,6 +68,14 @@ meas tran q_high avg quadrature from=240n to=260n
 let out_low_dbm = 10 * log10(4 * (i_low^2 + q_low^2) / 100 / 1e-3)
 let out_high_dbm = 10 * log10(4 * (i_high^2 + q_high^2) / 100 / 1e-3)
 let gain_db = out_low_dbm + 15.5
+
+* detector shift per dB at rf_out
+let shift = v(xchip.vdet) - v(xchip.vref)
+meas tran level_low avg shift from=120n to=140n
+meas tran level_high avg shift from=240n to=260n
+meas tran ripple pp v(xchip.vdet) from=240n to=260n
+let slope = (level_high - level_low) / (out_high_dbm - out_low_dbm)
+let tolerance = 0.05 * slope
 
 * settled once the filtered shift stays within 0.05 dB of its level
 let rise_error = abs(v(probe2) - level_low) * (time lt 140n)

@@ -1,35 +1,46 @@
 * Comparator preamp stability in auto-zero
-.param inject_v=1 inject_i=0
+.param inject_v=1 inject_i=0 port_ac=0
 
-vdd vdd 0 {vdd}
+* input devices of the lag replica and the DAC, as loads on the reference's other outputs
+.subckt reference_loads ib_lag ib_dac vdd vss
+xmlag ib_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
+xmdac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+.ends
+
+vsup supply 0 {vdd}
+xpackage supply 0 vdd vss package
+xcdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200   ; the top level's decoupling
 vaz az 0 {vdd}
 vlatch latch 0 0
 
-* detectors with no tone, as the comparator inputs see them
+* the cell itself with its detector, for its operating point
+* rf1 sees the core's output and the 50 ohm port in parallel.
+xbias1 ib_lag1 ib_dac1 ib_det1 ib_cmp1 vdd vss bias_ref
+xloads1 ib_lag1 ib_dac1 vdd vss reference_loads
 rport1 rf1 0 25
-ibdet1 vdd ibdet1 10u
-xdet1 rf1 ibdet1 vdet1 vref1 vdd 0 detector
-rport2 rf2 0 25
-ibdet2 vdd ibdet2 10u
-xdet2 rf2 ibdet2 vdet2 vref2 vdd 0 detector
-
-* the cell itself, for its operating point
-ibcmp1 vdd ibcmp1 20u
-xcmp vdet1 vref1 az latch ibcmp1 decision vdd 0 comparator
+xdet1 rf1 ib_det1 vdet1 vref1 vdd vss detector
+xcmp vdet1 vref1 az latch ib_cmp1 decision vdd vss comparator
+xbufdecision decision vss vss vdd vdd decision_logic sky130_fd_sc_hd__buf_2
 
 * the cell's preamp and latch with the auto-zero loop opened
 * Middlebrook's double injection at the preamp output (a voltage run, then a
 * current run) gives the loop gain with every real load left in place. Both
 * halves are driven in antiphase, so this is the differential loop.
-ibcmp2 vdd ibcmp2 20u
-xpre vdet2 vref2 az ibcmp2 outp outn loopp loopn vdd 0 comparator_preamp
-xlat outp outn latch decision2 vdd 0 comparator_latch
-cwoutp outp 0 8f   ; the comparator's own wire loads on these nets
-cwoutn outn 0 8f
+xbias2 ib_lag2 ib_dac2 ib_det2 ib_cmp2 vdd vss bias_ref
+xloads2 ib_lag2 ib_dac2 vdd vss reference_loads
+vport2 rf2_port 0 dc 0 ac {port_ac}
+rport2 rf2_port rf2 25
+xdet2 rf2 ib_det2 vdet2 vref2 vdd vss detector
+xpre vdet2 vref2 az ib_cmp2 outp outn loopp loopn vdd vss comparator_preamp
+xlat outp outn latch decision2 vdd vss comparator_latch
+cwoutp outp vss 8f   ; the comparator's own wire loads on these nets
+cwoutn outn vss 8f
 vprobep loopp outn dc 0 ac {inject_v}
 vproben loopn outp dc 0 ac {-inject_v}
-iprobep 0 loopp dc 0 ac {inject_i}
-iproben 0 loopn dc 0 ac {-inject_i}
+iprobep vss loopp dc 0 ac {inject_i}
+iproben vss loopn dc 0 ac {-inject_i}
+
+.include $ROOT/cells/gwaps.sp
 
 .control
 set num_threads=1
@@ -60,5 +71,16 @@ echo "preamp_gain = $&gain_dc"
 let crossover_mhz = crossover_hz/1e6
 echo "preamp_crossover_mhz = $&crossover_mhz"
 echo "preamp_pm_deg = $&pm"
+
+* the detector's load on rf_out, from the port current at 2.4 GHz
+alterparam inject_i=0
+alterparam port_ac=1
+reset
+ac lin 1 2.4e9 2.4e9
+let admittance = -i(vport2) / v(rf2)
+let load_ff = 1e15 * imag(admittance) / (2 * pi * frequency)
+let load_kohm = 1e-3 / real(admittance)
+echo "det_load_ff = $&load_ff"
+echo "det_load_kohm = $&load_kohm"
 .endc
 .end

@@ -4,6 +4,7 @@ xpreamp vdet vref az ib_cmp outp outn outn outp vdd vss comparator_preamp
 xlatch outp outn latch decision vdd vss comparator_latch
 cw_outp outp vss 8f
 cw_outn outn vss 8f
+cw_decision decision vss 15f   ; about 100 um to the logic's input buffer
 .ends
 
 * Preamp with input offset storage. In auto-zero each input device's gate is

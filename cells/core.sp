@@ -6,12 +6,12 @@
 * the middle of one model bin, so that widths scale as finger counts and nothing else.
 
 * input termination, six strips
-xrterm0 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=4.545   ; 55 ohm, 50 ohm with both gate bias resistors
-xrterm1 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=4.545
-xrterm2 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=4.545
-xrterm3 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=4.545
-xrterm4 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=4.545
-xrterm5 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=4.545
+xrterm0 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46   ; 73 ohm, 50 ohm with the input coil's loss and both gate bias resistors
+xrterm1 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46
+xrterm2 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46
+xrterm3 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46
+xrterm4 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46
+xrterm5 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46
 
 * lag amplifier
 xcc_lag gate_lag rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50    ; 5 pF, bottom plate on the terminated input
@@ -92,11 +92,11 @@ xm_leadh mid_leadh gate_lead vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 
 xmc_leadh drain_lead cghalf mid_leadh vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=3 ad=0.4872 as=0.4872 pd=1.16 ps=2.84
 xccghalf cghalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* replicas, 24 fingers against 428 at code 8
-xmr_lag rep_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
-xmrc_lag ib_lag vcas rep_lag vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74   ; cascode at the amplifier's ratio
-xmr_lead rep_lead ib_lead vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
-xmrc_lead ib_lead vcas rep_lead vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74
+* replicas, 22 fingers against 428 at code 8, which gives 50 mS at 250 uA
+xmr_lag rep_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=18.48 l=0.15 nf=22 ad=2.6796 as=2.9232 pd=6.38 ps=8.64
+xmrc_lag ib_lag vcas rep_lag vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=11 ad=1.4616 as=1.4616 pd=3.48 ps=5.16   ; cascode at the amplifier's ratio
+xmr_lead rep_lead ib_lead vss vss sky130_fd_pr__nfet_01v8 w=18.48 l=0.15 nf=22 ad=2.6796 as=2.9232 pd=6.38 ps=8.64
+xmrc_lead ib_lead vcas rep_lead vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=11 ad=1.4616 as=1.4616 pd=3.48 ps=5.16
 
 * cascode gate bias
 * Two lvt diodes in weak inversion follow the threshold, which cancels the fall of their
@@ -123,13 +123,13 @@ xmoff_lead bias_lead lead_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58
 * lag network, pi with the drain capacitance in its first leg
 * The DC block sits between lag_b and the junction rather than at the drain, so the
 * drain capacitance joins the first shunt leg with nothing in series.
-xc1_lag lag_a vss sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64      ; 0.28 pF, with the drain's own 0.18 pF in the same leg
-xc2_lag lag_b vss sky130_fd_pr__cap_mim_m3_1 w=9.88 l=9.88      ; 0.20 pF
-xcblk_lag rf_out lag_b sky130_fd_pr__cap_mim_m3_1 w=60.28 l=60.28   ; 7.3 pF DC block, bottom plate in the shunt leg
+xc1_lag lag_a vss sky130_fd_pr__cap_mim_m3_1 w=13.86 l=13.86      ; 0.39 pF, with the drain's own capacitance in the same leg
+xc2_lag lag_b vss sky130_fd_pr__cap_mim_m3_1 w=16.86 l=16.86      ; 0.58 pF
+xcblk_lag rf_out lag_b sky130_fd_pr__cap_mim_m3_1 w=35.04 l=35.04   ; 2.5 pF DC block, bottom plate in the shunt leg
 
 * lead network, high-pass T
-xc1_lead drain_lead lead_m sky130_fd_pr__cap_mim_m3_1 w=31.74 l=31.74   ; 2.03 pF
-xc2_lead rf_out lead_m sky130_fd_pr__cap_mim_m3_1 w=39.74 l=39.74       ; 3.18 pF, both bottom plates on the shunt coil's node
+xc1_lead drain_lead lead_m sky130_fd_pr__cap_mim_m3_1 w=34.58 l=34.58   ; 2.41 pF
+xc2_lead rf_out lead_m sky130_fd_pr__cap_mim_m3_1 w=61.5 l=61.5       ; 7.6 pF, both bottom plates on the shunt coil's node
 
 * junction at 0 V
 xrhold rf_out vss vss sky130_fd_pr__res_high_po_0p69 l=10.04   ; 5 kohm, 1% of the port

@@ -3,11 +3,29 @@
 * Coils, Q = 10 at 2.4 GHz. They are lumped models outside the core, and the core's
 * benches place this same subcircuit.
 .subckt coils lag_a lag_b lead_m vss
-llag lag_a lag_coil 6.558n
-rlag lag_coil lag_b 9.889
-llead lead_m lead_coil 10.353n
-rlead lead_coil vss 15.612
+llag lag_a lag_coil 6.791n
+rlag lag_coil lag_b 10.241
+llead lead_m lead_coil 11.287n
+rlead lead_coil vss 17.020
 .ends coils
+
+* The input coil tunes out the gates and the core's wiring at rf_in, which otherwise left S11
+* near -6.5 dB on the extracted core. It is common to both states, so it moves no phase.
+.subckt input_coil rf_in vss
+lin rf_in in_coil 3.381n
+rin in_coil vss 5.098
+.ends input_coil
+
+* Supply decoupling
+* The on amplifier's RF current returns through vdd, and the off path's drain load
+* passes any vdd ripple to the junction. 80 pF (0.8 ohm at 2.4 GHz) keeps that path
+* under 0.15 dB of gain change behind 1 nH of package, where 40 pF allowed 0.3 dB.
+.subckt decoupling vdd vss
+xcdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdec4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+.ends decoupling
 
 * Package
 * One model for every bench. The supply comes in through 0.2 ohm and 1 nH. The ground is an
@@ -24,15 +42,9 @@ lgnd vss board {ground}
 + half az latch decision vdd vss
 
 xcoils lag_a lag_b lead_m vss coils
+xinput_coil rf_in vss input_coil
 
-* supply decoupling
-* The on amplifier's RF current returns through vdd, and the off path's drain load
-* passes any vdd ripple to the junction. 80 pF (0.8 ohm at 2.4 GHz) keeps that path
-* under 0.15 dB of gain change behind 1 nH of package, where 40 pF allowed 0.3 dB.
-xcdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcdec4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecoupling vdd vss decoupling
 
 * blocks
 xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Merge the fingers of an extracted netlist back into multi-finger devices."""
+
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+
+class NetlistError(Exception):
+    pass
+
+
+def parse_params(fields):
+    params = OrderedDict()
+    for field in fields:
+        if "=" not in field:
+            raise NetlistError(f"expected name=value, found {field!r}")
+        name, value = field.split("=", 1)
+        try:
+            params[name.lower()] = float(value)
+        except ValueError:
+            raise NetlistError(f"parameter {name} is not a number: {value!r}")
+    return params
+
+
+def is_mosfet(fields):
+    return (len(fields) >= 6 and fields[0][0] in "Xx"
+            and "fet" in fields[5].lower() and "=" not in fields[5])
+
+
+# Magic extracts every finger of a gencell transistor as a device of its own, about 1,500 in the
+# core, which makes a simulation about 20 times slower than the schematic. Fingers that share
+# gate, bulk, model, length and finger width, with source and drain on the same two nets, are
+# one device. Their junctions add, with drain and source swapped for a finger that was extracted
+# the other way round. Every other line, the wiring capacitance among them, passes unchanged.
+def merge(lines):
+    """Netlist lines with parallel fingers merged, in the order of first appearance."""
+    groups = OrderedDict()
+    out = []
+    for line in lines:
+        fields = line.split()
+        if not fields or not is_mosfet(fields):
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model = fields[:6]
+        params = parse_params(fields[6:])
+        for key in ("w", "l", "ad", "as", "pd", "ps"):
+            if key not in params:
+                raise NetlistError(f"{name} has no {key}")
+        fingers = params.get("nf", 1.0)
+        finger_w = params["w"] / fingers
+        key = (model, gate, bulk, frozenset((drain, source)), round(finger_w, 4),
+               round(params["l"], 4))
+        if key not in groups:
+            groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate,
+                           "bulk": bulk, "model": model, "l": params["l"], "w": 0.0, "nf": 0.0,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            out.append(key)
+        device = groups[key]
+        same_way = drain == device["drain"]
+        device["w"] += params["w"]
+        device["nf"] += fingers
+        device["ad"] += params["ad"] if same_way else params["as"]
+        device["as"] += params["as"] if same_way else params["ad"]
+        device["pd"] += params["pd"] if same_way else params["ps"]
+        device["ps"] += params["ps"] if same_way else params["pd"]
+
+    merged = []
+    for item in out:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        d = groups[item]
+        merged.append(
+            f"{d['name']} {d['drain']} {d['gate']} {d['source']} {d['bulk']} {d['model']} "
+            f"w={d['w']:.6g} l={d['l']:.6g} nf={int(round(d['nf']))} ad={d['ad']:.6g} "
+            f"as={d['as']:.6g} pd={d['pd']:.6g} ps={d['ps']:.6g}")
+    return merged
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise NetlistError("usage: merge_fingers.py EXTRACTED MERGED")
+    source = Path(argv[1])
+    text = source.read_text()
+    if ".subckt" not in text.lower() or ".ends" not in text.lower():
+        raise NetlistError(f"{source} holds no subcircuit")
+    # continuation lines are joined first, so that every device is one line
+    joined = text.replace("\n+", " ").splitlines()
+    merged = merge(joined)
+    count_before = sum(1 for line in joined if line.split() and is_mosfet(line.split()))
+    count_after = sum(1 for line in merged if line.split() and is_mosfet(line.split()))
+    header = f"* merged by layout/merge_fingers.py from {source.name}: {count_before} fingers, {count_after} devices"
+    Path(argv[2]).write_text(header + "\n" + "\n".join(merged) + "\n")
+    print(header[2:])
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (NetlistError, OSError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,65 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import merge_fingers  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"
+
+
+def devices(lines):
+    return {line.split()[0]: line for line in lines if line.startswith("X")}
+
+
+def params(line):
+    return dict((key, float(value)) for key, value in
+                (field.split("=") for field in line.split()[6:]))
+
+
+def test_fingers_merge_with_reversed_junctions():
+    merged = devices(merge_fingers.merge(CASE.read_text().splitlines()))
+    assert set(merged) == {"X0", "X3", "X4"}
+    first = params(merged["X0"])
+    assert first["nf"] == 3
+    assert first["w"] == pytest.approx(3 * 0.84)
+    # drain strips of 0.1 each, the reversed finger's as well
+    assert first["ad"] == pytest.approx(0.3)
+    assert first["as"] == pytest.approx(0.9)
+    assert first["pd"] == pytest.approx(3.0)
+    assert first["ps"] == pytest.approx(6.0)
+    assert merged["X0"].split()[1:5] == ["d1", "g1", "s1", "vss"]
+
+
+def test_other_nets_and_lines_stay():
+    lines = merge_fingers.merge(CASE.read_text().splitlines())
+    assert params(devices(lines)["X3"])["nf"] == 1
+    assert "Cw0 d1 vss 1.5e-15" in lines
+    assert devices(lines)["X4"].endswith("l=9.22")
+
+
+def run(tmp_path, text):
+    source = tmp_path / "in.spice"
+    source.write_text(text)
+    return subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"),
+                           str(source), str(tmp_path / "out.spice")], capture_output=True)
+
+
+def test_garbled_parameter_fails(tmp_path):
+    text = CASE.read_text().replace("w=0.84 l=0.15\nCw0", "w=0.8x4 l=0.15\nCw0")
+    assert run(tmp_path, text).returncode != 0
+
+
+def test_missing_width_fails(tmp_path):
+    text = CASE.read_text().replace(" w=0.84 l=0.15\nCw0", " l=0.15\nCw0")
+    assert run(tmp_path, text).returncode != 0
+
+
+def test_missing_or_empty_input_fails(tmp_path):
+    assert run(tmp_path, "").returncode != 0
+    missing = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"),
+                              str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+    assert missing.returncode != 0

@@ -35,6 +35,19 @@ through the bias switch. The gate bias resistors were cut to 1 kohm, which settl
 **Supply ripple coupled between paths.** With 39 pF of decoupling behind 1 nH of package, the
 off path's drain load moved the state balance by 0.29 dB. 80 pF brings it to 0.14 dB.
 
+**Extracted core twenty times slower.** Magic extracts each finger of a gencell transistor as a
+device of its own, so the first extraction held 1,508 nfets, and `core_sp` at tt took 140 s of
+CPU against 7 s on the schematic. `layout/merge_fingers.py` merges parallel fingers back into
+one device with nf fingers and summed junctions. The merged netlist gives the same phase within
+0.1 degree and the same S11 in 9 s, and it is the netlist that the benches simulate.
+
+**Ground inductance pulls the phase.** The output current returns through the ground, and its
+phase differs by 90 degrees between the states. A scratch run of the tt S-parameters at code 8
+with the package's ground at 1 fH, 45 pH and 1 nH gave 89.0, 88.2 and 78.9 degrees, while the
+gain balance moved by only 0.06 dB. The datasheet asks for about 45 pH, every RF bench places
+it, and `core_sp` prints the pull as `ground_shift_deg` (0.81 to 0.90 degrees over the three
+corners, `signoff sim signoff/gwaps.toml core_sp --corner CORNER --samples 0`).
+
 **Scratch runs disagreed with signoff.** Runs without `ngbehavior=hsa` give the kit's MOSFETs
 about 15% more current, which moved the first network solve by 0.5 dB. Every scratch run now
 uses the same start-up file as signoff.
@@ -73,9 +86,22 @@ drove. The gate is now ib_dac itself.
 vector v(vdd) and inflated rejection by 5.1 dB. The bench now normalises by the die's DC voltage
 from the operating point.
 
-**Trim steps over corners.** See `doc/attempts/trim_corners.md`. The gain per unit of log current
-depends on the absolute replica current, which the reference moves by -29% and +43%, so no
-fixed set of cell ratios fits the step window at all three corners. Not fixed in this cut.
+**Trim steps over corners.** The gain per unit of log current depended on the absolute replica
+current, which the constant-gm reference moves over the corners, so no fixed set of current
+cells fitted the step window at all three corners. The lead amplifier is now split into slices
+at one current density, switched at their cascode gates, and a step is a ratio of finger
+counts. `doc/attempts/trim_corners.md` has the three attempts and their runs.
+
+**No model for a short lvt pfet.** The first slice switch, a pfet_01v8_lvt of l = 0.15, stopped
+ngspice with "could not find a valid modelname", because that device has no bin under
+l = 0.35. The switch is now 4/0.35.
+
+**Mismatch ate the step margin.** With steps of 3% of the width already on, ten samples at tt
+reached 0.253 dB against 0.25. A step's sigma is about 0.0065 dB. The fast_hot gain slope was
+7% below slow_cold's because the input devices had only 0.22 V across them there, so the steps
+could not shrink. Narrowing the vcas diodes from 20 um to 4 um raised vcas by 0.13 to 0.23 V,
+gave the input devices 0.41 V at every corner and brought the two slopes within 3%, so the up
+steps now take 2.8% and the worst sample reads 0.239 dB.
 
 ## Detector and comparator
 
