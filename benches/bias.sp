@@ -4,7 +4,7 @@
 * supply: ideal source with the test voltage in series, package, on-die decoupling
 vsup supply 0 dc {vdd} ac 1
 xpackage supply 0 vdd vss package
-xcdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+xdecoupling vdd vss decoupling
 
 * reference with every block it feeds
 * The ammeter sits between the reference and the core, so only the current that reaches the

@@ -3,7 +3,7 @@
 
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
-xcdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200   ; the top level's decoupling
+xdecoupling vdd vss decoupling
 
 * bias from the reference
 * Its other outputs feed a detector and the first devices of the lag replica and the DAC, so

@@ -9,7 +9,7 @@ xmdac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=2 ad=3.625 a
 
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
-xcdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200   ; the top level's decoupling
+xdecoupling vdd vss decoupling
 vaz az 0 {vdd}
 vlatch latch 0 0
 

@@ -7,7 +7,7 @@
 * The op below uses the DC value, the transients the ramp.
 vsup supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xpackage supply 0 vdd vss package
-xcdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+xdecoupling vdd vss decoupling
 
 * reference with every block it feeds
 xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
