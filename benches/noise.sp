@@ -47,56 +47,26 @@ xchip rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 
 set num_threads=1
 option sparse
 
-* Each part's output noise power over the source's gives its share of F - 1. The
+* The coils' output noise power over the source's gives their share of F - 1. The
 * spectrum of each run is the current plot right after it.
 let nf_max_db = -1000
 foreach lag_on 1 0
   alterparam lag_level=$lag_on
   if $lag_on = 1
     set state = lag
-    set other = lead
   else
     set state = lead
-    set other = lag
   end
   reset
   noise v(rf_out) vsource lin 1 2.4g 2.4g 1
   let source = onoise_rsource^2
   let nf_db = 10 * log10(onoise_spectrum^2 / source)
 
-  * resistors of six strips, each a head and a body
-  let termination = 0
-  let load_on = 0
-  let load_off = 0
-  foreach strip 0 1 2 3 4 5
-    let termination = termination + onoise_r.xchip.xcore.xrterm{$strip}.x0.rbody^2 + onoise_r.xchip.xcore.xrterm{$strip}.x0.rhead^2
-    let load_on = load_on + onoise_r.xchip.xcore.xrd_{$state}{$strip}.x0.rbody^2 + onoise_r.xchip.xcore.xrd_{$state}{$strip}.x0.rhead^2
-    let load_off = load_off + onoise_r.xchip.xcore.xrd_{$other}{$strip}.x0.rbody^2 + onoise_r.xchip.xcore.xrd_{$other}{$strip}.x0.rhead^2
-  end
-
-  * input devices, in the lead state the base and the eight slices on at code 8
-  let device = onoise.m.xchip.xcore.xm_{$state}.msky130_fd_pr__nfet_01v8^2
-  if $lag_on = 0
-    foreach slice 0 1 2 3 4 5 6 7
-      let device = device + onoise.m.xchip.xcore.xm_lead{$slice}.msky130_fd_pr__nfet_01v8^2
-    end
-  end
-
-  let gate_bias = onoise_r.xchip.xcore.xrb_lag.x0.rbody^2 + onoise_r.xchip.xcore.xrb_lag.x0.rhead^2
-  let gate_bias = gate_bias + onoise_r.xchip.xcore.xrb_lead.x0.rbody^2 + onoise_r.xchip.xcore.xrb_lead.x0.rhead^2
-  let coils = onoise_r.xchip.xcoils.rlag^2 + onoise_r.xchip.xcoils.rlead^2
-  let termination = termination / source
-  let load_on = load_on / source
-  let load_off = load_off / source
-  let device = device / source
-  let gate_bias = gate_bias / source
+  * The core is simulated from its extraction, whose device names follow the layout, so only
+  * the coils outside it are broken out.
+  let coils = onoise_r.xchip.xcoils.rlag^2 + onoise_r.xchip.xcoils.rlead^2 + onoise_r.xchip.xinput_coil.rin^2
   let coils = coils / source
   echo "nf_{$state}_db = $&nf_db"
-  echo "f_termination_{$state} = $&termination"
-  echo "f_load_on_{$state} = $&load_on"
-  echo "f_load_off_{$state} = $&load_off"
-  echo "f_device_{$state} = $&device"
-  echo "f_gate_bias_{$state} = $&gate_bias"
   echo "f_coils_{$state} = $&coils"
   if nf_db > const.nf_max_db
     let const.nf_max_db = nf_db
