@@ -48,6 +48,33 @@ gain balance moved by only 0.06 dB. The datasheet asks for about 45 pH, every RF
 it, and `core_sp` prints the pull as `ground_shift_deg` (0.81 to 0.90 degrees over the three
 corners, `signoff sim signoff/gwaps.toml core_sp --corner CORNER --samples 0`).
 
+**Input match lost on the extracted core.** The first extraction gave S11 of -6.8 dB at tt and
+-6.3 dB at slow_cold at code 8, against -7. The gates' wiring puts 128 and 155 fF on ground and
+rf_in another 111 fF, on top of the gates themselves. A shunt coil of 3.38 nH (Q = 10) at rf_in,
+outside the core like the others, now tunes them out, and the termination went from 55 to
+73 ohm to absorb the coil's loss. S11 is -17.3 to -24.0 dB over the three corners (`core_sp`).
+The coil is common to both states and moved the phase difference by under a degree.
+
+**Networks solved over eight corners on the extracted core.** The drawn core's wiring pulled the
+lag state's phase down by about 9 degrees and the lead's up by about 6, and cost the lead state
+1.4 to 1.8 dB. The seven network values, the input coil and the termination were solved
+together by a scratch least-squares script (not kept) from the 4-port Y-parameters of the
+extracted core without its networks at code 8, over the three corners and the five crossings.
+It predicted 88.2 to 91.8 degrees over all eight, and `core_sp` on the extracted core gives
+88.9, 90.8 and 89.5 degrees at tt, slow_cold and fast_hot.
+
+**Core bench without decoupling.** The first `core_rf` left vdd behind the package's 1 nH with no
+decoupling, so both drain loads sat on 15 ohm of reactance and the phase read 75.7 degrees at
+fast_hot. It now places the top level's `decoupling` subcircuit and gives 88.0 to 90.3 degrees.
+
+**Lead drain strap off its capacitor.** When c2_lead grew to 61.5 um, the layout script put
+c1_lead beyond the end of the lead's drain bar, the strap landed on nothing and LVS found
+drain_lead open. The script now places c1_lead next to the drain bar and c2_lead outside it.
+
+**Transconductance below 50 mS.** The 0.84 um fingers left the amplifiers at 48.7 and 48.1 mS at
+250 uA of replica current (`core_op`, tt). The replicas went from 24 to 22 fingers, which gives
+51.3 and 50.7 mS.
+
 **Scratch runs disagreed with signoff.** Runs without `ngbehavior=hsa` give the kit's MOSFETs
 about 15% more current, which moved the first network solve by 0.5 dB. Every scratch run now
 uses the same start-up file as signoff.

@@ -58,16 +58,18 @@ The two lvt diodes that set vcas were narrowed from 20 um to 4 um. vcas rose by 
 0.23 V, and the input devices now keep 0.41 to 0.42 V at every corner. The gain slope at
 fast_hot came within 3% of slow_cold's, so the up steps could shrink to about 2.8% of the
 width already on. The slices are 9, 9, 10, 10, 10, 11, 11, 11, 12, 12, 12, 13, 13, 14 and 14
-fingers with a half slice of 6. After the networks were solved again for the new loading:
+fingers with a half slice of 6. The replicas went from 24 to 22 fingers so that the amplifiers
+keep 50 mS of gm at 250 uA, and the core is now simulated from its drawn and extracted layout
+with the networks solved again for it:
 
 | Run | trim_up_db | trim_down_db | trim_step_max_db | power_code15_mw |
 |---|---|---|---|---|
-| `signoff sim signoff/gwaps.toml trim --corner tt --samples 0` | 1.562 | 1.750 | 0.229 | 11.38 |
-| `... trim --corner slow_cold --samples 0` | 1.573 | 1.742 | 0.232 | 7.11 |
-| `... trim --corner fast_hot --samples 0` | 1.534 | 1.740 | 0.227 | 18.27 |
+| `signoff sim signoff/gwaps.toml trim --corner tt --samples 0` | 1.551 | 1.746 | 0.229 | 12.28 |
+| `... trim --corner slow_cold --samples 0` | 1.568 | 1.744 | 0.230 | 7.68 |
+| `... trim --corner fast_hot --samples 0` | 1.514 | 1.727 | 0.226 | 19.66 |
 
-Ten samples at tt (`signoff sim signoff/gwaps.toml trim --corner tt`) gave steps of 0.231 to
-0.239 dB, trim_up of 1.539 to 1.582 dB and trim_down of 1.716 to 1.768 dB, so every trim row
-is met. The tightest figure is trim_up at fast_hot, 2.3% above its limit. A further gain in
-margin would need finer slices, and so narrower fingers, because a whole finger is about 8% of
-a slice.
+Ten samples at tt (`signoff sim signoff/gwaps.toml trim --corner tt`) gave steps of 0.229 to
+0.238 dB, trim_up of 1.518 to 1.564 dB and trim_down of 1.725 to 1.754 dB, so every trim row
+is met. The tightest figures are trim_up at fast_hot and in sample 2 at tt, about 1% above
+the limit. A further gain in margin would need finer slices, and so narrower fingers, because a
+whole finger is about 8% of a slice.
