@@ -151,6 +151,16 @@ capacitance ate the tone, so the slope was 3.1 mV/dB. A density of 0.25 uA/um wi
 to the source gives 3.64 mV/dB at tt. The plan's 4.6 mV/dB assumed the full 63 mV on the gate
 and an ideal slope factor.
 
+**Detector slope with the core's real output.** The detector bench had driven the detector from
+an ideal source set for +1 dB of core gain and biased it from ideal 10 uA sources. With the
+whole chip, the reference's real currents and -15 dBm at rf_in, the slope was 2.65, 3.13 and
+2.42 mV/dB at tt, slow_cold and fast_hot, against 3. Scratch runs of the follower alone at
+fast_hot (not kept) showed that no length, width or lvt variant of one follower with about
+50 mV on its gate reaches 3 mV/dB. The quiet reference follower was therefore replaced by a
+pfet follower that also takes the tone, whose shift has the opposite sign, so vdet - vref moves
+by both. The detector now gives 5.17, 6.57 and 4.47 mV/dB at tt, slow_cold and fast_hot (`detector`), its load
+on rf_out is 77 fF and 3.8 kohm (`stability`, tt), and it draws 40 uA.
+
 **Detector and sampling noise.** A scratch `.noise` estimate (not a project bench) put the
 follower and sink noise on a 0.5 pF hold at about 0.7 mV at 3 sigma. The follower, its
 capacitors and its current were scaled up by 4 and the comparator's input capacitors raised to
