@@ -45,52 +45,52 @@ xrd_lead5 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
 * the width already on, which is 0.21 to 0.25 dB.
 xm_lead0 mid_lead0 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 nf=9 ad=1.218 as=1.218 pd=2.9 ps=4.58
 xmc_lead0 drain_lead cg0 mid_lead0 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=5 ad=0.7308 as=0.7308 pd=1.74 ps=3.42
-xccg0 cg0 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF holds the cascode gate at RF ground behind its switch
+xccg0 cg0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF, small because vcas charges it whenever the slice turns on
 xm_lead1 mid_lead1 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 nf=9 ad=1.218 as=1.218 pd=2.9 ps=4.58
 xmc_lead1 drain_lead cg1 mid_lead1 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=5 ad=0.7308 as=0.7308 pd=1.74 ps=3.42
-xccg1 cg1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg1 cg1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead2 mid_lead2 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=10 ad=1.218 as=1.4616 pd=2.9 ps=5.16
 xmc_lead2 drain_lead cg2 mid_lead2 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=5 ad=0.7308 as=0.7308 pd=1.74 ps=3.42
-xccg2 cg2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg2 cg2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead3 mid_lead3 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=10 ad=1.218 as=1.4616 pd=2.9 ps=5.16
 xmc_lead3 drain_lead cg3 mid_lead3 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=5 ad=0.7308 as=0.7308 pd=1.74 ps=3.42
-xccg3 cg3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg3 cg3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead4 mid_lead4 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=10 ad=1.218 as=1.4616 pd=2.9 ps=5.16
 xmc_lead4 drain_lead cg4 mid_lead4 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=5 ad=0.7308 as=0.7308 pd=1.74 ps=3.42
-xccg4 cg4 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg4 cg4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead5 mid_lead5 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=11 ad=1.4616 as=1.4616 pd=3.48 ps=5.16
 xmc_lead5 drain_lead cg5 mid_lead5 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
-xccg5 cg5 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg5 cg5 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead6 mid_lead6 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=11 ad=1.4616 as=1.4616 pd=3.48 ps=5.16
 xmc_lead6 drain_lead cg6 mid_lead6 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
-xccg6 cg6 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg6 cg6 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead7 mid_lead7 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=11 ad=1.4616 as=1.4616 pd=3.48 ps=5.16
 xmc_lead7 drain_lead cg7 mid_lead7 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
-xccg7 cg7 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg7 cg7 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead8 mid_lead8 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74
 xmc_lead8 drain_lead cg8 mid_lead8 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
-xccg8 cg8 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg8 cg8 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead9 mid_lead9 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74
 xmc_lead9 drain_lead cg9 mid_lead9 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
-xccg9 cg9 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg9 cg9 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead10 mid_lead10 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74
 xmc_lead10 drain_lead cg10 mid_lead10 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
-xccg10 cg10 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg10 cg10 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead11 mid_lead11 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=13 ad=1.7052 as=1.7052 pd=4.06 ps=5.74
 xmc_lead11 drain_lead cg11 mid_lead11 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
-xccg11 cg11 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg11 cg11 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead12 mid_lead12 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=13 ad=1.7052 as=1.7052 pd=4.06 ps=5.74
 xmc_lead12 drain_lead cg12 mid_lead12 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
-xccg12 cg12 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg12 cg12 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead13 mid_lead13 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 nf=14 ad=1.7052 as=1.9488 pd=4.06 ps=6.32
 xmc_lead13 drain_lead cg13 mid_lead13 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
-xccg13 cg13 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg13 cg13 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead14 mid_lead14 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 nf=14 ad=1.7052 as=1.9488 pd=4.06 ps=6.32
 xmc_lead14 drain_lead cg14 mid_lead14 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
-xccg14 cg14 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccg14 cg14 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_leadh mid_leadh gate_lead vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0   ; half slice, on after ready
 xmc_leadh drain_lead cghalf mid_leadh vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=3 ad=0.4872 as=0.4872 pd=1.16 ps=2.84
-xccghalf cghalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccghalf cghalf vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * replicas, 22 fingers against 428 at code 8, which gives 50 mS at 250 uA
 xmr_lag rep_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=18.48 l=0.15 nf=22 ad=2.6796 as=2.9232 pd=6.38 ps=8.64
@@ -101,9 +101,9 @@ xmrc_lead ib_lead vcas rep_lead vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=11 
 * cascode gate bias
 * Two lvt diodes in weak inversion follow the threshold, which cancels the fall of their
 * current at low supply, so the input devices keep 0.41 V across them at every corner.
-xrcas vdd vcas vss sky130_fd_pr__res_high_po_0p69 l=54.87   ; 26 kohm, about 25 uA
-xmcas vcas vcas cas_x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; narrow, which sets the input devices' Vds
-xmcas2 cas_x cas_x vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrcas vdd vcas vss sky130_fd_pr__res_high_po_2p85 l=54.93   ; 6.4 kohm, about 70 uA, so vcas recovers in a few ns
+xmcas vcas vcas cas_x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; its density sets the input devices' Vds
+xmcas2 cas_x cas_x vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40             ; 3.2 pF, cascode gates at RF ground
 
 * bias switches

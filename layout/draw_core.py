@@ -692,6 +692,7 @@ def centre(rect):
 CENTRE = 8000        # half the space between the two arrays
 CAP_GAP = 2000       # between neighbouring capacitors
 TRACK = 800          # pitch of the channel tracks under the arrays
+SLICE_PAD = 10200    # square of metal 3 under each slice cascode-gate capacitor
 
 
 class Core:
@@ -866,7 +867,9 @@ class Core:
                 and d[name].nets[0].startswith("cg")]
         exits = sorted((e for e in lead.exits if e["net"].startswith("cg")), key=lambda e: e["x"])
         assert len(exits) == len(caps), "one capacitor for every slice cascode gate"
-        width, height = cap_size(self.geometry, d[caps[0]])
+        # Each capacitor sits in a square of vss metal 3 that joins its bottom plate, so the grid,
+        # its mesh and its tie to the guard ring keep one pitch whatever the capacitors' size.
+        width = height = SLICE_PAD
         columns = math.ceil(math.sqrt(len(caps)))
         rows = math.ceil(len(caps) / columns)
         column_pitch, row_pitch = width + 3200, height + 1500
@@ -887,7 +890,12 @@ class Core:
         landed, lines = {}, []
         for ((r, c), x), exit_ in zip(targets, exits):
             name = next(cap for cap in caps if d[cap].nets[0] == exit_["net"])
-            placed = self.cap(name, *corners[(r, c)])
+            x0, y0 = corners[(r, c)]
+            plate_width, plate_height = cap_size(self.geometry, d[name])
+            assert plate_width <= SLICE_PAD and plate_height <= SLICE_PAD, "slice capacitor over its pad"
+            cap = self.cap(name, x0 + snap((SLICE_PAD - plate_width) / 2), y0 + snap((SLICE_PAD - plate_height) / 2))
+            draw.rect("metal3", x0, y0, x0 + SLICE_PAD, y0 + SLICE_PAD)
+            placed = dict(plate=(x0, y0, x0 + SLICE_PAD, y0 + SLICE_PAD), top=cap["top"])
             landed[(r, c)] = placed
             if x is None:
                 x = centre(placed["top"])[0]
