@@ -73,8 +73,8 @@ xccg8 cg8 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead9 mid_lead9 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74
 xmc_lead9 drain_lead cg9 mid_lead9 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
 xccg9 cg9 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xm_lead10 mid_lead10 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=12 ad=1.4616 as=1.7052 pd=3.48 ps=5.74
-xmc_lead10 drain_lead cg10 mid_lead10 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0
+xm_lead10 mid_lead10 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=13 ad=1.7052 as=1.7052 pd=4.06 ps=5.74
+xmc_lead10 drain_lead cg10 mid_lead10 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
 xccg10 cg10 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead11 mid_lead11 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=13 ad=1.7052 as=1.7052 pd=4.06 ps=5.74
 xmc_lead11 drain_lead cg11 mid_lead11 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
@@ -85,8 +85,8 @@ xccg12 cg12 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_lead13 mid_lead13 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 nf=14 ad=1.7052 as=1.9488 pd=4.06 ps=6.32
 xmc_lead13 drain_lead cg13 mid_lead13 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
 xccg13 cg13 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xm_lead14 mid_lead14 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 nf=14 ad=1.7052 as=1.9488 pd=4.06 ps=6.32
-xmc_lead14 drain_lead cg14 mid_lead14 vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 nf=7 ad=0.9744 as=0.9744 pd=2.32 ps=4.0
+xm_lead14 mid_lead14 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=15 ad=1.9488 as=1.9488 pd=4.64 ps=6.32
+xmc_lead14 drain_lead cg14 mid_lead14 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=8 ad=0.9744 as=1.218 pd=2.32 ps=4.58
 xccg14 cg14 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_leadh mid_leadh gate_lead vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=1.74 ps=4.0   ; half slice, on after ready
 xmc_leadh drain_lead cghalf mid_leadh vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=3 ad=0.4872 as=0.4872 pd=1.16 ps=2.84

@@ -930,7 +930,10 @@ class Core:
         riser = (outer_gate + lead.box[2]) / 2
         top_row = [landed[(rows - 1, c)]["plate"] for c in range(columns) if (rows - 1, c) in landed]
         near = min(top_row, key=lambda plate: abs(centre(plate)[0] - riser))
-        assert near[0] + 500 <= riser <= near[2] - 500, "the guard-ring tie misses the capacitor grid"
+        if not near[0] + 500 <= riser <= near[2] - 500:
+            # a jog along the top of the nearest pad, under the tracks
+            edge = near[0] + 500 if riser < near[0] else near[2] - 500
+            draw.rect("metal3", min(riser, edge) - 300, near[3] - 900, max(riser, edge) + 300, near[3] - 100)
         ring_y = lead.box[1] + RING / 2
         draw.rect("metal3", riser - 300, near[3] - 200, riser + 300, ring_y + 300)
         draw.cut("metal2", "metal3", riser, ring_y, riser, ring_y)
