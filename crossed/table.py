@@ -37,9 +37,10 @@ RESULTS = """
 ## Results
 
 The table below is written by `crossed/table.py` from the last run of `{command}`, which runs
-`signoff run crossed/crossed.toml -j 2` and then the script. Every figure comes from the
-schematics. The status is signoff's verdict on the worst value of each row, and a bench that
-gave no figure at a corner is shown as "none", which signoff counts as a failure.
+`signoff run crossed/crossed.toml -j 2` and then the script. The core is simulated from its
+extraction and the other blocks from their schematics. The status is signoff's verdict on the
+worst value of each row, in its own words, and a bench that gave no figure at a corner is shown
+as "none", which signoff counts as a failure.
 
 """
 

@@ -25,27 +25,28 @@ run at these corners. No mismatch samples are drawn here either.
 ## Results
 
 The table below is written by `crossed/table.py` from the last run of `make crossed`, which runs
-`signoff run crossed/crossed.toml -j 2` and then the script. Every figure comes from the
-schematics. The status is signoff's verdict on the worst value of each row, and a bench that
-gave no figure at a corner is shown as "none", which signoff counts as a failure.
+`signoff run crossed/crossed.toml -j 2` and then the script. The core is simulated from its
+extraction and the other blocks from their schematics. The status is signoff's verdict on the
+worst value of each row, in its own words, and a bench that gave no figure at a corner is shown
+as "none", which signoff counts as a failure.
 
 | Row | Figure | Limit | Unit | ss_1v62_85c_rchigh | ff_1v62_85c_rclow | ff_1v98_m40c_rclow | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_difference | core_sp.phase_diff_deg | 78 to 102 | deg | 83.1 | 94.3 | 96.2 | 96.4 | 82.4 | met on the schematic |
-| s21_lag | core_sp.s21_lag_min_db | at least -2 | dB | -0.0696 | -0.737 | -0.958 | -1.16 | 0.594 | met on the schematic |
-| s21_lead | core_sp.s21_lead_min_db | at least -2 | dB | -0.596 | 0.0449 | 0.0721 | -0.378 | 0.325 | met on the schematic |
-| s11 | core_sp.s11_max_db | at most -7 | dB | -9.49 | -10.5 | -10.6 | -10.6 | -9.4 | met on the schematic |
-| s22 | core_sp.s22_max_db | at most -7 | dB | -25.0 | -22.7 | -23.0 | -22.8 | -24.5 | met on the schematic |
-| ground_pull | core_sp.ground_shift_deg | at most 2 | deg | 0.895 | 0.845 | 0.842 | 0.889 | 0.853 | met on the schematic |
-| trim_up | trim.trim_up_db | at least 1.5 | dB | 1.55 | 1.51 | 1.56 | 1.57 | 1.55 | met on the schematic |
-| trim_down | trim.trim_down_db | at least 1.5 | dB | 1.73 | 1.72 | 1.77 | 1.75 | 1.75 | met on the schematic |
-| trim_step | trim.trim_step_max_db | at most 0.25 | dB | 0.228 | 0.225 | 0.231 | 0.231 | 0.229 | met on the schematic |
-| psrr_dc | bias.psrr_dc_db | at least 26 | dB | 32.4 | 24.3 | 33.3 | 32.4 | 36.0 | missed on the schematic |
-| psrr_10mhz | bias.psrr_10mhz_db | at least 20 | dB | 23.1 | 18.0 | 24.8 | 21.8 | 27.4 | missed on the schematic |
-| reference_startup | startup.ref_start_ns | at most 500 | ns | 274.5 | 241.5 | 85.4 | 164.6 | 286.5 | met on the schematic |
-| reference_final | startup.ref_final_error_pct | at most 5 | % | 0.000897 | 0.00143 | 7.21e-05 | 0.000345 | 0.000335 | met on the schematic |
-| detector_slope | detector.det_slope_mv_per_db | at least 3 | mV/dB | 4.39 | 3.52 | 4.35 | 4.49 | 5.06 | met on the schematic |
-| comparator_trip | comparator.cmp_trip_mv | -0.7 to 0.7 | mV | 0.00122 | 0.00122 | -0.00122 | 0.00122 | 0.011 | met on the schematic |
+| phase_difference | core_sp.phase_diff_deg | 78 to 102 | deg | 90.1 | 89.8 | 90.8 | 91.2 | 89.1 | met on the schematic |
+| s21_lag | core_sp.s21_lag_min_db | at least -2 | dB | 0.336 | -0.208 | -0.328 | -0.598 | 1.17 | met on the schematic |
+| s21_lead | core_sp.s21_lead_min_db | at least -2 | dB | -0.308 | 0.668 | 0.902 | 0.414 | 0.718 | met on the schematic |
+| s11 | core_sp.s11_max_db | at most -7 | dB | -16.4 | -23.9 | -25.2 | -25.3 | -16.2 | met on the schematic |
+| s22 | core_sp.s22_max_db | at most -7 | dB | -13.5 | -13.5 | -13.4 | -13.2 | -13.5 | met on the schematic |
+| ground_pull | core_sp.ground_shift_deg | at most 2 | deg | 0.908 | 0.835 | 0.838 | 0.872 | 0.885 | met on the schematic |
+| trim_up | trim.trim_up_db | at least 1.5 | dB | 1.56 | 1.49 | 1.56 | 1.58 | 1.56 | missed on the schematic |
+| trim_down | trim.trim_down_db | at least 1.5 | dB | 1.72 | 1.69 | 1.74 | 1.73 | 1.74 | met on the schematic |
+| trim_step | trim.trim_step_max_db | at most 0.25 | dB | 0.233 | 0.22 | 0.232 | 0.236 | 0.231 | met on the schematic |
+| psrr_dc | bias.psrr_dc_db | at least 26 | dB | 31.9 | 23.6 | 33.3 | 32.2 | 36.0 | missed on the schematic |
+| psrr_10mhz | bias.psrr_10mhz_db | at least 20 | dB | 22.8 | 17.4 | 24.8 | 21.7 | 27.3 | missed on the schematic |
+| reference_startup | startup.ref_start_ns | at most 500 | ns | 274.3 | 241.4 | 85.1 | 164.6 | 286.5 | met on the schematic |
+| reference_final | startup.ref_final_error_pct | at most 5 | % | 0.000558 | 0.0013 | 9.78e-05 | 0.000221 | 0.000482 | met on the schematic |
+| detector_slope | detector.det_slope_mv_per_db | at least 3 | mV/dB | 4.87 | 3.97 | 5.01 | 5.07 | 5.81 | met on the schematic |
+| comparator_trip | comparator.cmp_trip_mv | -0.7 to 0.7 | mV | 0.00122 | 0.00122 | -0.00122 | -0.00122 | 0.011 | met on the schematic |
 | preamp_stability | stability.preamp_pm_deg | at least 60 | deg | 102.1 | 103.7 | 102.1 | 98.0 | 104.4 | met on the schematic |
 
 The run ended with FAIL.
