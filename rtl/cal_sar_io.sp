@@ -10,8 +10,9 @@
 + half az latch ready vdd vss
 
 * inputs
-xclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__clkbuf_4
-xclk2 clk_b vss vss vdd vdd d_clk sky130_fd_sc_hd__clkbuf_16
+* One clkbuf_4 drives the SAR's clock tree. The clkbuf_16 that followed it added 40
+* transistors to every timepoint of the calibration transient.
+xclk clk vss vss vdd vdd d_clk sky130_fd_sc_hd__clkbuf_4
 xrst rst_n vss vss vdd vdd d_rst_n sky130_fd_sc_hd__buf_2
 xsel sel_lead vss vss vdd vdd d_sel_lead sky130_fd_sc_hd__buf_2
 xdec decision vss vss vdd vdd d_decision sky130_fd_sc_hd__buf_2
