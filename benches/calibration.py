@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = Path.cwd()
 VVP = ROOT / "build" / "rtl" / "cal_sar_cosim.vvp"
@@ -23,12 +24,25 @@ CLOCK_S = 40e-9
 
 # Time steps
 # The trapezoidal rule runs the circuit's reactances fast by a step-dependent amount (2.418 GHz
-# at 20 ps, 2.521 GHz at 50 ps). The search only compares gains, which a 50 ps step moves by about
-# 0.02 dB, but the phase step would read 1.75 degrees high. So the run takes 50 ps at most, and
-# a grid of breakpoints forces 20 ps or less from 5 ns ahead of each measurement window.
-COARSE_STEP_S = 50e-12
+# at 20 ps, 2.476 GHz at 40 ps). At 40 ps the tt run saw the lag 0.2 dB quieter and the lead
+# 0.05 dB louder than the S-parameters, enough to hold a code three steps low, and the phase
+# step would read over a degree high. So the run takes 40 ps at most, and a pacing tone holds
+# it to 20 ps or less from 5 ns ahead of each measurement window and for the 60 ns before each
+# decision of the search, which covers the detector's settling.
+COARSE_STEP_S = 40e-12
 STEP_S = 20e-12
 FINE_LEAD_S = 5e-9
+DECISION_LEAD_S = 60e-9
+
+PACE_HZ = 8e9
+
+# The search's decisions, in clock edges of the SAR (rtl/cal_sar.sv): it starts at edge 20,
+# ten cycles a step for four steps, auto-zero opens at cycle 5 and the latch fires at cycle 9.
+SEARCH_START_EDGE = 20
+STEP_CYCLES = 10
+STEPS = 4
+AZ_OPEN_CYCLE = 5
+LATCH_CYCLE = 9
 
 # After ready the state is lag; sel_lead then moves it to lead. Each window holds 96 cycles of
 # the tone and starts 50 ns after the last change, which is five gate time constants.
@@ -42,7 +56,7 @@ THERMOMETER = [f"t{k}" for k in range(15)]
 LOGIC_OUT = ["lag_on", "lead_on"] + THERMOMETER + ["half", "az", "latch", "ready"]
 
 TRAN_VECTORS = ["v(vsrc)", "i(vsup)", "v(rf_src)", "v(rf_out)", "v(lag_on)", "v(lead_on)",
-                "v(az)", "v(ready)", "v(xchip.ib_lead)"]
+                "v(az)", "v(latch)", "v(ready)", "v(xchip.ib_lead)"]
 
 
 def source_amplitude():
@@ -73,19 +87,33 @@ cready ready 0 100f
 """
 
 
-def fine_grid():
-    """Breakpoints every STEP_S from FINE_LEAD_S ahead of each window to its end."""
+def decision_times():
+    """Clock edges at which auto-zero opens and the latch fires during the search."""
     times = []
-    for start, stop in (LAG_WINDOW, LEAD_WINDOW):
-        count = round((stop - start + FINE_LEAD_S) / STEP_S)
-        times += [start - FINE_LEAD_S + k * STEP_S for k in range(count + 1)]
+    for step in range(STEPS):
+        first = SEARCH_START_EDGE + step * STEP_CYCLES
+        times += [(first + AZ_OPEN_CYCLE) * CLOCK_S, (first + LATCH_CYCLE) * CLOCK_S]
     return times
 
 
-def grid_lines():
-    """fine_grid() as the continuation lines of a PWL source at 0 V."""
-    points = [f"{time:.5e} 0" for time in fine_grid()]
-    return "\n".join("+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8))
+def fine_spans():
+    """Spans held to STEP_S: before each decision, and across each measurement window."""
+    spans = [(edge - DECISION_LEAD_S, edge + FINE_LEAD_S) for edge in decision_times()]
+    return spans + [(start - FINE_LEAD_S, stop) for start, stop in (LAG_WINDOW, LEAD_WINDOW)]
+
+
+def directed_edges(t, v, level, rising):
+    """Crossings of `level` in one direction, in time order."""
+    return [time for time in measure.edge_times(t, v, level)
+            if (np.interp(time + 1e-12, t, v) > level) == rising]
+
+
+def fine_envelope():
+    """PWL points of a 0/1 envelope that is 1 over every fine span, with 1 ns ramps."""
+    points = ["0 0"]
+    for start, stop in sorted(fine_spans()):
+        points += [f"{start - 1e-9:.6e} 0", f"{start:.6e} 1", f"{stop:.6e} 1", f"{stop + 1e-9:.6e} 0"]
+    return "\n".join("+ " + " ".join(points[k:k + 4]) for k in range(0, len(points), 4))
 
 
 def tran_deck(header, netlist, vdd, data):
@@ -106,12 +134,14 @@ rrst rst_src rst_n 1k
 vsel sel_src 0 pwl(0 0 {SELECT_AT_S} 0 {SELECT_AT_S + 1e-9} {vdd})
 rsel sel_src sel_lead 1k
 
-* step grid
-* Every corner of a PWL source is a breakpoint, so this flat one holds the step to STEP_S over
-* the windows and drives nothing.
-vgrid grid 0 pwl(0 0
-{grid_lines()})
-rgrid grid 0 1k
+* step control
+* An 8 GHz tone on a spare capacitor, on only over the fine spans, makes the truncation-error
+* control take steps of about 16 ps there. A grid of breakpoints would do it too, but ngspice
+* restarts at first order after each one and took four steps per 20 ps.
+venvelope envelope 0 pwl(
+{fine_envelope()})
+bpace pace 0 v = v(envelope) * sin(2 * pi * {PACE_HZ} * time)
+cpace pace 0 1p
 
 * logic
 * One threshold, because ivlng takes an unknown input between two thresholds as an extra
@@ -126,6 +156,12 @@ abridge_out [{" ".join(f"q_{n}" for n in LOGIC_OUT)}] [{d_ports}] from_logic
 .save {" ".join(TRAN_VECTORS)} {" ".join(f"v({n})" for n in THERMOMETER)}
 .control
 set num_threads=1
+
+* With XSPICE devices present ngspice cuts trtol from 7 to 1, which holds every step near 20 ps
+* whatever the maximum. xtrtol puts the default back. KLU gives the same waveforms as the
+* default solver here in four fifths of the time.
+set xtrtol=7
+option klu
 tran {STEP_S} {STOP_S} 0 {COARSE_STEP_S}
 set wr_singlescale
 wrdata {data} {" ".join(TRAN_VECTORS)}
@@ -212,7 +248,7 @@ def main():
     tran_data = work / "calibration_tran.txt"
     tran.write_text(tran_deck(header, netlist, vdd, tran_data))
     log = run_ngspice(tran, work / "calibration_tran.log")
-    t, (vsrc, isup, rf_src, rf_out, lag_on, lead_on, az, ready, ib_lead) = \
+    t, (vsrc, isup, rf_src, rf_out, lag_on, lead_on, az, latch, ready, ib_lead) = \
         measure.read_wrdata(tran_data, len(TRAN_VECTORS), single_scale=True)
 
     cross = measure.crossing_time(t, vsrc, SUPPLY_MIN * (1 - 1e-6))
@@ -225,7 +261,16 @@ def main():
     code = measure.thermometer_code([parse_meas(log, f"{n}_end") for n in THERMOMETER], vdd)
     print(f"held_code = {code}")
 
+    # each decision of the search must have run at the fine step
     after = t > cross
+    edges = directed_edges(t[after], az[after], vdd / 2, rising=False)[:STEPS]
+    edges += directed_edges(t[after], latch[after], vdd / 2, rising=True)[:STEPS]
+    if len(edges) != 2 * STEPS:
+        raise RuntimeError(f"found {len(edges)} decision edges of the search, not {2 * STEPS}")
+    for edge in edges:
+        if measure.largest_step(t, edge - DECISION_LEAD_S + FINE_LEAD_S, edge) > STEP_S * (1 + 1e-6):
+            raise RuntimeError(f"the decision at {edge * 1e9:.1f} ns ran at a coarse step")
+
     leads = measure.az_lead_times(t[after], az[after], lag_on[after], lead_on[after], vdd / 2)
     print(f"az_lead_ns = {measure.worst_of(leads, min) * 1e9:.3f}")
 

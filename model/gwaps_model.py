@@ -176,8 +176,9 @@ class Gwaps:
     Each state is one nodal solve at the input, the two drains, the junction and the chip's
     ground. The on amplifier is a current of gm times the gate coupling divider times the input
     voltage, every drain sees R_D, its output conductance and its capacitance, and each network
-    enters as the Y-parameters of its ABCD cascade. Everything on the chip returns to the chip's
-    ground, which ground_l joins to the board's, where both ports return.
+    enters as the Y-parameters of its ABCD cascade. The input coil (input_l, input_r) is a shunt
+    at the input. Everything on the chip returns to the chip's ground, which ground_l joins to the
+    board's, where both ports return.
     """
     lag_input_y: complex
     lag_on: Amplifier
@@ -190,6 +191,8 @@ class Gwaps:
     junction_y: complex
     gamma: float
     ground_l: float = 0.0
+    input_l: float = 0.0
+    input_r: float = 0.0
 
     def amplifiers(self, state, code):
         if state == "lag":
@@ -203,11 +206,16 @@ class Gwaps:
             return self.lag_input_y
         return self.lead.input_admittance(self.on_fingers[code])
 
+    def input_coil_y(self, omega):
+        if self.input_l == 0:
+            return 0j
+        return 1 / coil_impedance(omega, self.input_l, self.input_r)
+
     def chip(self, state, code, omega):
         """Admittance matrix of the chip alone, every node against the chip's ground."""
         lag, lead = self.amplifiers(state, code)
         y = np.zeros((4, 4), dtype=complex)
-        y[INPUT, INPUT] = self.input_admittance(state, code)
+        y[INPUT, INPUT] = self.input_admittance(state, code) + self.input_coil_y(omega)
         y[OUTPUT, OUTPUT] = self.junction_y
         for node, amplifier, network in ((LAG_DRAIN, lag, self.lag_network),
                                          (LEAD_DRAIN, lead, self.lead_network)):
@@ -283,7 +291,8 @@ class Gwaps:
             "load_on": kt4 * on.load_g * gain[on_node],
             "load_off": kt4 * off.load_g * gain[off_node],
             "coils": network_noise(LAG_DRAIN, self.lag_network)
-            + network_noise(LEAD_DRAIN, self.lead_network),
+            + network_noise(LEAD_DRAIN, self.lead_network)
+            + kt4 * self.input_coil_y(omega).real * gain[INPUT],
             "junction": kt4 * self.junction_y.real * gain[OUTPUT],
         }
         source = 4 * BOLTZMANN * T_SOURCE / Z0 * abs(to_board[INPUT]) ** 2

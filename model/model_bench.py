@@ -36,8 +36,8 @@ ROWS = PORTS + ("d",)
 
 # Passive parts of the top level, read from the netlist text. The coils, wire loads and the
 # package's ground are plain elements there, outside every block, so no block simulation shows them.
-TOP_ELEMENTS = ("llag", "rlag", "llead", "rlead", "cw_lag_a", "cw_lag_b", "cw_lead_m", "cw_rf_out",
-                "lgnd")
+TOP_ELEMENTS = ("llag", "rlag", "llead", "rlead", "lin", "rin", "cw_lag_a", "cw_lag_b", "cw_lead_m",
+                "cw_rf_out", "lgnd")
 
 # lead amplifier's input devices: base, trim slices xm_lead0.. and the half slice
 LEAD_BASE = "xm_lead"
@@ -64,8 +64,25 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
+def parameter_defaults(text):
+    """Every name=value given on a .param or .subckt line, such as a package's ground=45p."""
+    defaults = {}
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0].lower() in (".param", ".subckt"):
+            for field in fields[1:]:
+                if "=" in field:
+                    key, value = field.split("=", 1)
+                    defaults[key.lower()] = value
+    return defaults
+
+
 def element_values(text, names):
-    """Value of each named two-terminal element, which must appear exactly once."""
+    """Value of each named two-terminal element, which must appear exactly once.
+
+    A value in braces may name one parameter with a default in the same text.
+    """
+    defaults = parameter_defaults(text)
     found = {}
     for line in text.splitlines():
         fields = line.split(";")[0].split()
@@ -73,7 +90,13 @@ def element_values(text, names):
             name = fields[0].lower()
             if name in found:
                 raise BenchError(f"{name} appears twice")
-            found[name] = spice_number(fields[3])
+            value = fields[3]
+            if value.startswith("{") and value.endswith("}"):
+                key = value[1:-1].strip().lower()
+                if key not in defaults:
+                    raise BenchError(f"{name} takes {value}, which has no default")
+                value = defaults[key]
+            found[name] = spice_number(value)
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"not in the netlist: {', '.join(missing)}")
@@ -460,7 +483,7 @@ def build_model(fingers, columns, values, top, temperature):
         lag_input_y=y("lag", "i", "i"), lag_on=lag_on,
         lag_off=lag_off, lead_off=lead_off, lead=lead, on_fingers=np.asarray(fingers),
         lag_network=lag_network, lead_network=lead_network, junction_y=junction, gamma=gamma,
-        ground_l=top["lgnd"])
+        ground_l=top["lgnd"], input_l=top["lin"], input_r=top["rin"])
 
 
 def core_value_names():

@@ -65,14 +65,28 @@ def test_run_ngspice_passes_a_clean_run(tmp_path):
 
 # decks
 
-def test_fine_grid_covers_both_windows_at_the_fine_step():
-    grid = np.array(calibration.fine_grid())
+def test_fine_spans_cover_the_windows_and_the_decisions():
+    spans = calibration.fine_spans()
+    assert len(spans) == 2 * calibration.STEPS + 2
     for start, stop in (calibration.LAG_WINDOW, calibration.LEAD_WINDOW):
-        inside = grid[(grid >= start - calibration.FINE_LEAD_S - 1e-15) & (grid <= stop + 1e-15)]
-        assert inside[0] == pytest.approx(start - calibration.FINE_LEAD_S, abs=1e-15)
-        assert inside[-1] == pytest.approx(stop, abs=1e-15)
-        assert np.diff(inside) == pytest.approx(calibration.STEP_S, abs=1e-16)
-    assert np.all(np.diff(grid) > 0)
+        assert any(low <= start - calibration.FINE_LEAD_S + 1e-15 and high >= stop
+                   for low, high in spans)
+    for edge in calibration.decision_times():
+        assert any(low <= edge - calibration.DECISION_LEAD_S + 1e-15 and high > edge
+                   for low, high in spans)
+
+
+def test_fine_envelope_is_one_only_inside_the_spans():
+    text = calibration.fine_envelope().replace("+", " ").split()
+    times = np.array([float(x) for x in text[0::2]])
+    levels = np.array([float(x) for x in text[1::2]])
+    assert np.all(np.diff(times) > 0)
+    for start, stop in calibration.fine_spans():
+        middle = (start + stop) / 2
+        assert np.interp(middle, times, levels) == 1
+    # halfway between the first decision span and the second the pacing tone is off
+    first, second = sorted(calibration.fine_spans())[:2]
+    assert np.interp((first[1] + second[0]) / 2, times, levels) == 0
 
 
 def test_both_decks_place_the_chip_behind_the_package():
@@ -86,3 +100,27 @@ def test_both_decks_place_the_chip_behind_the_package():
     assert calibration.chip(1.8, "X") in sp.replace("dc 1.8", "X", 1)
     assert calibration.STEP_S < calibration.COARSE_STEP_S
     assert f"0 {calibration.COARSE_STEP_S}" in tran
+
+
+def test_tran_deck_restores_trtol_before_the_run():
+    # ngspice reads xtrtol when the analysis starts, so a later line has no effect.
+    tran = calibration.tran_deck("header.spice", "cells.spice", 1.8, "tran.txt")
+    lines = tran.splitlines()
+    run = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert "set xtrtol=7" in lines[:run]
+
+
+def test_directed_edges_pick_one_direction():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    v = [0.0, 1.0, 1.0, 0.0, 0.0, 1.0, 0.0]
+    assert calibration.directed_edges(t, v, 0.5, rising=True) == pytest.approx([0.5, 4.5])
+    assert calibration.directed_edges(t, v, 0.5, rising=False) == pytest.approx([2.5, 5.5])
+
+
+def test_decision_times_follow_the_sar():
+    times = calibration.decision_times()
+    assert len(times) == 2 * calibration.STEPS
+    # the first auto-zero opens at edge 25 and the first latch fires four cycles later
+    assert times[0] == pytest.approx(1000e-9)
+    assert times[1] == pytest.approx(1160e-9)
+    assert times[2] - times[0] == pytest.approx(400e-9)

@@ -151,6 +151,27 @@ def test_coil_loss_adds_noise():
     assert chip.noise_parts("lag", 8, model.T_SOURCE)["coils"] > 0.01
 
 
+def test_input_coil_tunes_out_the_gates():
+    # 0.5 pF of gate at the input detunes it, and a lossless coil resonant with it restores the
+    # ideal chip exactly.
+    gate = 1j * OMEGA * 0.5e-12
+    chip = ideal_chip()
+    chip.lag_input_y += gate
+    detuned = chip.s21("lag", 8)
+    chip.input_l = 1 / (OMEGA ** 2 * 0.5e-12)
+    assert abs(detuned - ideal_chip().s21("lag", 8)) > 0.05
+    assert chip.s21("lag", 8) == pytest.approx(ideal_chip().s21("lag", 8), rel=1e-9)
+
+
+def test_input_coil_loss_adds_noise():
+    chip = ideal_chip()
+    chip.input_l = 3.4e-9
+    lossless = chip.noise_parts("lag", 8, model.T_SOURCE)["coils"]
+    chip.input_r = model.coil_resistance(chip.input_l)
+    assert lossless == pytest.approx(0.0, abs=1e-12)
+    assert chip.noise_parts("lag", 8, model.T_SOURCE)["coils"] > 0.01
+
+
 def test_unknown_state_fails():
     with pytest.raises(ValueError):
         ideal_chip().s21("both", 8)
@@ -203,6 +224,20 @@ cw_lag_a lag_a vss 10f  ; wire
 def test_element_values():
     values = bench.element_values(TOP_TEXT, ("llag", "rlag", "cw_lag_a"))
     assert values == pytest.approx({"llag": 5.328e-9, "rlag": 8.034, "cw_lag_a": 1e-14})
+
+
+PACKAGE_TEXT = """.subckt package supply board vdd vss ground=45p
+lsup supply vdd 1n
+lgnd vss board {ground}
+.ends package
+"""
+
+
+def test_element_value_from_a_parameter_default():
+    assert bench.element_values(PACKAGE_TEXT, ("lsup", "lgnd")) \
+        == pytest.approx({"lsup": 1e-9, "lgnd": 45e-12})
+    with pytest.raises(bench.BenchError):
+        bench.element_values(PACKAGE_TEXT.replace(" ground=45p", ""), ("lgnd",))
 
 
 def test_element_values_missing_twice_or_garbled():

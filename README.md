@@ -4,30 +4,35 @@ GWAPS is one 90-degree bit of a 2.4 GHz receive phase shifter for a phased-array
 SKY130. Two common-source switching amplifiers share the input. The lag amplifier drives a
 low-pass pi network (-45 degrees) and the lead amplifier a high-pass T network (+45 degrees),
 and the two outputs join at a plain T-junction. Only one amplifier is biased on at a time, and
-the off path's network is part of the output match. After reset, a successive-approximation loop
-trims the lead amplifier's current until both states have the same gain, holds the code and
-raises `ready`.
+the off path's network is part of the output match. The lead amplifier is a base and fifteen
+slices at one current density. After reset, a successive-approximation loop switches slices
+until both states have the same gain, holds the code and raises `ready`.
 
 ```
-                    +----------+    lag_a  5.3 nH  lag_b
-             +----->| lag amp  |---+--^^^^^^^--+---||---+
-             |      +----------+  =C           =C       |
-  rf_in -----+           ^                              +-----+---> rf_out
-  50 ohm     |           | bias switch       C     C    |     |
-             |      +----------+  drain --||--+--||-----+     |
-             +----->| lead amp |---           |               |
-                    +----------+            8.9 nH            |
-                         ^                    |               |
-              ib_lag     | ib_lead           vss              |
-   +----------+   +-----------+                      +----------+
-   | bias_ref |-->| trim_dac  | t[14:0], half        | detector |
-   +----------+   +-----------+ <-----+              +----------+
-        |                             |                vdet | vref
-        |                      +-------------+       +------------+
-        +--------------------->|  cal_sar    |<------| comparator |
-                               | (25 MHz)    |  az,  +------------+
-                               +-------------+  latch, decision
-                         clk, rst_n, sel_lead -> lag_on, lead_on, ready
+              3.4 nH        +---------------------------------------------------+
+  rf_in --+----^^^^--vss    |  core (drawn)                                     |
+  50 ohm  |                 |           lag_a   6.8 nH   lag_b                  |
+          +---- 73 ohm      |  +-------+  |  +---^^^^---+  |                    |
+          |                 |  |lag amp|--+--=           +--=--||--+            |
+          +-||-+------------|->|       |                          |            |
+          |    |            |  +-------+    C1 lag     C2 lag DC  +--> rf_out   |
+          |    |            |     ^ bias switch                   |    50 ohm   |
+          +-||-+------------|->+--------+  drain   C1 lead  C2 lead|            |
+                            |  |lead amp|---||----+-----||---------+            |
+                            |  |+slices |   lead_m| 11.3 nH to vss              |
+                            |  +--------+   ^ cg0..cg14, cghalf                 |
+                            +------^--------|-----------------------------------+
+                    ib_lag  |   ib_lead     | vcas
+   +----------+ ------------+  +-----------+-+      +----------+  vdet, vref   +------------+
+   | bias_ref | -------------->| trim_dac  |        | detector |-------------->| comparator |
+   +----------+ ib_dac         +-----------+        +----------+  (rf_out)     +------------+
+     |  ib_det, ib_cmp  ^ t[14:0], half                                         | decision
+     +------------------|-----> detector, comparator                            v
+                        |                  +---------------------------------------------+
+                        +------------------|  cal_sar (25 MHz), az, latch,               |
+               lag_on, lead_on to the core |  lag_on, lead_on, t[14:0], half, ready      |
+                                           +---------------------------------------------+
+                                    clk, rst_n, sel_lead in; ready out
 ```
 
 ## Results

@@ -196,5 +196,12 @@ edges spend time between them, and ivlng takes that unknown state as an extra ed
 now has one threshold at vdd/2, and the d_cosim probe with 2 ns edges gives `ready` at the same
 time as with 0.1 ns edges.
 
+**Coarse step biased the search.** With a 40 ps maximum step through the search, the tt run held
+code 5 with 0.452 dB of gain mismatch. Its waveform showed the tone at rf_out 0.2 dB lower in
+the lag state and 0.05 dB higher in the lead state than the S-parameters give, because the
+trapezoidal rule runs the networks at a higher frequency, where the lead path is the louder.
+A grid of 20 ps breakpoints now also covers the 60 ns before each auto-zero opening and each
+latch, and the bench fails if a decision ran at a coarser step.
+
 **S-parameters of a dead chip.** The S-parameter deck reused the transient's supply, whose DC
 value is 0 V, so both states read -75 dB. Each deck now gives the supply its own source value.
