@@ -34,7 +34,7 @@ STEP_S = 20e-12
 FINE_LEAD_S = 5e-9
 DECISION_LEAD_S = 60e-9
 
-PACE_HZ = 8e9
+PACE_HZ = 12e9
 
 # The search's decisions, in clock edges of the SAR (rtl/cal_sar.sv): it starts at edge 20,
 # ten cycles a step for four steps, auto-zero opens at cycle 5 and the latch fires at cycle 9.
@@ -50,7 +50,7 @@ READY_BY_S = 2.47e-6
 LAG_WINDOW = (2.52e-6, 2.56e-6)
 SELECT_AT_S = 2.57e-6
 LEAD_WINDOW = (2.63e-6, 2.67e-6)
-STOP_S = LEAD_WINDOW[1]
+STOP_S = LEAD_WINDOW[1] + 1e-9
 
 THERMOMETER = [f"t{k}" for k in range(15)]
 LOGIC_OUT = ["lag_on", "lead_on"] + THERMOMETER + ["half", "az", "latch", "ready"]
@@ -135,8 +135,8 @@ vsel sel_src 0 pwl(0 0 {SELECT_AT_S} 0 {SELECT_AT_S + 1e-9} {vdd})
 rsel sel_src sel_lead 1k
 
 * step control
-* An 8 GHz tone on a spare capacitor, on only over the fine spans, makes the truncation-error
-* control take steps of about 16 ps there. A grid of breakpoints would do it too, but ngspice
+* A 12 GHz tone on a spare capacitor, on only over the fine spans, makes the truncation-error
+* control take steps under 20 ps there; at 8 GHz they reached 25 ps. A grid of breakpoints would do it too, but ngspice
 * restarts at first order after each one and took four steps per 20 ps.
 venvelope envelope 0 pwl(
 {fine_envelope()})

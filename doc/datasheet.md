@@ -4,15 +4,24 @@ GWAPS is a 90-degree active phase-shifter bit for 2.4 GHz receive paths on SKY13
 cascoded common-source amplifiers share the 50 ohm input. The lag amplifier drives a low-pass
 pi network and the lead amplifier a high-pass T network, and only the selected one is biased.
 The outputs join at a plain T-junction, where the off path's network and drain load terminate
-the junction, so the output stays matched in both states. After reset, an on-chip SAR trims the
-lead amplifier's current until the two states have equal gain, holds the code and raises
+the junction, so the output stays matched in both states. The lead amplifier is a base and
+fifteen slices at one current density, each switched at its own cascode gate. After reset, an
+on-chip SAR switches slices until the two states have equal gain, holds the code and raises
 `ready`.
 
-Every figure below is tagged with where it comes from. "Schematic" is a transistor-level
-ngspice run of the hand-written netlists with estimated wire loads, and "model" is the
-small-signal model fed by block simulations of the same corner. Nothing is extracted from
-layout yet, because the core is not drawn. A run named `CORNER` below is
+Every figure below is tagged with where it comes from. "Extracted" means the core (both
+amplifiers, their cascodes, replicas, slices and bias switches, the termination, the drain
+loads and every MIM of the networks) is simulated from its drawn layout (`make extracted`,
+Magic with capacitance only, fingers merged into multi-finger devices), with the other blocks
+as transistor-level schematics. "Model" is the small-signal model fed by block simulations of
+the same corner. A run named `CORNER` below is
 `signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`.
+
+![The drawn core](img/core_layout.png)
+
+The drawn core is 56,346 um2 (`signoff run signoff/core.toml`). The coils stay outside it as
+lumped parts with a Q of 10: 6.79 nH in the lag pi, 11.29 nH to ground in the lead T, and a
+3.38 nH shunt coil at rf_in.
 
 ## Operating conditions
 
@@ -25,7 +34,15 @@ layout yet, because the core is not drawn. A run named `CORNER` below is
 | Calibration tone at rf_in | | -15 | | dBm |
 
 The corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors
-high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Five crossings of these
+ranges are kept in `doc/crossed_corners.md`.
+
+The part needs a low-inductance ground, about 45 pH, for example an exposed pad with many
+downbonds. The output current returns through the ground with a phase that differs by 90
+degrees between the states, so ground inductance pulls the phase difference: 45 pH moves it by
+0.83 to 0.92 degrees over the three corners (`core_sp`, `ground_shift_deg`), and in a scratch
+run at tt 1 nH moved it by 10 degrees. Every bench places the same package: 0.2 ohm and 1 nH in
+the supply, 45 pH in the ground and 80 pF of MIM decoupling on the die.
 
 ## RF path with the held code
 
@@ -57,61 +74,65 @@ The plot is written by `doc/plots.py sparameters` from the tt calibration run.
 
 ## Trim DAC
 
-The lead amplifier's replica current is set by a base current and 15 thermometer cells, each
-sized for the same step in dB at tt, plus a half-step cell that is switched on with `ready`.
-Figures are lead-state S21 at 2.4 GHz with the half-step cell on (schematic, `trim`).
+Code k switches on lead slices 0 to k-1 at the lead replica's current density, so each step
+adds a fixed share of the width already on. A half slice is off during the search and on once
+`ready` is high. Figures are lead-state S21 at 2.4 GHz with the half slice on (extracted,
+`trim`).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Code 15 minus code 8 | 1.62 | 1.98 | -0.06 | at least 1.5 | dB |
-| Code 8 minus code 0 | 1.86 | 2.01 | 1.31 | at least 1.5 | dB |
-| Largest step between codes | 0.232 | 0.322 | 0.342 | at most 0.25 | dB |
+| Code 15 minus code 8 | 1.569 | 1.590 | 1.527 | at least 1.5 | dB |
+| Code 8 minus code 0 | 1.732 | 1.732 | 1.710 | at least 1.5 | dB |
+| Largest step between codes | 0.234 | 0.238 | 0.226 | at most 0.25 | dB |
+| Supply power at code 15 | 12.42 | 7.75 | 19.90 | at most 14 at tt | mW |
 
-The trim law misses at both extreme corners. The gain per unit of log current falls as the
-replica current rises, and the reference moves that current by -29% and +43% over the corners,
-so at fast_hot the top codes sit past the gain peak. The plot shows the model's trim law at the
-three corners, written by `doc/plots.py trim` from the `model` runs. These rows stay on the
-pending list, and `doc/attempts/trim_corners.md` records the first attempt.
-
-![Trim law](img/trim.png)
+Over ten fixed-seed mismatch samples at tt (`signoff sim signoff/gwaps.toml trim --corner tt`)
+the largest step is 0.231 to 0.242 dB, code 15 minus code 8 is 1.552 to 1.589 dB and code 8
+minus code 0 is 1.706 to 1.740 dB. At the crossing ff, 1.62 V, 85 C with R and C low, code 15
+minus code 8 is 1.491 dB, just under its limit (`make crossed`). `doc/attempts/trim_corners.md`
+records the three attempts that led here.
 
 ## Supporting blocks
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit | Bench |
 |---|---|---|---|---|---|---|
-| Bias current to the lag replica | 250.0 | 177.3 | 356.4 | | uA | `bias` |
-| Supply rejection of that current, DC | 35.3 | 32.0 | 36.6 | at least 26 | dB | `bias` |
-| Supply rejection, 10 MHz | 26.1 | 23.2 | 27.7 | at least 20 | dB | `bias` |
-| Reference start-up after 1.62 V | 67 | 253 | 238 | at most 500 | ns | `startup` |
-| Comparator preamp phase margin | 103.6 | 101.1 | 104.8 | at least 60 | deg | `stability` |
-| Detector slope near -15 dBm | 3.64 | 3.93 | 3.44 | at least 3 | mV/dB | `detector` |
-| On amplifier gm at 250 uA of replica current | 53.9 | | | at least 50 | mS | `core_op` |
+| Bias current to the lag replica | 249.9 | 177.2 | 356.3 | | uA | `bias` |
+| Supply rejection of that current, DC | 35.0 | 31.7 | 36.5 | at least 26 | dB | `bias` |
+| Supply rejection, 10 MHz | 25.9 | 23.0 | 27.5 | at least 20 | dB | `bias` |
+| Reference start-up after 1.62 V | 85 | 252 | 238 | at most 500 | ns | `startup` |
+| Comparator preamp phase margin | 102.2 | 100.6 | 103.6 | at least 60 | deg | `stability` |
+| Detector slope near -15 dBm | 5.17 | 6.57 | 4.47 | at least 3 | mV/dB | `detector` |
+| Cascode bias error at the latch after a 0 to 15 code step | 0.000 | 0.014 | 0.001 | at most 2 | mV | `slice_step` |
+| On amplifier gm at 250 uA of replica current, lag and lead | 51.2, 50.6 | | | at least 50 | mS | `core_op` |
 
+The schematics of the supporting blocks are simulated as they are; only the core is drawn.
 Over five fixed-seed mismatch samples at tt (`signoff sim signoff/gwaps.toml comparator
---corner tt --samples 5`), the comparator trips at -0.101, -0.013, +0.074, +0.045 and
--0.040 mV after auto-zero.
+--corner tt`), the comparator trips at -0.114, -0.162, -0.038, +0.045 and +0.038 mV after
+auto-zero. The supply rejection misses at the crossing ff, 1.62 V, 85 C with R and C
+low (23.6 dB and 17.4 dB, `make crossed`), where the reference's output cascode leaves
+saturation.
 
 ## Stretch figures
 
 | Figure | tt | Limit | Unit | Source |
 |---|---|---|---|---|
-| Noise figure, worse state, code 8 | 7.95 | at most 6 | dB | schematic, `.noise` estimate, `noise` |
-| Input 1 dB compression, worse state, code 8 | -6.5 | at least -10 | dBm | schematic, `compression` |
+| Noise figure, worse state, code 8 | 7.62 | at most 6 | dB | extracted, `.noise` estimate, `noise` |
+| Input 1 dB compression, worse state, code 8 | -4.4 | at least -10 | dBm | extracted, `compression` |
 
-The noise figure misses its stretch limit. At tt the input device contributes 3.2 to F - 1,
-the input termination 0.94 and each drain load about 0.38 (`noise`, tt), and only more gm, and
-so more power, would bring it down.
+The noise figure misses its stretch limit. The input termination and both drain loads add
+noise that only more gm, and so more power, would bring down. The three coils contribute 0.20
+to F - 1 (`noise`, tt).
 
 ## Model
 
 The model predicts the differential phase, both gains and the noise figure against trim code.
-Its parameters come from block simulations at the same corner (`model`).
+Its parameters come from block simulations of the extracted core at the same corner
+(`model`), with the lead amplifier's on-width taken from the slice finger counts.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Largest phase difference from the transistors, codes 0, 8, 15 | 0.025 | 0.040 | 0.068 | at most 3 | deg |
-| Differential phase at code 8 | 88.97 | 82.77 | 98.26 | | deg |
-| Noise figure, lead state, code 8 | 7.96 | 6.90 | 9.40 | | dB |
+| Largest phase difference from the transistors | 0.282 | 0.198 | 0.406 | at most 3 | deg |
+| Differential phase at code 8 | 88.52 | 90.49 | 88.98 | | deg |
 
 ## Calibration logic
 
