@@ -31,8 +31,8 @@ build/layout/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
 # one bench at the typical corner
-calibration: rtl
-	signoff sim signoff/gwaps.toml calibration --corner tt
+calibration: rtl extracted
+	signoff sim signoff/gwaps.toml calibration --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -126,8 +126,10 @@ says otherwise, and every bench simulates the extracted core.
      - Eight calibration transients took most of 10,489 CPU-seconds on 2 cores, and a uniform
        40 or 50 ps step reads the phase step 1.1 or 1.75 degrees high.
      - medium
-     - The extracted core's fingers are merged back into multi-finger devices, and the
-       calibration transient's step is controlled as described in row 23.
+     - ngspice had cut trtol to 1 for the XSPICE devices, so ``xtrtol=7`` puts it back and
+       KLU solves the matrix. The step is 40 ps except where row 23 needs 20 ps, which a pacing
+       tone holds, because a 20 ps grid of breakpoints took four steps per 20 ps. The
+       extracted core's fingers are merged, and one clkbuf_4 drives the SAR's clock tree.
      - The CPU time of the whole CI run, given with each landing.
    * - 16
      - With a fixed cascode bias, the input devices had 0.22 V across them at fast_hot, and the
@@ -182,8 +184,11 @@ says otherwise, and every bench simulates the extracted core.
      - A coarse step through the search runs the tone fast, and the lead-minus-lag gain that
        the comparator sees moves by 0.2 to 0.4 dB at a 50 ps step.
      - high
-     - See the calibration bench: the step is held fine where the comparator samples.
-     - ``calibration`` at tt against a uniform 20 ps run of the same netlist.
+     - A 12 GHz pacing tone on a spare capacitor holds the step under 20 ps for the 60 ns
+       before each auto-zero opening and each latch, and the bench fails if a decision ran at
+       a coarser step.
+     - ``calibration`` at every corner and over five samples (gain_mismatch and
+       gain_mismatch_samples).
    * - 24
      - The planted fault ``lead_cap_digit`` patched only the schematic, which no longer reaches
        the extracted netlist that the benches simulate.

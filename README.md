@@ -37,33 +37,36 @@ until both states have the same gain, holds the code and raises `ready`.
 
 ## Results
 
-All figures are from transistor-level runs of the schematics (nothing is drawn yet), at tt
-unless a range over the three corners (tt, slow_cold, fast_hot) is given. A bench name refers
-to `signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`. The full tables are in
+The core is drawn and every bench simulates its extraction (`make extracted`); the other blocks
+are transistor-level schematics. Figures are at tt unless a range over the three corners (tt,
+slow_cold, fast_hot) is given. A bench name refers to
+`signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`, and the calibration figures
+come from the CI run of `signoff run signoff/gwaps.toml`. The full tables are in
 `doc/datasheet.md`.
 
 | Figure | Result | Limit | Bench | Status |
 |---|---|---|---|---|
-| Phase difference at 2.4 GHz, held code | 83.7 to 98.3 deg | 78 to 102 deg | calibration | met on the schematic |
-| Phase step from the transient after calibration | 89.4 deg at tt, 83.8 to 98.5 deg | 78 to 102 deg | calibration | met |
-| S21, each state, 2.3 to 2.5 GHz | -0.98 dB worst (fast_hot) | at least -2 dB | calibration | met on the schematic |
-| S11 and S22, both states | -9.6 and -25.5 dB worst | at most -7 dB | calibration | met on the schematic |
-| Gain mismatch after calibration | 0.05 dB at tt, 0.29 dB worst, 0.27 dB worst of 5 samples | at most 0.5 dB | calibration | met |
-| Gain mismatch at code 8, before calibration | 0.17 dB at tt, 0.64 dB worst | reported | calibration | |
-| Calibration time | 2.32 us worst | at most 3 us | calibration | met |
-| Power, worse state | 10.25 mW | at most 14 mW at tt | calibration | met |
-| Trim span, code 8 to 15 and 0 to 8 | 1.62 and 1.86 dB at tt, -0.06 and 1.31 dB at fast_hot | at least 1.5 dB | trim | met at tt and slow_cold only, pending |
-| Trim step | 0.232 dB at tt, 0.342 dB worst | at most 0.25 dB | trim | met at tt only, pending |
-| Supply rejection of the bias current | 32.0 dB DC and 23.2 dB at 10 MHz worst | at least 26 and 20 dB | bias | met |
-| Reference start-up | 253 ns worst | at most 500 ns | startup | met |
-| Comparator preamp phase margin | 101.1 deg worst | at least 60 deg | stability | met |
-| Model against transistors, differential phase | 0.068 deg worst | at most 3 deg | model | met |
-| Noise figure (stretch) | 7.95 dB | at most 6 dB | noise | not met |
-| Input P1dB (stretch) | -6.5 dBm | at least -10 dBm | compression | met |
-| Logic bench, routed slack and violations | 0 failures, 22.16 / 0.08 ns, 0 | 0, at least 0, 0 | logic, flow | met |
+| Phase difference at 2.4 GHz, held code | CAL_PHASE | 78 to 102 deg | calibration | CAL_PHASE_STATUS |
+| Phase step from the transient after calibration | CAL_STEP | 78 to 102 deg | calibration | CAL_STEP_STATUS |
+| S21, each state, 2.3 to 2.5 GHz | CAL_S21 | at least -2 dB | calibration | CAL_S21_STATUS |
+| S11 and S22, both states | CAL_S11S22 | at most -7 dB | calibration | CAL_S11_STATUS |
+| Gain mismatch after calibration | CAL_MISMATCH | at most 0.5 dB | calibration | CAL_MISMATCH_STATUS |
+| Calibration time | CAL_TIME | at most 3 us | calibration | CAL_TIME_STATUS |
+| Power, worse state after calibration | CAL_POWER | at most 14 mW at tt | calibration | CAL_POWER_STATUS |
+| Power at trim code 15 | 12.42 mW | at most 14 mW at tt | trim | met |
+| Trim span, code 8 to 15 and 0 to 8 | 1.527 and 1.710 dB worst (fast_hot) | at least 1.5 dB | trim | met |
+| Trim step | 0.238 dB worst (slow_cold), 0.242 dB worst of 10 samples | at most 0.25 dB | trim | met |
+| Core phase, drawn core alone | 88.0 to 90.3 deg | 78 to 102 deg | `signoff run signoff/core.toml` | met, DRC and LVS clean |
+| Supply rejection of the bias current | 31.7 dB DC and 23.0 dB at 10 MHz worst | at least 26 and 20 dB | bias | met |
+| Reference start-up | 252 ns worst | at most 500 ns | startup | met |
+| Comparator preamp phase margin | 100.6 deg worst | at least 60 deg | stability | met |
+| Model against transistors, differential phase | 0.41 deg worst | at most 3 deg | model | met |
+| Noise figure (stretch) | 7.62 dB | at most 6 dB | noise | not met |
+| Input P1dB (stretch) | -4.4 dBm | at least -10 dBm | compression | met |
 
-What is not met or not built yet is listed in `signoff/pending`: the trim span and step at the
-extreme corners and over mismatch, and the drawn core with its layout fault.
+At the crossed corners (`make crossed`, `doc/crossed_corners.md`) two figures miss at ff,
+1.62 V, 85 C with R and C low: trim_up at 1.491 dB and the supply rejection at 23.6 and
+17.4 dB. Both stand in `signoff/pending`, the one list of what is not met.
 
 ## Ports
 
@@ -79,8 +82,8 @@ extreme corners and over mismatch, and the drawn core with its layout fault.
 
 ## Using it
 
-The project needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts, the
-SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and
+The project needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic,
+Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and
 `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending` with its reason.
@@ -89,8 +92,8 @@ Set-up and the main job, the whole circuit calibrating itself at the typical cor
 
     python3 -m pip install -r requirements.txt && make calibration
 
-The tests, which are what CI runs (unit tests, the logic bench, the flow and `signoff run` on
-every configuration in `signoff/`):
+The tests, which are what CI runs (the layout and its extraction, unit tests, the logic bench,
+the flow and `signoff run` on every configuration in `signoff/`):
 
     make test
 
@@ -98,11 +101,13 @@ every configuration in `signoff/`):
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per leaf block, and `gwaps.sp`, the top level with the coils and decoupling |
+| `cells/` | one SPICE subcircuit per leaf block, and `gwaps.sp`, the top level with the coils, package and decoupling |
 | `rtl/` | the calibration SAR in SystemVerilog, its d_cosim wrapper and its driver cells |
 | `benches/` | ngspice decks, the calibration bench and the measurement code |
+| `layout/` | the script that draws the core, the finger merge of its extraction and its plot |
 | `flow/` | the SAR through the kit's stock OpenROAD flow |
+| `crossed/` | the crossed-corner configuration and its table generator (`make crossed`) |
 | `model/` | the small-signal model |
-| `signoff/` | the configuration, the locked copy of the limits, and `pending` |
+| `signoff/` | the configurations of the whole circuit and of the drawn core, the locked copies of the limits, and `pending` |
 | `tests/` | unit tests, planted faults and test inputs |
 | `doc/` | datasheet, design notes, design review and attempts |

@@ -70,6 +70,8 @@ fast_hot. It now places the top level's `decoupling` subcircuit and gives 88.0 t
 **Lead drain strap off its capacitor.** When c2_lead grew to 61.5 um, the layout script put
 c1_lead beyond the end of the lead's drain bar, the strap landed on nothing and LVS found
 drain_lead open. The script now places c1_lead next to the drain bar and c2_lead outside it.
+It still cannot draw c1_lead below about 30 um: at 24.58 and 14.58 um the strap misses the
+plate again and LVS fails, which a scratch copy showed. Larger values draw correctly.
 
 **Transconductance below 50 mS.** The 0.84 um fingers left the amplifiers at 48.7 and 48.1 mS at
 250 uA of replica current (`core_op`, tt). The replicas went from 24 to 22 fingers, which gives
@@ -174,16 +176,16 @@ not in any simulated figure.
 capacitance, its first capacitor and the drain conductance. The fit now holds the drain
 conductance at the lag drain's off value, since both come from the same R_D drawing.
 
-**One power law for gm.** It was 0.16 dB off at code 8, because velocity saturation bends the
-exponent from 0.63 to 0.48. The model now uses a law quadratic in log-log through three
-extracted points.
+**One power law for gm.** With the current DAC, one power law of gm against current was 0.16 dB
+off at code 8, because velocity saturation bends the exponent from 0.63 to 0.48. That model used
+a law quadratic in log-log. Since the trim became slices at one current density, the model
+takes gm against the number of fingers on instead.
 
 **Feedback through the cascode.** Leaving out the drain-to-input term (about -j63 uS) put the
 model's gain 0.03 to 0.13 dB high.
 
-**Slow bias sweep.** gmin stepping failed at each of the 16 codes of the model's bias sweep,
-which took 21 s. That deck alone now sets `gminsteps=0 itl2=500`, and takes 4 s with the same
-currents within 3e-7.
+**Slow bias sweep.** gmin stepping failed at each of the 16 codes of the old model's bias sweep,
+which took 21 s. The model now needs the bias at code 8 only, from one operating point.
 
 **Noise source at 317 K.** Under ngbehavior=hsa an instance `temp` acts as a shift from the
 circuit temperature, so `temp=16.85` put the noise bench's source at 317 K and read the noise
@@ -195,6 +197,19 @@ figure 0.39 dB low. The bench now sets `dtemp=-10.15`, which gives 290 K at 27 C
 edges spend time between them, and ivlng takes that unknown state as an extra edge. The bridge
 now has one threshold at vdd/2, and the d_cosim probe with 2 ns edges gives `ready` at the same
 time as with 0.1 ns edges.
+
+**Slices drained the cascode bias.** Switching all slices on at once drew their cascode gates'
+charge from vcas, which fell by 0.43 V and was still 47 mV low at tt and 137 mV low at slow_cold
+120 ns later, when the SAR latches (scratch run of a 0 to 8 step on the extracted core). vcas is
+now fed at about 70 uA through 6.4 kohm with 16 um diodes, and the slice gate capacitors went
+from 0.2 pF to 50 fF. `slice_step` gives at most 0.014 mV of error at the latch over the three
+corners.
+
+**Breakpoint grid cost more than it saved.** A 20 ps grid of breakpoints over the search's
+decisions made the transient slower than a uniform 20 ps step, because ngspice restarts at first
+order with a tenth of the spacing after each breakpoint. A 12 GHz tone on a spare capacitor,
+switched on only over those spans, holds the step there instead. At 8 GHz the steps reached
+25 ps.
 
 **Coarse step biased the search.** With a 40 ps maximum step through the search, the tt run held
 code 5 with 0.452 dB of gain mismatch. Its waveform showed the tone at rf_out 0.2 dB lower in
