@@ -46,27 +46,30 @@ come from the CI run of `signoff run signoff/gwaps.toml`. The full tables are in
 
 | Figure | Result | Limit | Bench | Status |
 |---|---|---|---|---|
-| Phase difference at 2.4 GHz, held code | CAL_PHASE | 78 to 102 deg | calibration | CAL_PHASE_STATUS |
-| Phase step from the transient after calibration | CAL_STEP | 78 to 102 deg | calibration | CAL_STEP_STATUS |
-| S21, each state, 2.3 to 2.5 GHz | CAL_S21 | at least -2 dB | calibration | CAL_S21_STATUS |
-| S11 and S22, both states | CAL_S11S22 | at most -7 dB | calibration | CAL_S11_STATUS |
-| Gain mismatch after calibration | CAL_MISMATCH | at most 0.5 dB | calibration | CAL_MISMATCH_STATUS |
-| Calibration time | CAL_TIME | at most 3 us | calibration | CAL_TIME_STATUS |
-| Power, worse state after calibration | CAL_POWER | at most 14 mW at tt | calibration | CAL_POWER_STATUS |
+| Phase difference at 2.4 GHz, held code | 88.8 to 90.5 deg | 78 to 102 deg | calibration | met on the extracted core |
+| Phase step from the transient after calibration | 89.1 deg at tt, 89.1 to 90.0 deg | 78 to 102 deg | calibration | met |
+| S21, each state, 2.3 to 2.5 GHz | 0.03 dB worst (lead, fast_hot) | at least -2 dB | calibration | met on the extracted core |
+| S11 and S22, both states | -17.4 and -13.3 dB worst | at most -7 dB | calibration | met on the extracted core |
+| Gain mismatch after calibration | 0.21 dB at tt, 0.23 dB worst corner, 0.58 dB worst of 5 samples | at most 0.5 dB | calibration | met at the corners, one sample of five missed, pending |
+| Calibration time | 2.32 us worst | at most 3 us | calibration | met |
+| Power, worse state after calibration | 10.75 mW | at most 14 mW at tt | calibration | met |
 | Power at trim code 15 | 12.42 mW | at most 14 mW at tt | trim | met |
 | Trim span, code 8 to 15 and 0 to 8 | 1.527 and 1.710 dB worst (fast_hot) | at least 1.5 dB | trim | met |
 | Trim step | 0.238 dB worst (slow_cold), 0.242 dB worst of 10 samples | at most 0.25 dB | trim | met |
-| Core phase, drawn core alone | 88.0 to 90.3 deg | 78 to 102 deg | `signoff run signoff/core.toml` | met, DRC and LVS clean |
+| Core phase, drawn core alone | 88.0 to 90.4 deg | 78 to 102 deg | `signoff run signoff/core.toml` | met, DRC and LVS clean |
 | Supply rejection of the bias current | 31.7 dB DC and 23.0 dB at 10 MHz worst | at least 26 and 20 dB | bias | met |
 | Reference start-up | 252 ns worst | at most 500 ns | startup | met |
 | Comparator preamp phase margin | 100.6 deg worst | at least 60 deg | stability | met |
 | Model against transistors, differential phase | 0.41 deg worst | at most 3 deg | model | met |
+| Logic bench, routed setup and hold slack, violations | 0 failures, 22.16 and 0.08 ns, 0 | 0, at least 0, 0 | logic, flow | met |
 | Noise figure (stretch) | 7.62 dB | at most 6 dB | noise | not met |
 | Input P1dB (stretch) | -4.4 dBm | at least -10 dBm | compression | met |
 
-At the crossed corners (`make crossed`, `doc/crossed_corners.md`) two figures miss at ff,
-1.62 V, 85 C with R and C low: trim_up at 1.491 dB and the supply rejection at 23.6 and
-17.4 dB. Both stand in `signoff/pending`, the one list of what is not met.
+Three figures are not met, and each stands in `signoff/pending`, the one list of what is not
+met. One of the five mismatch samples at tt holds a gain mismatch of 0.58 dB after
+calibration. At the crossed corners (`make crossed`, `doc/crossed_corners.md`) two figures miss
+at ff, 1.62 V, 85 C with R and C low: trim_up at 1.491 dB and the supply rejection at 23.6 and
+17.4 dB.
 
 ## Ports
 

@@ -47,30 +47,35 @@ the supply, 45 pH in the ground and 80 pF of MIM decoupling on the die.
 ## RF path with the held code
 
 From the calibration bench, which powers the chip from a ramp, lets the logic calibrate itself
-and then takes S-parameters with the code that it held (schematic).
+and then takes S-parameters with the code that it held (extracted). These figures come from the
+CI run of `signoff run signoff/gwaps.toml`.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Phase difference, lead minus lag, 2.4 GHz | 89.1 | 83.7 | 98.3 | 78 to 102 | deg |
-| Phase step from the transient | 89.4 | 83.8 | 98.5 | 78 to 102 | deg |
-| S21 lag, lowest in band | 0.67 | 1.11 | -0.98 | at least -2 | dB |
-| S21 lead, lowest in band | 0.63 | 1.35 | -0.90 | at least -2 | dB |
-| S11, highest in band, both states | -10.2 | -9.6 | -10.6 | at most -7 | dB |
-| S22, highest in band, both states | -30.2 | -29.4 | -25.5 | at most -7 | dB |
-| Gain mismatch after calibration | 0.05 | 0.29 | 0.004 | at most 0.5 | dB |
-| Gain mismatch at code 8, before calibration | 0.17 | 0.64 | 0.08 | reported | dB |
-| Held code | 8 | 11 | 7 | | |
-| Calibration time from the supply at 1.62 V | 2.313 | 2.304 | 2.321 | at most 3 | us |
-| Supply power, worse state | 10.25 | 7.33 | 15.76 | at most 14 at tt | mW |
+| Phase difference, lead minus lag, 2.4 GHz | 88.8 | 90.5 | 89.6 | 78 to 102 | deg |
+| Phase step from the transient | 89.1 | 90.0 | 89.9 | 78 to 102 | deg |
+| S21 lag, lowest in band | 0.12 | 0.36 | 0.19 | at least -2 | dB |
+| S21 lead, lowest in band | 0.40 | 0.51 | 0.03 | at least -2 | dB |
+| S11, highest in band, both states | -20.3 | -17.4 | -24.0 | at most -7 | dB |
+| S22, highest in band, both states | -13.4 | -13.3 | -13.5 | at most -7 | dB |
+| Gain mismatch after calibration | 0.206 | 0.063 | 0.225 | at most 0.5 | dB |
+| Gain mismatch at code 8, before calibration | 0.092 | 0.494 | 0.727 | reported | dB |
+| Held code | 8 | 10 | 3 | | |
+| Calibration time from the supply at 1.62 V | 2.314 | 2.304 | 2.322 | at most 3 | us |
+| Supply power, worse state | 10.75 | 7.10 | 16.63 | at most 14 at tt | mW |
 
-Over five fixed-seed mismatch samples at tt (`signoff sim signoff/gwaps.toml calibration
---corner tt --samples 5`), the logic held codes 7 to 10, the gain mismatch was 0.037 to
-0.268 dB after calibration and 0.156 to 0.663 dB at code 8 before it, and the phase difference
-stayed between 89.0 and 89.2 degrees.
+Over five fixed-seed mismatch samples at tt, the logic held codes 5 to 9 and the gain mismatch
+after calibration was 0.581, 0.293, 0.051, 0.101 and 0.357 dB. The first sample misses the
+0.5 dB limit. It stands in `signoff/pending`, and `doc/attempts/gain_mismatch.md` records the
+attempt.
 
 ![S-parameters with the held code](img/sparameters.png)
 
-The plot is written by `doc/plots.py sparameters` from the tt calibration run.
+The plot is written by `doc/plots.py sparameters` from the tt calibration run of that CI run.
+
+The drawn core alone, between 50 ohm ports with bench currents into its replicas, gives a
+phase difference of 88.0, 90.4 and 88.1 degrees at tt, slow_cold and fast_hot
+(`signoff run signoff/core.toml`).
 
 ## Trim DAC
 
@@ -133,6 +138,12 @@ Its parameters come from block simulations of the extracted core at the same cor
 |---|---|---|---|---|---|
 | Largest phase difference from the transistors | 0.282 | 0.198 | 0.406 | at most 3 | deg |
 | Differential phase at code 8 | 88.52 | 90.49 | 88.98 | | deg |
+
+![Trim law](img/trim.png)
+
+The plot is written by `doc/plots.py trim` from the three `model` runs above. The lead-minus-lag
+gain crosses zero near code 7 at tt, code 9 at slow_cold and code 4 at fast_hot, inside the
+trim range at every corner.
 
 ## Calibration logic
 
