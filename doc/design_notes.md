@@ -218,5 +218,10 @@ trapezoidal rule runs the networks at a higher frequency, where the lead path is
 A grid of 20 ps breakpoints now also covers the 60 ns before each auto-zero opening and each
 latch, and the bench fails if a decision ran at a coarser step.
 
+**One sample held the wrong code.** In the CI run, mismatch sample 1 at tt held code 8 with
+0.581 dB of gain mismatch, although its code-8 mismatch was already 0.463 dB. The cause is not
+found yet, and the row stands in `signoff/pending`. `doc/attempts/gain_mismatch.md` has the
+figures of every run and where the next attempt looks.
+
 **S-parameters of a dead chip.** The S-parameter deck reused the transient's supply, whose DC
 value is 0 V, so both states read -75 dB. Each deck now gives the supply its own source value.
