@@ -136,8 +136,8 @@ rsel sel_src sel_lead 1k
 
 * step control
 * A 12 GHz tone on a spare capacitor, on only over the fine spans, makes the truncation-error
-* control take steps under 20 ps there; at 8 GHz they reached 25 ps. A grid of breakpoints would do it too, but ngspice
-* restarts at first order after each one and took four steps per 20 ps.
+* control take steps under 20 ps there; at 8 GHz they reached 25 ps. A grid of breakpoints
+* would do it too, but ngspice restarts at first order after each one, four steps per 20 ps.
 venvelope envelope 0 pwl(
 {fine_envelope()})
 bpace pace 0 v = v(envelope) * sin(2 * pi * {PACE_HZ} * time)

@@ -10,7 +10,8 @@ rlead lead_coil vss 17.020
 .ends coils
 
 * The input coil tunes out the gates and the core's wiring at rf_in, which otherwise left S11
-* near -6.5 dB on the extracted core. It is common to both states, so it moves no phase.
+* near -6.5 dB on the extracted core. It is common to both states and moves the phase
+* difference by under a degree.
 .subckt input_coil rf_in vss
 lin rf_in in_coil 3.381n
 rin in_coil vss 5.098
