@@ -1,12 +1,12 @@
 * GWAPS bias reference supply rejection into the lag replica
 .include $ROOT/cells/gwaps.sp
 
-* supply: ideal source with the test voltage in series, package, on-die decoupling
+* supply and package
 vsup supply 0 dc {vdd} ac 1
 xpackage supply 0 vdd vss package
 xdecoupling vdd vss decoupling
 
-* reference with every block it feeds
+* reference and its loads
 * The ammeter sits between the reference and the core, so only the current that reaches the
 * lag replica is counted.
 xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
@@ -19,14 +19,14 @@ xdet rf_out ib_det vdet vref vdd vss detector
 xcmp vdet vref az latch ib_cmp decision vdd vss comparator
 cdecision decision vss 5f
 
-* the top level's coils, which here only close the DC paths
+* top-level coils, for DC paths
 xcoils lag_a lag_b lead_m vss coils
 
-* ports
+* RF ports
 rin rf_in 0 50
 rout rf_out 0 50
 
-* lag state, code 8 with the half-step cell on
+* lag state at code 8
 * The logic runs on the same supply, so its lines are tied to the die's rails.
 rlag_on vdd lag_on 1k
 rlead_on lead_on vss 1k
@@ -51,6 +51,8 @@ rlatch latch vss 1k
 
 .control
 set num_threads=1
+
+* lag replica current
 op
 let ib_lag_ua = abs(i(vlag)) * 1e6
 let vdd_dc = v(vdd) - v(vss)
@@ -58,7 +60,7 @@ set ib_lag_ua = "$&ib_lag_ua"
 set vdd_dc = "$&vdd_dc"
 echo "ib_lag_ua = $ib_lag_ua"
 
-* rejection is the relative supply change over the relative current change
+* rejection, DC and 10 MHz
 ac lin 1 1 1
 let psrr_dc = real(20 * log10((mag(v(vdd) - v(vss)) / $vdd_dc) / (mag(i(vlag)) / ($ib_lag_ua * 1e-6))))
 echo "psrr_dc_db = $&psrr_dc"

@@ -14,7 +14,6 @@ import numpy as np  # noqa: E402
 ROOT = Path.cwd()
 VVP = ROOT / "build" / "rtl" / "cal_sar_cosim.vvp"
 TOP = ROOT / "cells" / "gwaps.sp"
-IO = ROOT / "rtl" / "cal_sar_io.sp"
 
 TONE_HZ = 2.4e9
 TONE_DBM = -15.0
@@ -34,7 +33,7 @@ STEP_S = 20e-12
 FINE_LEAD_S = 5e-9
 DECISION_LEAD_S = 60e-9
 
-PACE_HZ = 12e9
+PACE_HZ = 7.5e9
 
 # The search's decisions, in clock edges of the SAR (rtl/cal_sar.sv): it starts at edge 20,
 # ten cycles a step for four steps, auto-zero opens at cycle 5 and the latch fires at cycle 9.
@@ -45,18 +44,26 @@ AZ_OPEN_CYCLE = 5
 LATCH_CYCLE = 9
 
 # After ready the state is lag; sel_lead then moves it to lead. Each window holds 96 cycles of
-# the tone and starts 50 ns after the last change, which is five gate time constants.
+# the tone and starts 50 ns after the last change, which is five gate time constants. The run
+# stays at the fine step from sel_lead on, for the switching time.
 READY_BY_S = 2.47e-6
 LAG_WINDOW = (2.52e-6, 2.56e-6)
 SELECT_AT_S = 2.57e-6
 LEAD_WINDOW = (2.63e-6, 2.67e-6)
 STOP_S = LEAD_WINDOW[1] + 1e-9
+SETTLED_DEG = 1.0
 
 THERMOMETER = [f"t{k}" for k in range(15)]
 LOGIC_OUT = ["lag_on", "lead_on"] + THERMOMETER + ["half", "az", "latch", "ready"]
+INVERTED = THERMOMETER + ["half"]
 
-TRAN_VECTORS = ["v(vsrc)", "i(vsup)", "v(rf_src)", "v(rf_out)", "v(lag_on)", "v(lead_on)",
-                "v(az)", "v(latch)", "v(ready)", "v(xchip.ib_lead)"]
+# inside the top level of the transient
+TRAN_VECTORS = ["v(vsrc)", "i(vsup)", "v(rf_src)", "v(rf_out)", "v(xgwaps.lag_on)",
+                "v(xgwaps.lead_on)", "v(xgwaps.az)", "v(xgwaps.latch)", "v(ready)",
+                "v(xgwaps.xanalog.ib_lead)", "v(sel_lead)"] + [
+                    f"v(xgwaps.{name})" for name in THERMOMETER]
+
+WIDE_SWEEP = "dec 50 0.1g 20g"
 
 
 def source_amplitude():
@@ -64,23 +71,41 @@ def source_amplitude():
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (TONE_DBM / 10))
 
 
-def chip(vdd, supply):
-    """The circuit shared by both decks, with identical device order, so one mismatch draw.
+def logic_net(name):
+    """Net that the logic drives for one of its outputs; the trim lines leave it inverted."""
+    return f"d_{name}_n" if name in INVERTED else f"d_{name}"
+
+
+def package(supply):
+    """Supply and package, shared by both decks.
 
     Every bench source refers to node 0, the board's ground, and the chip's vss sits behind the
     package's ground inductance.
     """
-    t_ports = " ".join(THERMOMETER)
-    d_ports = " ".join(f"d_{name}" for name in LOGIC_OUT)
     return f"""
 .include {TOP}
-.include {IO}
 
 * supply and ground through the package
 vsup vsrc 0 {supply}
 xpackage vsrc 0 vdd vss package
+"""
 
-xchip rf_in rf_out lag_on lead_on {t_ports} half az latch decision vdd vss gwaps
+
+def top_level(vdd):
+    """The transient places the whole chip with its pins."""
+    return f"""{package(f"dc 0 pwl(0 0 {RAMP_S} {vdd})")}
+xgwaps rf_in rf_out vdd vss clk rst_n sel_lead ready gwaps supply={vdd}
+cready ready 0 100f
+"""
+
+
+def analog_and_drivers(vdd):
+    """The analog blocks and driver cells of the top level, in its order, so a mismatch sample
+    draws alike in both decks; the S-parameter deck sets the logic's outputs."""
+    t_ports = " ".join(THERMOMETER)
+    d_ports = " ".join(logic_net(name) for name in LOGIC_OUT)
+    return f"""{package(f"dc {vdd}")}
+xanalog rf_in rf_out lag_on lead_on {t_ports} half az latch decision vdd vss gwaps_analog
 xio clk rst_n sel_lead decision d_clk d_rst_n d_sel_lead d_decision {d_ports}
 + lag_on lead_on {t_ports} half az latch ready vdd vss cal_sar_io
 cready ready 0 100f
@@ -99,7 +124,8 @@ def decision_times():
 def fine_spans():
     """Spans held to STEP_S: before each decision, and across each measurement window."""
     spans = [(edge - DECISION_LEAD_S, edge + FINE_LEAD_S) for edge in decision_times()]
-    return spans + [(start - FINE_LEAD_S, stop) for start, stop in (LAG_WINDOW, LEAD_WINDOW)]
+    return spans + [(LAG_WINDOW[0] - FINE_LEAD_S, LAG_WINDOW[1]),
+                    (SELECT_AT_S - FINE_LEAD_S, LEAD_WINDOW[1])]
 
 
 def directed_edges(t, v, level, rising):
@@ -118,11 +144,10 @@ def fine_envelope():
 
 def tran_deck(header, netlist, vdd, data):
     cross = RAMP_S * SUPPLY_MIN / vdd
-    d_ports = " ".join(f"d_{name}" for name in LOGIC_OUT)
     return f"""* GWAPS calibration transient
 .include {header}
 .include {netlist}
-{chip(vdd, f"dc 0 pwl(0 0 {RAMP_S} {vdd})")}
+{top_level(vdd)}
 * bench sources: 50 ohm tone, clock and pins through their drivers' resistance
 vrf rf_src 0 dc 0 sin(0 {source_amplitude():.6f} {TONE_HZ})
 rrf rf_src rf_in 50
@@ -135,25 +160,18 @@ vsel sel_src 0 pwl(0 0 {SELECT_AT_S} 0 {SELECT_AT_S + 1e-9} {vdd})
 rsel sel_src sel_lead 1k
 
 * step control
-* A 12 GHz tone on a spare capacitor, on only over the fine spans, makes the truncation-error
-* control take steps under 20 ps there; at 8 GHz they reached 25 ps. A grid of breakpoints
-* would do it too, but ngspice restarts at first order after each one, four steps per 20 ps.
+* Two 7.5 GHz tones in quadrature on spare capacitors, on only over the fine spans, make the
+* truncation-error control take steps of 16 to 19 ps there. One tone alone gives steps that
+* swing by half over its cycle, so it had to run at 12 GHz and took 11 ps steps. A grid of
+* breakpoints would do it too, but ngspice restarts at first order after each one.
 venvelope envelope 0 pwl(
 {fine_envelope()})
 bpace pace 0 v = v(envelope) * sin(2 * pi * {PACE_HZ} * time)
 cpace pace 0 1p
+bquadrature quadrature 0 v = v(envelope) * cos(2 * pi * {PACE_HZ} * time)
+cquadrature quadrature 0 1p
 
-* logic
-* One threshold, because ivlng takes an unknown input between two thresholds as an extra
-* clock edge.
-abridge_in [d_clk d_rst_n d_sel_lead d_decision] [q_clk q_rst_n q_sel_lead q_decision] to_logic
-.model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
-asar [q_clk q_rst_n q_sel_lead q_decision] [{" ".join(f"q_{n}" for n in LOGIC_OUT)}] null sar
-.model sar d_cosim simulation="ivlng" sim_args=["{VVP}"]
-abridge_out [{" ".join(f"q_{n}" for n in LOGIC_OUT)}] [{d_ports}] from_logic
-.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-
-.save {" ".join(TRAN_VECTORS)} {" ".join(f"v({n})" for n in THERMOMETER)}
+.save {" ".join(TRAN_VECTORS)}
 .control
 set num_threads=1
 
@@ -165,34 +183,39 @@ option klu
 tran {STEP_S} {STOP_S} 0 {COARSE_STEP_S}
 set wr_singlescale
 wrdata {data} {" ".join(TRAN_VECTORS)}
-{"".join(f"meas tran {n}_end find v({n}) at={LEAD_WINDOW[1]}{chr(10)}" for n in THERMOMETER)}
+{"".join(f"meas tran {n}_end find v(xgwaps.{n}) at={LEAD_WINDOW[1]}{chr(10)}" for n in THERMOMETER)}
 .endc
 .end
 """
 
 
-def sp_deck(header, netlist, vdd, data_prefix, code, half_on):
-    """S-parameters of both states at one code, with the logic replaced by static levels."""
+def sp_deck(header, netlist, vdd, data_prefix, code, half_on, wide_prefix=None):
+    """S-parameters of both states at one code, with the logic replaced by static levels, over
+    the band and, given wide_prefix, from 0.1 to 20 GHz."""
     levels = {name: 0.0 for name in LOGIC_OUT}
     for k in range(code):
         levels[f"t{k}"] = vdd
     levels["half"] = vdd if half_on else 0.0
     levels["ready"] = vdd
+    for name in INVERTED:
+        levels[name] = vdd - levels[name]
     sources = "\n".join(
-        f"vd_{name} d_{name} 0 {{{name}_level}}" for name in LOGIC_OUT)
+        f"vd_{name} {logic_net(name)} 0 {{{name}_level}}" for name in LOGIC_OUT)
     params = " ".join(f"{name}_level={levels[name]}" for name in LOGIC_OUT)
     runs = []
     for state in ("lag", "lead"):
         on, off = ("lag_on", "lead_on") if state == "lag" else ("lead_on", "lag_on")
+        wide = "" if wide_prefix is None else (
+            f"sp {WIDE_SWEEP}\nwrdata {wide_prefix}_{state}.txt s_1_1 s_2_1 s_1_2 s_2_2\n")
         runs.append(f"alterparam {on}_level={vdd}\nalterparam {off}_level=0\nreset\n"
                     f"sp lin 21 2.3g 2.5g\n"
                     f"wrdata {data_prefix}_{state}.txt s_1_1 s_2_1 s_1_2 s_2_2\n"
-                    f"op\nprint v(xchip.ib_lead)\n")
+                    f"{wide}op\nprint v(xanalog.ib_lead)\n")
     return f"""* GWAPS S-parameters at code {code}
 .include {header}
 .include {netlist}
 .param {params}
-{chip(vdd, f"dc {vdd}")}
+{analog_and_drivers(vdd)}
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 vclk clk 0 0
@@ -243,13 +266,23 @@ def main():
     if not VVP.exists():
         raise RuntimeError(f"{VVP} is missing; run make rtl first")
 
+    # The top level finds the SAR's logic at build/rtl below the folder that ngspice runs in.
+    logic = work / VVP.relative_to(ROOT)
+    logic.parent.mkdir(parents=True, exist_ok=True)
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(VVP)
+
     # transient
     tran = work / "calibration_tran.sp"
     tran_data = work / "calibration_tran.txt"
     tran.write_text(tran_deck(header, netlist, vdd, tran_data))
     log = run_ngspice(tran, work / "calibration_tran.log")
-    t, (vsrc, isup, rf_src, rf_out, lag_on, lead_on, az, latch, ready, ib_lead) = \
-        measure.read_wrdata(tran_data, len(TRAN_VECTORS), single_scale=True)
+    t, columns = measure.read_wrdata(tran_data, len(TRAN_VECTORS), single_scale=True)
+
+    # points closer than the printed precision read as equal times, and the first is kept
+    kept = np.concatenate(([True], np.diff(t) > 0))
+    t, columns = t[kept], [column[kept] for column in columns]
+    vsrc, isup, rf_src, rf_out, lag_on, lead_on, az, latch, ready, ib_lead, sel_lead = columns[:11]
 
     cross = measure.crossing_time(t, vsrc, SUPPLY_MIN * (1 - 1e-6))
     ready_at = measure.crossing_time(t, ready, vdd / 2, after=cross)
@@ -286,19 +319,25 @@ def main():
         powers[state] = measure.window_mean(t, vsrc * -isup, *window)
     print(f"phase_step_deg = {measure.phase_step_deg(phasors['lead'], phasors['lag']):.3f}")
     print(f"power_mw = {measure.worst_of(powers.values(), max) * 1e3:.3f}")
+    select = measure.crossing_time(t, sel_lead, vdd / 2, after=READY_BY_S)
+    switch = measure.phase_settling_time(t, rf_out, rf_src, TONE_HZ, select, LEAD_WINDOW[1],
+                                         SETTLED_DEG)
+    print(f"switch_time_ns = {switch * 1e9:.3f}")
     lead_bias_tran = measure.window_mean(t, ib_lead, *LEAD_WINDOW)
 
     # S-parameters, held code and code 8 before calibration
     results = {}
-    for label, sp_code, half_on in (("held", code, True), ("uncal", 8, False)):
+    wide_prefix = work / "calibration_sp_wide"
+    for label, sp_code, half_on in (("held", code, True), ("uncalibrated", 8, False)):
         deck = work / f"calibration_sp_{label}.sp"
         prefix = work / f"calibration_sp_{label}"
-        deck.write_text(sp_deck(header, netlist, vdd, prefix, sp_code, half_on))
+        deck.write_text(sp_deck(header, netlist, vdd, prefix, sp_code, half_on,
+                                wide_prefix if label == "held" else None))
         text = run_ngspice(deck, work / f"calibration_sp_{label}.log")
         results[label] = {state: sparams(f"{prefix}_{state}.txt") for state in ("lag", "lead")}
         if label == "held":
             lead_bias_sp = [float(line.split("=")[1]) for line in text.splitlines()
-                            if line.strip().startswith("v(xchip.ib_lead) =")]
+                            if line.strip().startswith("v(xanalog.ib_lead) =")]
             if len(lead_bias_sp) != 2:
                 raise measure.MeasureError("lead bias was not printed in both states")
 
@@ -310,11 +349,18 @@ def main():
     print(f"s21_lead_min_db = {measure.band_worst([held['lead'][2]], min):.3f}")
     print(f"s11_max_db = {measure.band_worst([held[s][1] for s in held], max):.3f}")
     print(f"s22_max_db = {measure.band_worst([held[s][3] for s in held], max):.3f}")
+    difference = np.degrees(np.angle(held["lead"][2] / held["lag"][2]))
+    print(f"phase_rms_error_deg = {measure.rms_phase_error_deg(difference):.3f}")
+    wide = [measure.read_wrdata(f"{wide_prefix}_{state}.txt", 4)[1]
+            for state in ("lag", "lead")]
+    mu = [float(np.min(measure.stability_mu(*parameters))) for parameters in wide]
+    print(f"mu_min = {measure.worst_of(mu, min):.3f}")
     print(f"gain_mismatch_cal_db = {abs(float(measure.db(s21['lead']) - measure.db(s21['lag']))):.3f}")
-    uncal = results["uncal"]
-    u21 = {state: measure.at_frequency(uncal[state][0], uncal[state][2], TONE_HZ)
-           for state in uncal}
-    print(f"gain_mismatch_uncal_db = {abs(float(measure.db(u21['lead']) - measure.db(u21['lag']))):.3f}")
+    before = results["uncalibrated"]
+    s21_uncalibrated = {state: measure.at_frequency(before[state][0], before[state][2], TONE_HZ)
+                        for state in before}
+    mismatch = measure.db(s21_uncalibrated["lead"]) - measure.db(s21_uncalibrated["lag"])
+    print(f"gain_mismatch_uncal_db = {abs(float(mismatch)):.3f}")
 
     # Both decks list the random devices in the same order; the lead replica's operating point
     # shows that they drew alike.

@@ -1,6 +1,7 @@
 * Comparator trip point after auto-zero
 .param level=0.57 delta=0 previous=-3m
 
+* supply and package
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
 xdecoupling vdd vss decoupling
@@ -14,23 +15,24 @@ xmdacload ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=2 ad=3.6
 rport rf_out 0 25
 xdet rf_out ib_det detector_vdet detector_vref vdd vss detector
 
-* Two SAR steps in 40 ns cycles. The first starts in auto-zero and leaves the
-* preamp swung and decision at 0, so the trial step shows any memory. Trial
-* step: lag level from 280 ns, auto-zero 400 to 480 ns, lead level from 520 ns,
-* latch 640 to 680 ns.
+* comparator phases
+* Two SAR steps in 40 ns cycles. The first starts in auto-zero and leaves the preamp swung and
+* decision at 0, so the second (the trial) shows any memory. The trial has the lag level from
+* 280 ns, auto-zero from 400 to 480 ns, the lead level from 520 ns and the latch from 640 to 680 ns.
 vazin azin 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0)
 vlatchin latchin 0 pwl(0 0 240n 0 240.1n {vdd} 280n {vdd} 280.1n 0 640n 0 640.1n {vdd} 680n {vdd} 680.1n 0)
 xbufaz azin vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 xbuflatch latchin vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 
-* detector-like sources, 1/gm of its followers and their hold caps
+* detector-like sources
 vdetsrc detsrc 0 pwl(0 {level} 120n {level} 120.5n {level+previous} 280n {level+previous} 280.5n {level} 520n {level} 520.5n {level+delta})
-rdet detsrc vdet 3.9k
-cdet vdet vss 2p
+rdet detsrc vdet 3.9k   ; 1/gm of a detector follower
+cdet vdet vss 2p   ; its hold cap
 vrefsrc refsrc 0 {level}
 rref refsrc vref 3.9k
 cref vref vss 2p
 
+* comparator and logic load
 xcmp vdet vref az latch ib_cmp decision vdd vss comparator
 xload decision vss vss vdd vdd logic_in sky130_fd_sc_hd__buf_2
 
@@ -39,7 +41,7 @@ xload decision vss vss vdd vdd logic_in sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 
-* bisect for the step at which decision turns to 1
+* bisection for the trip point
 * Numbers live in shell variables, because each tran starts a new plot. A trial
 * in which neither StrongARM output fell counts as a miss, since decision would
 * then only show the state left by the operating point.
@@ -48,7 +50,7 @@ set high = 5e-3
 set misses = 0
 set bracket = 1
 
-* trials 1 and 2 check that the range brackets the trip point
+* Trials 1 and 2 check that the range brackets the trip point.
 foreach trial 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   if $trial eq 1
     set delta = $low
@@ -63,7 +65,7 @@ foreach trial 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   alterparam delta = $delta
   reset
 
-  * A 0.5 ns step limit gave the same trip point as 0.1 ns on tt sample 2, in a third of the time.
+  * A 0.5 ns step limit gives the same trip point as 0.1 ns (tt, sample 2) in a third of the time.
   tran 0.1n 700n 0 0.5n
   let half = 0.5*v(vdd)[0]
   meas tran decided find v(decision) at=695n
@@ -92,6 +94,7 @@ foreach trial 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   end
 end
 
+* trip point or failure
 if ($bracket eq 1) and ($misses eq 0)
   let trip_mv = 1e3*($low + $high)/2
   echo "cmp_trip_mv = $&trip_mv"

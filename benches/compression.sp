@@ -4,10 +4,11 @@
 .param lag_level=1
 .param lead_level={1 - lag_level}
 
+* supply and package
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
 
-* controls through a driver's resistance, code 8 with the half step off
+* controls at code 8
 vlag lag_src 0 {lag_level * vdd}
 rlag lag_src lag_on 1k
 vlead lead_src 0 {lead_level * vdd}
@@ -33,9 +34,9 @@ raz az 0 1k
 rlatch latch 0 1k
 cdecision decision vss 5f
 
-* tone from 50 ohm, stepped through ten levels of nine cycles each
-* Levels are -30 -20 -16 -13 -11 -9 -7 -5 -3 -1 dBm available; the first one also covers
-* six cycles of start-up. Steps fall on whole cycles of the tone.
+* stepped tone from 50 ohm
+* Ten levels of nine cycles each, at -30, -20, -16, -13, -11, -9, -7, -5, -3 and -1 dBm available.
+* The first level also covers six cycles of start-up, and every step falls on a whole cycle.
 venv envelope 0 pwl(0 0.02 6.25n 0.02 6.27n 0.0632456 10n 0.0632456 10.02n 0.100237
 + 13.75n 0.100237 13.77n 0.141589 17.5n 0.141589 17.52n 0.17825 21.25n 0.17825
 + 21.27n 0.224404 25n 0.224404 25.02n 0.282508 28.75n 0.282508 28.77n 0.355656
@@ -44,8 +45,9 @@ btone tone 0 v = v(envelope) * sin(2 * pi * 2.4e9 * time)
 rsource tone rf_in 50
 rload rf_out 0 50
 
+* analog top level
 xchip rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ half az latch decision vdd vss gwaps
++ half az latch decision vdd vss gwaps_analog
 
 .save v(rf_out)
 
@@ -59,7 +61,8 @@ foreach lag_on_level 1 0
   tran 10.4167p 40n 0 10.4167p
   linearize v(rf_out)
 
-  * fundamental over the last six cycles of each level, 40 points a cycle
+  * fundamental of each level
+  * Each level is read over its last six cycles, at 40 points a cycle.
   let phase = 2 * pi * 2.4e9 * time
   let in_phase = v(rf_out) * cos(phase)
   let quadrature = v(rf_out) * sin(phase)
@@ -77,7 +80,7 @@ foreach lag_on_level 1 0
   end
   let compression = gain_db[0] - gain_db
 
-  * first level past 1 dB, interpolated from the one before
+  * interpolated 1 dB point
   let p1db = 0
   let found = 0
   let k = 1
@@ -92,7 +95,7 @@ foreach lag_on_level 1 0
   end
   let small_signal = gain_db[0]
 
-  * a state that never compresses by 1 dB gets no figure, so the row fails
+  * A state that never compresses by 1 dB prints no figure, so its row fails.
   if $lag_on_level = 1
     echo "s21_tone_lag_db = $&small_signal"
     if found = 1
@@ -111,6 +114,7 @@ foreach lag_on_level 1 0
   end
 end
 
+* lower of both states
 if $?p1db_lag
   if $?p1db_lead
     let ip1db_min_dbm = $p1db_lag

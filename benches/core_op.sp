@@ -3,7 +3,7 @@
 
 .param lag_level=0 lead_level=0 ib_step=0
 
-* supplies
+* supply and replica currents
 * The replica currents come from their own source, so i(vsup) holds only the core's draw.
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
@@ -11,19 +11,19 @@ vbias vbias 0 {vdd}
 ilag vbias ib_lag {250u + ib_step}
 ilead vbias ib_lead {250u + ib_step}
 
-* controls through a driver's resistance
+* state controls
 vlag lag_src 0 {lag_level * vdd}
 rlag lag_src lag_on 1k
 vlead lead_src 0 {lead_level * vdd}
 rlead lead_src lead_on 1k
 
-* ports and the top level's coils
+* ports and coils
 rin rf_in 0 50
 rout rf_out 0 50
 xcoils lag_a lag_b lead_m vss coils
 
-* trim code 8 with the half step off, the cascode gates through the switches' resistance
-rcg0 vcas cg0 2k
+* cascode gates at code 8
+rcg0 vcas cg0 2k   ; a DAC switch's resistance
 rcg1 vcas cg1 2k
 rcg2 vcas cg2 2k
 rcg3 vcas cg3 2k
@@ -40,6 +40,7 @@ rcg13 cg13 vss 2k
 rcg14 cg14 vss 2k
 rcghalf cghalf vss 2k
 
+* core under test
 xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas
 + cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss core
 
@@ -55,6 +56,7 @@ op
 let idle = -i(vsup)
 set idle = "$&idle"
 
+* lag amplifier
 * The gate sits at the replica's gate voltage, so a small step of the replica current
 * gives gm as the change in supply current over the change in v(ib_lag).
 alterparam lag_level=1
@@ -78,6 +80,7 @@ op
 let gm_lag_ms = ($i_up + i(vsup)) / ($v_up - v(ib_lag)) * 1e3
 echo "gm_lag_ms = $&gm_lag_ms"
 
+* lead amplifier
 alterparam lag_level=0
 alterparam lead_level=1
 alterparam ib_step=0

@@ -1,5 +1,4 @@
-* GWAPS core alone: S-parameters of both states at trim code 8, half step on
-* The core sits with its coils and the top level's supply decoupling, as in the chip.
+* GWAPS core alone, S-parameters of both states at trim code 8
 
 .param lag_level=1 lead_level=0
 
@@ -7,18 +6,18 @@
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
 
-* replica currents as the reference would deliver them
+* replica currents
 iblag supply ib_lag 250u
 iblead supply ib_lead 250u
 
-* states through a driver's resistance
+* state controls
 vlag lag_src 0 {lag_level * vdd}
 rlag lag_src lag_on 1k
 vlead lead_src 0 {lead_level * vdd}
 rlead lead_src lead_on 1k
 
-* trim code 8 with the half step on, through the resistance of the DAC's gate switches
-rcg0 cg0 vcas 2k
+* cascode gates at code 8
+rcg0 cg0 vcas 2k   ; a DAC switch's resistance
 rcg1 cg1 vcas 2k
 rcg2 cg2 vcas 2k
 rcg3 cg3 vcas 2k
@@ -35,10 +34,11 @@ rcg12 cg12 vss 2k
 rcg13 cg13 vss 2k
 rcg14 cg14 vss 2k
 
-* ports
+* RF ports
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
+* core with coils and decoupling
 .include $ROOT/cells/gwaps.sp
 xcoils lag_a lag_b lead_m vss coils
 xinput_coil rf_in vss input_coil
@@ -68,7 +68,7 @@ reset
 sp lin 1 2.4g 2.4g
 let s21_lead_db = db(s_2_1)
 
-* the complex quotient keeps the difference in (-180, 180]
+* phase of lead over lag
 let ratio = s_2_1 / ($lag_re + j($lag_im))
 let phase_diff_deg = ph(ratio) * 180 / pi
 echo "phase_diff_deg = $&phase_diff_deg"

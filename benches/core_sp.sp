@@ -3,10 +3,11 @@
 
 .param lag_level=1 lead_level=0 ground=45p
 
+* supply and package ground
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package ground={ground}
 
-* controls through a driver's resistance, code 8 with the half step on, as after ready
+* controls as after ready
 vlag lag_src 0 {lag_level * vdd}
 rlag lag_src lag_on 1k
 vlead lead_src 0 {lead_level * vdd}
@@ -32,12 +33,13 @@ raz az 0 1k
 rlatch latch 0 1k
 cdecision decision 0 5f
 
-* ports
+* RF ports
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
+* analog top level
 xchip rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ half az latch decision vdd vss gwaps
++ half az latch decision vdd vss gwaps_analog
 
 .control
 set num_threads=1
@@ -84,14 +86,14 @@ set s21_lead_min_db = "$&s21_lead_min_db"
 set s11_max_db = "$&s11_max_db"
 set s22_max_db = "$&s22_max_db"
 
-* phase of lead over lag at 2.4 GHz, wrapped by the complex quotient
+* phase of lead over lag
 let ratio = s_2_1[1] / ($lag_re + j($lag_im))
 let phase_diff_deg = ph(ratio) * 180 / pi
 let balance_db = db(s_2_1[1]) - $lag_db
 set phase_diff_deg = "$&phase_diff_deg"
 set balance_db = "$&balance_db"
 
-* the same phase with an ideal ground
+* phase with ideal ground
 alterparam ground=1f
 alterparam lag_level=1
 alterparam lead_level=0

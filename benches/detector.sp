@@ -4,10 +4,11 @@
 .param f0=2.4e9
 .param emf_low={2*sqrt(2*50*pow(10, (-15.5 - 30)/10))}
 
+* supply and package
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
 
-* lag state, code 8 with the half step off, through a driver's resistance
+* lag state at code 8
 vhigh high 0 {vdd}
 rlag high lag_on 1k
 rlead lead_on 0 1k
@@ -28,22 +29,24 @@ rt13 t13 0 1k
 rt14 t14 0 1k
 rhalf half 0 1k
 
-* comparator out of auto-zero before the tone starts, as it is while the states settle
+* comparator out of auto-zero
 vazin azin 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 xbufaz azin vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 rlatch latch 0 1k
 xbufdecision decision vss vss vdd vdd decision_logic sky130_fd_sc_hd__buf_2
 
-* tone from 50 ohm, 0.5 dB under -15 dBm from 20 ns and 0.5 dB over it from 140 ns
-* Both steps fall on whole cycles of the tone.
+* tone from 50 ohm
+* The tone is 0.5 dB under -15 dBm from 20 ns and 0.5 dB over it from 140 ns, and both steps fall
+* on whole cycles.
 btone tone 0 v = emf_low*pwl(time, 0,0, 20n,0, 20.01n,1, 140n,1, 140.01n,1.122018, 260n,1.122018)*sin(2*pi*f0*time)
 rsource tone rf_in 50
 rload rf_out 0 50
 
+* analog top level
 xchip rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ half az latch decision vdd vss gwaps
++ half az latch decision vdd vss gwaps_analog
 
-* probe filter for the settling measure, two 0.5 ns poles
+* probe filter for settling
 edifference difference 0 xchip.vdet xchip.vref 1
 rprobe1 difference probe1 1k
 cprobe1 probe1 0 0.5p
@@ -57,7 +60,7 @@ cprobe2 probe2 0 0.5p
 set num_threads=1
 tran 10.4167p 260n 0 10.4167p
 
-* tone at rf_out over the last 20 ns of each level, from its fundamental
+* output level from the fundamental
 let phase = 2 * pi * 2.4e9 * time
 let in_phase = v(rf_out) * cos(phase)
 let quadrature = v(rf_out) * sin(phase)
@@ -69,7 +72,7 @@ let out_low_dbm = 10 * log10(4 * (i_low^2 + q_low^2) / 100 / 1e-3)
 let out_high_dbm = 10 * log10(4 * (i_high^2 + q_high^2) / 100 / 1e-3)
 let gain_db = out_low_dbm + 15.5
 
-* detector shift per dB at rf_out
+* detector slope
 let shift = v(xchip.vdet) - v(xchip.vref)
 meas tran level_low avg shift from=120n to=140n
 meas tran level_high avg shift from=240n to=260n
@@ -77,7 +80,7 @@ meas tran ripple pp v(xchip.vdet) from=240n to=260n
 let slope = (level_high - level_low) / (out_high_dbm - out_low_dbm)
 let tolerance = 0.05 * slope
 
-* settled once the filtered shift stays within 0.05 dB of its level
+* settling within 0.05 dB
 let rise_error = abs(v(probe2) - level_low) * (time lt 140n)
 meas tran rise_done when rise_error=tolerance cross=last
 let step_error = abs(v(probe2) - level_high) * (time gt 140n)

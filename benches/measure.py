@@ -156,6 +156,52 @@ def phase_step_deg(lead, lag):
     return wrap_degrees(math.degrees(np.angle(lead) - np.angle(lag)))
 
 
+def phase_settling_time(t, signal, reference, tone_hz, start, stop, tolerance_deg,
+                        points_per_cycle=64):
+    """Time from `start` to the end of the last tone period whose phase is off the final phase.
+
+    The phase of signal against reference is taken over each whole period from start on, and
+    the final phase over the last ten periods before stop. A deviation inside those ten
+    periods means the output never settled, which raises.
+    """
+    t = np.asarray(t, float)
+    period = 1.0 / tone_hz
+    count = int(math.floor((stop - start) * tone_hz + 1e-6))
+    if count <= 10:
+        raise MeasureError(f"span {start}..{stop} holds {count} tone periods, not over ten")
+    if t.size < 2 or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"span {start}..{stop} outside the record")
+    if not (np.all(np.isfinite(signal)) and np.all(np.isfinite(reference))):
+        raise MeasureError("a sample of the signal or the reference is not finite")
+
+    final_signal = tone_phasor(t, signal, tone_hz, stop - 10 * period, stop, points_per_cycle)
+    final_reference = tone_phasor(t, reference, tone_hz, stop - 10 * period, stop,
+                                  points_per_cycle)
+    if final_signal == 0 or final_reference == 0:
+        raise MeasureError("no tone at the end of the span")
+    final = np.angle(final_signal / final_reference)
+
+    # one phasor a period, on a uniform grid as in tone_phasor
+    grid = start + np.arange(count * points_per_cycle) * period / points_per_cycle
+    carrier = np.exp(-2j * math.pi * tone_hz * grid)
+    phasors = {}
+    for name, values in (("signal", signal), ("reference", reference)):
+        samples = np.interp(grid, t, np.asarray(values, float)) * carrier
+        phasors[name] = 2.0 * samples.reshape(count, points_per_cycle).mean(axis=1)
+    if np.any(phasors["reference"] == 0):
+        raise MeasureError("the reference has no tone in part of the span")
+
+    deviation = np.angle(phasors["signal"] / phasors["reference"] * np.exp(-1j * final))
+    off = np.nonzero(np.abs(np.degrees(deviation)) > tolerance_deg)[0]
+    if off.size == 0:
+        return 0.0
+    end = start + (off[-1] + 1) * period
+    if end > stop - 10 * period + 1e-3 * period:
+        raise MeasureError(f"phase still moves more than {tolerance_deg} deg in the last "
+                           f"ten periods before {stop}")
+    return end - start
+
+
 def thermometer_code(levels, vdd):
     """Code shown by thermometer lines t0..t14 as voltages; a bubble or a middle level raises."""
     bits = []
@@ -173,19 +219,34 @@ def thermometer_code(levels, vdd):
 
 
 def az_lead_times(t, az, lag_on, lead_on, level):
-    """For each fall of az, the time to the next change of lag_on or lead_on.
+    """How long az has been low at each change of lag_on or lead_on.
 
-    A fall of az with no later change of state is left out.
+    A change with az still high reads minus the time until az falls, or until the end of the
+    record if it never does. Before its first crossing az counts as low from the start of the
+    record, which can only read short.
     """
-    falls = [time for time in edge_times(t, az, level) if np.interp(time + 1e-12, t, az) < level]
+    records = [np.asarray(record, float) for record in (t, az, lag_on, lead_on)]
+    t, az, lag_on, lead_on = records
+    if len(t) < 2 or any(record.shape != t.shape for record in records):
+        raise MeasureError("t, az, lag_on and lead_on must be records of one length")
+    if not all(np.all(np.isfinite(record)) for record in records) or np.any(np.diff(t) <= 0):
+        raise MeasureError("a record is not finite, or its time does not increase")
+
+    low = az < level
+    crossings = np.nonzero(low[:-1] != low[1:])[0]
+    az_edges = list(zip(edge_times(t, az, level), low[crossings + 1]))
     changes = sorted(edge_times(t, lag_on, level) + edge_times(t, lead_on, level))
+    if not changes:
+        raise MeasureError("lag_on and lead_on never change")
+
     leads = []
-    for fall in falls:
-        later = [change for change in changes if change > fall]
-        if later:
-            leads.append(later[0] - fall)
-    if not leads:
-        raise MeasureError("az never fell ahead of a change of state")
+    for change in changes:
+        earlier = [(time, falling) for time, falling in az_edges if time <= change]
+        if earlier[-1][1] if earlier else low[0]:
+            leads.append(change - (earlier[-1][0] if earlier else t[0]))
+        else:
+            falls = [time for time, falling in az_edges if falling and time > change]
+            leads.append(change - (falls[0] if falls else t[-1]))
     return leads
 
 
@@ -228,3 +289,27 @@ def band_worst(sweeps, worst):
     if not sweeps:
         raise MeasureError("no sweep to judge")
     return worst_of([worst_of(db(sweep), worst) for sweep in sweeps], worst)
+
+
+def stability_mu(s11, s21, s12, s22):
+    """Edwards-Sinsky stability factor mu at each point; above 1 is unconditionally stable."""
+    s11, s21, s12, s22 = (np.asarray(value, complex) for value in (s11, s21, s12, s22))
+    if not all(np.all(np.isfinite(value)) for value in (s11, s21, s12, s22)):
+        raise MeasureError("an S-parameter is not finite")
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    if np.any(denominator == 0):
+        raise MeasureError("mu has no value where the output is matched and nothing passes")
+    return (1.0 - np.abs(s11) ** 2) / denominator
+
+
+def rms_phase_error_deg(phase_difference_deg, target=90.0):
+    """Rms deviation of phase differences from the target, each wrapped to +-180 deg."""
+    try:
+        phases = np.atleast_1d(np.asarray(phase_difference_deg, float))
+    except (TypeError, ValueError):
+        raise MeasureError(f"phase differences {phase_difference_deg!r} are not numbers")
+    if phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise MeasureError(f"no usable phase differences in {phases}")
+    deviation = np.mod(phases - target + 180.0, 360.0) - 180.0
+    return float(np.sqrt(np.mean(deviation ** 2)))

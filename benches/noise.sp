@@ -4,10 +4,11 @@
 .param lag_level=1
 .param lead_level={1 - lag_level}
 
+* supply and package
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
 
-* controls through a driver's resistance, code 8 with the half step off
+* controls at code 8
 vlag lag_src 0 {lag_level * vdd}
 rlag lag_src lag_on 1k
 vlead lead_src 0 {lead_level * vdd}
@@ -33,22 +34,24 @@ raz az 0 1k
 rlatch latch 0 1k
 cdecision decision vss 5f
 
-* 50 ohm source at 290 K and a noiseless 50 ohm load
-* The row runs at 27 C alone, so a shift of -10.15 K puts the source at 290 K. Under
-* ngbehavior=hsa an instance temp is taken as a shift as well, so it is not used here.
+* source at 290 K
+* The row runs at 27 C only, so a dtemp of -10.15 K puts the source at 290 K. We avoid an
+* instance temp, because ngbehavior=hsa takes it as a shift too.
 vsource tone 0 dc 0 ac 1
 rsource tone rf_in 50 dtemp=-10.15
 rload rf_out 0 50 noisy=0
 
+* analog top level
 xchip rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ half az latch decision vdd vss gwaps
++ half az latch decision vdd vss gwaps_analog
 
 .control
 set num_threads=1
 option sparse
 
-* The coils' output noise power over the source's gives their share of F - 1. The
-* spectrum of each run is the current plot right after it.
+* noise figure per state
+* The coils' output noise power over the source's gives their share of F - 1. The spectrum of
+* each run is the current plot right after it.
 let nf_max_db = -1000
 foreach lag_on 1 0
   alterparam lag_level=$lag_on
@@ -62,8 +65,7 @@ foreach lag_on 1 0
   let source = onoise_rsource^2
   let nf_db = 10 * log10(onoise_spectrum^2 / source)
 
-  * The core is simulated from its extraction, whose device names follow the layout, so only
-  * the coils outside it are broken out.
+  * Only the coils are broken out, because the extracted core's device names follow the layout.
   let coils = onoise_r.xchip.xcoils.rlag^2 + onoise_r.xchip.xcoils.rlead^2 + onoise_r.xchip.xinput_coil.rin^2
   let coils = coils / source
   echo "nf_{$state}_db = $&nf_db"

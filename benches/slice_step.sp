@@ -4,7 +4,7 @@
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
 
-* every thermometer line rises at 20 ns, through a driver's resistance
+* thermometer step at 20 ns
 vstep step 0 pwl(0 0 20n 0 20.1n {vdd})
 rt0 step t0 1k
 rt1 step t1 1k
@@ -21,6 +21,8 @@ rt11 step t11 1k
 rt12 step t12 1k
 rt13 step t13 1k
 rt14 step t14 1k
+
+* lead state controls
 vhalf half 0 0
 vlead lead_on 0 {vdd}
 vlag lag_on 0 0
@@ -28,13 +30,14 @@ vaz az 0 0
 vlatch latch 0 0
 cdecision decision 0 5f
 
-* ports
+* RF ports
 rin rf_in 0 50
 rout rf_out 0 50
 
+* analog top level
 .include $ROOT/cells/gwaps.sp
 xtop rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ half az latch decision vdd vss gwaps
++ half az latch decision vdd vss gwaps_analog
 
 .control
 set num_threads=1

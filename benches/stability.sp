@@ -1,28 +1,28 @@
 * Comparator preamp stability in auto-zero
 .param inject_v=1 inject_i=0 port_ac=0
 
-* input devices of the lag replica and the DAC, as loads on the reference's other outputs
+* lag replica and DAC inputs
 .subckt reference_loads ib_lag ib_dac vdd vss
 xmlag ib_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
 xmdac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
 .ends
 
+* supply and controls
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
 xdecoupling vdd vss decoupling
 vaz az 0 {vdd}
 vlatch latch 0 0
 
-* the cell itself with its detector, for its operating point
-* rf1 sees the core's output and the 50 ohm port in parallel.
+* comparator for the operating point
 xbias1 ib_lag1 ib_dac1 ib_det1 ib_cmp1 vdd vss bias_ref
 xloads1 ib_lag1 ib_dac1 vdd vss reference_loads
-rport1 rf1 0 25
+rport1 rf1 0 25   ; the core's output and the 50 ohm port in parallel
 xdet1 rf1 ib_det1 vdet1 vref1 vdd vss detector
 xcmp vdet1 vref1 az latch ib_cmp1 decision vdd vss comparator
 xbufdecision decision vss vss vdd vdd decision_logic sky130_fd_sc_hd__buf_2
 
-* the cell's preamp and latch with the auto-zero loop opened
+* preamp with the loop opened
 * Middlebrook's double injection at the preamp output (a voltage run, then a
 * current run) gives the loop gain with every real load left in place. Both
 * halves are driven in antiphase, so this is the differential loop.
@@ -44,12 +44,15 @@ iproben vss loopn dc 0 ac {-inject_i}
 
 .control
 set num_threads=1
+
+* operating point
 op
 let out_v = v(xcmp.outp)
 let tail_v = v(xcmp.xpreamp.tail)
 echo "preamp_out_v = $&out_v"
 echo "preamp_tail_v = $&tail_v"
 
+* loop gain by double injection
 ac dec 40 1e3 1e10
 let vforward = v(loopp)
 let vreturn = v(outn)
@@ -72,7 +75,7 @@ let crossover_mhz = crossover_hz/1e6
 echo "preamp_crossover_mhz = $&crossover_mhz"
 echo "preamp_pm_deg = $&pm"
 
-* the detector's load on rf_out, from the port current at 2.4 GHz
+* detector load on rf_out
 alterparam inject_i=0
 alterparam port_ac=1
 reset

@@ -3,13 +3,13 @@
 
 .param tramp=0.2u
 
-* supply: ideal ramp from 0 V, package, on-die decoupling
-* The op below uses the DC value, the transients the ramp.
+* ramped supply and package
+* The op uses the DC value and the transients use the ramp.
 vsup supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xpackage supply 0 vdd vss package
 xdecoupling vdd vss decoupling
 
-* reference with every block it feeds
+* reference and its loads
 xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
 vlag ib_lag lag_load 0
 xcore rf_in rf_out lag_a lag_b lead_m lag_load ib_lead lag_on lead_on vcas
@@ -20,14 +20,14 @@ xdet rf_out ib_det vdet vref vdd vss detector
 xcmp vdet vref az latch ib_cmp decision vdd vss comparator
 cdecision decision vss 5f
 
-* the top level's coils, which here only close the DC paths
+* top-level coils, for DC paths
 xcoils lag_a lag_b lead_m vss coils
 
-* ports
+* RF ports
 rin rf_in 0 50
 rout rf_out 0 50
 
-* logic held in reset: lag state, trial code 8, half-step cell off
+* logic held in reset
 * The logic runs on the same supply, so its lines follow the die's rails.
 rlag_on vdd lag_on 1k
 rlead_on lead_on vss 1k
@@ -58,11 +58,12 @@ rlatch latch vss 1k
 set num_threads=1
 save v(supply) i(vlag)
 
-* started-state current at full supply
+* started current at full supply
 op
 let i_on = abs(i(vlag))
 set i_on = "$&i_on"
 
+* both supply ramps
 setplot const
 let start_worst = 0
 let error_worst = 0
@@ -87,7 +88,7 @@ foreach ramp 0.2e-6 20e-6
     meas tran settle_s when band_error=0.02 cross=last
   end
 
-  * a crossing or settling time that was not found counts as a failure
+  * A crossing or settling time that is not found counts as a failure.
   if cross_s < 0 | settle_s < 0
     let start_ns = 1e6
   else
@@ -106,6 +107,7 @@ foreach ramp 0.2e-6 20e-6
   end
 end
 
+* worst of both ramps
 setplot const
 echo "ref_start_ns = $&start_worst"
 echo "ref_final_error_pct = $&error_worst"

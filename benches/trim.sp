@@ -6,7 +6,7 @@
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
 
-* thermometer lines at the trial code, through the buffers' resistance
+* thermometer lines at the code
 vt0 t0_src 0 {code > 0 ? vdd : 0}
 rt0 t0_src t0 1k
 vt1 t1_src 0 {code > 1 ? vdd : 0}
@@ -38,7 +38,7 @@ rt13 t13_src t13 1k
 vt14 t14_src 0 {code > 14 ? vdd : 0}
 rt14 t14_src t14 1k
 
-* lead state with the half-step cell on, as after ready
+* lead state as after ready
 vhalf half_src 0 vdd
 rhalf half_src half 1k
 vlead_on lead_on_src 0 vdd
@@ -51,15 +51,18 @@ vlatch latch_src 0 0
 rlatch latch_src latch 1k
 cdecision decision 0 5f
 
-* ports
+* RF ports
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
+* analog top level
 .include $ROOT/cells/gwaps.sp
-xtop rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half az latch decision vdd vss gwaps
+xtop rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half az latch decision vdd vss gwaps_analog
 
 .control
 set num_threads=1
+
+* S21 at every code
 setplot const
 let s21_db = vector(16)
 let code_now = 0
@@ -74,7 +77,7 @@ while code_now < 16
 end
 setplot const
 
-* supply power of the whole chip in the lead state at the top code, the most it can draw
+* chip power at code 15
 let power_code15 = 0
 alterparam code = 15
 reset
@@ -83,6 +86,7 @@ let const.power_code15 = -i(vsup) * v(supply) * 1e3
 setplot const
 echo "power_code15_mw = $&power_code15"
 
+* span and largest step
 let trim_up = s21_db[15] - s21_db[8]
 let trim_down = s21_db[8] - s21_db[0]
 let step_max = 0

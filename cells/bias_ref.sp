@@ -1,7 +1,7 @@
 * GWAPS bias reference
 .subckt bias_ref ib_lag ib_dac ib_det ib_cmp vdd vss
 
-* beta multiplier, K = 4, 40 uA a branch
+* beta multiplier
 xmn1 n1_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32                ; l = 2 for matching, 1 uA/um
 xmn1c ngate ncas n1_drain vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32                ; long enough that its drain barely moves n1_drain
 xmn2a n2_drain ngate n2_source vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32         ; four copies of xmn1 set K
@@ -25,7 +25,7 @@ xmn4 n4_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20
 xmn4c pcas ncas n4_drain vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp4 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                       ; weak, leaves 0.26 V across xmp1 at slow_cold
 
-* start-up
+* start-up circuit
 * The sense device watches ncas, not ngate. With ngate as the sense, the 20 us ramp at
 * slow_cold parked in a state with ngate high, ncas low and both cascodes off.
 xms1 start vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42                    ; 1.8 to 4 uA pull-up, the only standing loss
@@ -33,7 +33,7 @@ xms2 start ncas vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xms3 pgate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                           ; kick, small to limit the overshoot
 xms4 pcas start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                            ; opens the pfet cascodes
 
-* outputs
+* output mirrors
 * The output gates hang off pgate through 13 kohm. With their gate and MIM capacitance to vdd
 * this is a 2.5 MHz filter, so ground-referenced charge on pgate at 10 MHz stays off ib_lag.
 xrfilter pgate pgate_out vss sky130_fd_pr__res_high_po w=1 l=40                                                  ; 13 kohm

@@ -1,15 +1,19 @@
 * Auto-zeroed comparator
 .subckt comparator vdet vref az latch ib_cmp decision vdd vss
+
+* preamp and latch
 xpreamp vdet vref az ib_cmp outp outn outn outp vdd vss comparator_preamp
 xlatch outp outn latch decision vdd vss comparator_latch
+
+* wire loads
 cw_outp outp vss 8f
 cw_outn outn vss 8f
 cw_decision decision vss 15f   ; about 100 um to the logic's input buffer
 .ends
 
-* Preamp with input offset storage. In auto-zero each input device's gate is
-* switched to its own drain through loopp and loopn, which the comparator ties
-* to outn and outp. They are ports so that the stability bench can open the loop.
+* preamp with offset storage
+* In auto-zero each input gate is switched to its own drain through loopp and loopn. These are
+* ports, tied to outn and outp by the comparator, so that the stability bench can open the loop.
 .subckt comparator_preamp vdet vref az ib_cmp outp outn loopp loopn vdd vss
 
 * switch drive
@@ -18,7 +22,7 @@ xmazbp az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3
 xmazdn az_d az_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
 xmazdp az_d az_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2
 
-* bias
+* tail and pfet bias
 xmbias ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21 ps=42  ; 1 uA/um, low Vdsat for the tail
 xmtail tail ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21 ps=42
 xmbleedn pbias ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; 10 uA for the pfet diode
@@ -28,20 +32,21 @@ xmbleedd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.3
 xcinp vdet gp sky130_fd_pr__cap_mim_m3_1 w=32 l=32     ; 2 pF, 85% of vdet reaches the gate past its Miller cap, and kT/C stays small
 xcinn vref gn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* amplifier
+* input pair and loads
 xminp outn gp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41 ps=62  ; weak inversion for gm/Id, lvt for headroom at slow_cold
 xminn outp gn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41 ps=62
 xrloadn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=165  ; about 160 kohm, 0.8 V drop at 5 uA
 xrloadp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=165
 
-* Half of each side's current comes from a pfet source. The loads then carry
-* half as much, so they can be twice as large for the same drop and the gain
-* nearly doubles.
+* pfet current sources
+* Each source carries half of its side's current, so the load can be twice as large for the
+* same drop and the gain nearly doubles.
 xmbleedp outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; 5 uA, long for output resistance
 xmbleedm outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * auto-zero switches
-* lvt, because at slow_cold the loop sits near 0.8 V where plain devices barely turn on
+* The switches are lvt because the loop sits near 0.8 V at slow_cold, where plain devices
+* barely turn on.
 xmswpn gp az_d loopp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  ; small, to keep the charge it leaves on gp low
 xmswpp gp az_b loopp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xmswnn gn az_d loopn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -59,7 +64,7 @@ cw_gn gn vss 3f
 * StrongARM latch and set-reset latch
 .subckt comparator_latch inp inn latch decision vdd vss
 
-* StrongARM
+* StrongARM stage
 xmclk foot latch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.6 ps=9.2
 xmlp dn inp foot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.4 ps=27.6  ; 8 um2, about 2 mV offset sigma with the pairs below
 xmln dp inn foot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.4 ps=27.6
@@ -85,7 +90,7 @@ xmbb1p resetb resetn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.3
 xmbb2n reseta resetb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
 xmbb2p reseta resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2
 
-* set-reset latch, holds through the reset phase
+* set-reset latch
 xmsa1 held seta vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xmsa2 held heldb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xmsa3 held seta sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6

@@ -5,7 +5,7 @@
 * Every transistor of both amplifiers and both replicas is made of the same 0.84 um finger, in
 * the middle of one model bin, so that widths scale as finger counts and nothing else.
 
-* input termination, six strips
+* input termination
 xrterm0 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46   ; 73 ohm, 50 ohm with the input coil's loss and both gate bias resistors
 xrterm1 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46
 xrterm2 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46
@@ -16,7 +16,7 @@ xrterm5 rf_in vss vss sky130_fd_pr__res_high_po_5p73 l=6.46
 * lag amplifier
 xcc_lag gate_lag rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50    ; 5 pF, bottom plate on the terminated input
 xrb_lag gate_lag bias_lag vss sky130_fd_pr__res_high_po_1p41 l=3.14   ; 1 kohm, 5 ns with the coupling cap
-xm_lag mid_lag gate_lag vss vss sky130_fd_pr__nfet_01v8 w=359.52 l=0.15 nf=428 ad=52.1304 as=52.374 pd=124.12 ps=126.38   ; 428 fingers, 54 mS with its cascode at 4.6 mA
+xm_lag mid_lag gate_lag vss vss sky130_fd_pr__nfet_01v8 w=359.52 l=0.15 nf=428 ad=52.1304 as=52.374 pd=124.12 ps=126.38   ; 428 fingers, about 51 mS with its cascode at 5 mA
 xmc_lag lag_a vcas mid_lag vss sky130_fd_pr__nfet_01v8 w=179.76 l=0.15 nf=214 ad=26.0652 as=26.3088 pd=62.06 ps=64.32   ; half width keeps the drain capacitance under the pi's shunt leg
 xrd_lag0 vdd lag_a vss sky130_fd_pr__res_high_po_5p73 l=9.22   ; 100 ohm in six strips, body is 90% of it
 xrd_lag1 vdd lag_a vss sky130_fd_pr__res_high_po_5p73 l=9.22
@@ -25,13 +25,13 @@ xrd_lag3 vdd lag_a vss sky130_fd_pr__res_high_po_5p73 l=9.22
 xrd_lag4 vdd lag_a vss sky130_fd_pr__res_high_po_5p73 l=9.22
 xrd_lag5 vdd lag_a vss sky130_fd_pr__res_high_po_5p73 l=9.22
 
-* lead amplifier, base
+* lead amplifier base
 * The base and the half slice give code 0. Each slice has its own cascode, whose gate the trim
 * DAC switches between vcas and ground, so an off slice carries no current and the replica
 * stays at one current density. A step is then a ratio of finger counts.
 xcc_lead gate_lead rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrb_lead gate_lead bias_lead vss sky130_fd_pr__res_high_po_1p41 l=3.14
-xm_lead mid_lead gate_lead vss vss sky130_fd_pr__nfet_01v8 w=286.44 l=0.15 nf=341 ad=41.6556 as=41.6556 pd=99.18 ps=100.86   ; 341 fingers
+xm_lead mid_lead gate_lead vss vss sky130_fd_pr__nfet_01v8 w=286.44 l=0.15 nf=341 ad=41.6556 as=41.6556 pd=99.18 ps=100.86   ; 341 fingers, 428 at code 8 with the half slice, as the lag amplifier
 xmc_lead drain_lead vcas mid_lead vss sky130_fd_pr__nfet_01v8 w=142.8 l=0.15 nf=170 ad=20.706 as=20.9496 pd=49.3 ps=51.56
 xrd_lead0 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
 xrd_lead1 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
@@ -40,7 +40,7 @@ xrd_lead3 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
 xrd_lead4 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
 xrd_lead5 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
 
-* lead amplifier, trim slices
+* lead trim slices
 * Finger counts come from an integer search over the corners. Each slice grows by about 3% of
 * the width already on, which is 0.21 to 0.25 dB.
 xm_lead0 mid_lead0 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 nf=9 ad=1.218 as=1.218 pd=2.9 ps=4.58
@@ -92,7 +92,9 @@ xm_leadh mid_leadh gate_lead vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=6 
 xmc_leadh drain_lead cghalf mid_leadh vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=3 ad=0.4872 as=0.4872 pd=1.16 ps=2.84
 xccghalf cghalf vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* replicas, 22 fingers against 428 at code 8, which gives 50 mS at 250 uA
+* replicas
+* Each replica has 22 fingers against the amplifier's 428 at code 8, which gives 50 mS at
+* 250 uA.
 xmr_lag rep_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=18.48 l=0.15 nf=22 ad=2.6796 as=2.9232 pd=6.38 ps=8.64
 xmrc_lag ib_lag vcas rep_lag vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=11 ad=1.4616 as=1.4616 pd=3.48 ps=5.16   ; cascode at the amplifier's ratio
 xmr_lead rep_lead ib_lead vss vss sky130_fd_pr__nfet_01v8 w=18.48 l=0.15 nf=22 ad=2.6796 as=2.9232 pd=6.38 ps=8.64
@@ -120,7 +122,7 @@ xmon_lead bias_lead lead_on ib_lead vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 
 xmonp_lead bias_lead lead_off ib_lead vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmoff_lead bias_lead lead_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* lag network, pi with the drain capacitance in its first leg
+* lag network, low-pass pi
 * The DC block sits between lag_b and the junction rather than at the drain, so the
 * drain capacitance joins the first shunt leg with nothing in series.
 xc1_lag lag_a vss sky130_fd_pr__cap_mim_m3_1 w=13.86 l=13.86      ; 0.39 pF, with the drain's own capacitance in the same leg

@@ -6,20 +6,18 @@ xmtop ib_det ib_det mid mid sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8
 xmbot mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6   ; lvt keeps ib_det below 1.3 V at slow_cold
 xcbias ib_det vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                       ; holds the gate bias still against RF leaking through the resistors
 
-* nfet follower, rises with the tone
-* The followers run deep in weak inversion, because the gate only sees about
-* 50 mV and the slope needs every bit of it. Their body is tied to their source
-* (own p-well in deep n-well), which is worth about 8% of slope. The follower,
-* its caps and its current were scaled up together by 4 from the smallest that
-* gives the slope, since the output noise of the follower then sets most of the
-* comparator's error.
+* rising nfet follower
+* Both followers run deep in weak inversion, because the gate sees only about 50 mV. Tying the
+* body to the source (own p-well in deep n-well) adds about 8% of slope. The follower, its caps
+* and its current are four times the smallest that gives the slope, because the follower's
+* output noise sets most of the comparator's error.
 xcin rf_out gate_det sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                    ; 0.8 pF, in series with the small gate
 xrdet gate_det ib_det vss sky130_fd_pr__res_high_po w=1 l=20                                 ; 7 kohm, 6 ns with the coupling cap
 xmdet vdd gate_det vdet vdet sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41 ps=62  ; 10 uA, gate small against the coupling cap
 xmsinkdet vdet mid vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xcdet vdet vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                          ; 2 pF hold, about 8 ns with the follower
 
-* pfet follower, falls with the tone
+* falling pfet follower
 * vref is a second detector of the opposite sign rather than a quiet copy of the
 * first. With the core's real output level, a quiet reference left 2.4 mV/dB at
 * fast_hot, and the two signs together give about 1.5 times that.

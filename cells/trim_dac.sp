@@ -3,14 +3,14 @@
 + cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf ib_lead vdd vss
 
 * lead replica current
-* The lead replica runs at one fixed current, the same as the lag replica's, because the trim
-* now switches slices of the lead amplifier at one current density.
+* The lead replica runs at the lag replica's fixed current, because the trim switches slices of
+* the lead amplifier at one current density.
 xmdiode ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58   ; 1 um per uA at l = 4, 1.0 V at slow_cold
 xmbase ib_lead ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=4 nf=25 ad=36.25 as=36.25 pd=255.8 ps=255.8   ; 250 uA, as ib_lag
 
 * slice switches
 * Each slice's cascode gate swings between vcas and ground. The second inverter runs from vcas,
-* so it needs no level shift, and its pfet is lvt with its well on vcas, so that it still turns on with 0.9 V across it.
+* so it needs no level shift, and its pfet is lvt with its well on vcas to turn on with 0.9 V.
 xminvp0 t0_n t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; minimum inverter
 xminvn0 t0_n t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcgp0 cg0 t0_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 2 kohm, 0.4 ns into the gate's 0.2 pF
@@ -86,6 +86,7 @@ xminvn14 t14_n t14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xmcgp14 cg14 t14_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcgn14 cg14 t14_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* half slice
 xminvphalf half_n half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xminvnhalf half_n half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcgphalf cghalf half_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -12,6 +12,7 @@ RUN = ROOT / "build" / "signoff" / "crossed"
 DOC = ROOT / "doc" / "crossed_corners.md"
 COMMAND = "make crossed"
 
+# page text
 INTRODUCTION = """\
 # Crossed corners
 
@@ -48,6 +49,8 @@ as "none", which signoff counts as a failure.
 class TableError(Exception):
     pass
 
+
+# run readers
 
 def load_config(path=CONFIG):
     with open(path, "rb") as handle:
@@ -100,6 +103,8 @@ def load_verdict(path):
         return "no report"
     return json.loads(path.read_text()).get("verdict", "no verdict")
 
+
+# page rendering
 
 def limit_text(row):
     if "min" in row and "max" in row:

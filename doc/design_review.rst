@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it at
-the worst corner with real loads. Later sets of cases came from a reading of the plan and the
-specification after the first landing, from the work on the trim, the crossed corners and the
-drawn core, and from one more reading of the changed plan by hand, with no simulation. Each row
-gives the failing case, how bad it was, what was done about it, and the run that now shows it.
-A run is ``signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`` unless the row
-says otherwise, and every bench simulates the extracted core.
+Before any circuit was drawn, we worked concrete cases through the first sizing of each block
+at the worst corner with real loads. Later cases came from reading the first landing's circuits
+and benches against the specification's limits, from the work on the trim, the crossed corners
+and the drawn core, and from reading the changed circuits once more without simulating them.
+Each row gives the failing case, how bad it was, what was done about it, and the run that now
+shows it. A run is ``signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`` unless
+the row says otherwise, and every bench simulates the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +184,9 @@ says otherwise, and every bench simulates the extracted core.
      - A coarse step through the search runs the tone fast, and the lead-minus-lag gain that
        the comparator sees moves by 0.2 to 0.4 dB at a 50 ps step.
      - high
-     - A 12 GHz pacing tone on a spare capacitor holds the step under 20 ps for the 60 ns
-       before each auto-zero opening and each latch, and the bench fails if a decision ran at
-       a coarser step.
+     - Pacing tones on spare capacitors hold the step under 20 ps for the 60 ns before each
+       auto-zero opening and each latch, and the bench fails if a decision ran at a coarser
+       step.
      - ``calibration`` at every corner and over five samples (gain_mismatch and
        gain_mismatch_samples).
    * - 24
@@ -198,8 +198,94 @@ says otherwise, and every bench simulates the extracted core.
      - The fault ``lead_cap_digit`` fails ``model_phase``.
    * - 25
      - At ff, 1.62 V, 85 C with R and C low, the reference's output cascode leaves saturation
-       and its supply rejection falls to 24.3 dB at DC and 18.0 dB at 10 MHz.
+       and its supply rejection falls to 23.6 dB at DC and 17.4 dB at 10 MHz.
      - medium
      - Not fixed. Its cascode bias cannot rise there without taking the headroom that the
        beta multiplier's pfets need at slow_cold. Listed in ``signoff/pending``.
      - ``make crossed``.
+   * - 26
+     - The model bench fitted the lead amplifier at codes 0, 8 and 15 and compared the phase
+       only there, so it agreed by construction. At the other codes its lead-minus-lag gain was
+       0.12 dB off at tt, because the drain loads returned to the chip's ground with no
+       decoupling and no supply lead.
+     - medium
+     - The model has vdd as a node of its own, with the decoupling from a block run at the same
+       corner and the package's supply lead. Finger counts come from the extracted core. The
+       bench compares all 16 codes with the transistors and reports the worst phase and gain
+       errors over the 13 codes that its block runs did not use.
+     - ``model`` at every corner, held by ``model_agreement``, ``model_phase_held_out`` and
+       ``model_gain_held_out``, and ``tests/test_model.py``. The fault ``lead_cap_digit`` still
+       fails ``model_phase`` (at fast_hot).
+   * - 27
+     - ``measure.az_lead_times`` paired each fall of az with the next state change only. Had az
+       opened just after a change on the same clock edge, it would have read about 160 ns and
+       passed.
+     - medium
+     - At every change of lag_on or lead_on the figure is how long az has been low, and it is
+       negative when az is still high.
+     - ``tests/test_measure.py`` (az falling 40 ns before a change reads 40 ns, 0.1 ns after it
+       reads -0.1 ns) and ``autozero_lead`` in ``calibration``.
+   * - 28
+     - The logic bench's unknown check tested the 21 outputs as one concatenation, and Icarus
+       reported it unknown while every output printed 0 or 1 (143 false failures under
+       ``az_same_edge``).
+     - medium
+     - Each output is tested on its own, in the reset test and at every cycle.
+     - The fault ``az_no_reset`` (az left out of the reset) fails ``logic_bench`` on four
+       unknown outputs, and ``az_same_edge`` now fails only on the auto-zero rule.
+   * - 29
+     - The logic bench's auto-zero check relied on lag_on updating one delta cycle after az.
+     - low
+     - The check runs 1 ps after each change of state, and the outputs are sampled halfway
+       through the cycle, so the order of events at a clock edge does not matter.
+     - ``logic`` and the fault ``az_same_edge``.
+   * - 30
+     - The logic bench checked hand-typed expected codes for a few lag levels.
+     - medium
+     - A reference model of the search in the testbench checks every output at every cycle,
+       over all 16 target codes on both sides of the half step and both ends of the range, and
+       the bench fails if a step never saw both decisions.
+     - ``logic`` (``logic_bench``).
+   * - 31
+     - With no clock or no output delays constrained, the flow's slack script read about 1e39
+       ns or 30.4 ns and passed.
+     - high
+     - ``flow/slack.tcl`` runs OpenROAD's ``check_setup`` and fails on any unconstrained
+       endpoint before it reads the slack.
+     - ``flow`` (``logic_setup_slack`` and ``logic_hold_slack``).
+   * - 32
+     - The README's pins (clk, rst_n, sel_lead and ready) existed only in a deck that the
+       calibration bench wrote as a string, so no netlist of the IP had them.
+     - medium
+     - ``cells/gwaps.sp`` holds ``gwaps`` with exactly those pins, with the analog blocks, the
+       driver cells and the SAR in d_cosim, and the calibration bench places it.
+     - ``calibration`` at every corner, and ``tests/test_calibration.py`` for the order of the
+       blocks that both of its decks share.
+   * - 33
+     - A switching time read while the phase still moves at the end of its span, or over a
+       non-finite sample, would have come out short or zero.
+     - medium
+     - ``measure.phase_settling_time`` fails when the phase moves more than its tolerance in
+       the last ten tone periods, and on a non-finite sample.
+     - ``tests/test_measure.py``.
+   * - 34
+     - ngspice writes points closer together than its printed precision, which read as repeated
+       times, and the new auto-zero measure refused the record.
+     - low
+     - The calibration bench keeps the first of equal times.
+     - ``calibration`` at every corner.
+   * - 35
+     - A single 12 GHz pacing tone held the fine spans at 11 ps steps, over half of the
+       calibration transient's timepoints, because one tone's steps swing by half over its cycle.
+     - low
+     - Two 7.5 GHz tones in quadrature give steps of 16 to 19 ps, and the trim lines are driven
+       by inv_1 cells from inverted logic outputs in place of buf_1 cells.
+     - The fine-step check of ``calibration`` at every corner, and the CPU time of the CI run.
+   * - 36
+     - In the lead state the stability factor mu fell to 0.992 to 0.999 between 9.5 and 13.2
+       GHz, where both ports reflect about 0.9, so some passive source and load could make the
+       bit oscillate.
+     - medium
+     - An output damper of 92 ohm and 0.12 pF from rf_out to ground, outside the drawn core, at
+       about 0.15 dB of in-band gain. The model takes its admittance from its own block run.
+     - ``calibration`` at every corner, held to at least 1 by ``rf_stability``, and ``model``.

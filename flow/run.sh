@@ -8,7 +8,6 @@ mkdir -p "$work"
 cd "$work"
 
 export GWAPS_ROOT="$root"
-export TMPDIR=/tmp
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=2 \
     > flow.log 2>&1 || { tail -40 flow.log >&2; exit 1; }
 

@@ -23,7 +23,7 @@ def snap(value):
     return int(round(value / GRID)) * GRID
 
 
-# schematic
+# schematic reader
 
 class Device:
     def __init__(self, name, nets, model, params):
@@ -62,7 +62,7 @@ def read_core(path):
     return ports, devices
 
 
-# drawing
+# drawing and Magic script
 
 class Drawing:
     """Paint, generator instances and labels of the top cell, written out as a Magic script."""
@@ -95,7 +95,7 @@ class Drawing:
             y0, y1 = (y0 + y1 - least) / 2, (y0 + y1 + least) / 2
         grow = 80 if kind == "viali" else 60
         for layer in (lower, upper):
-            # m3 and m4 pads must also meet their 0.24 um2 minimum area
+            # Pads on m3 and m4 are also grown to their 0.24 um2 minimum area.
             smallest = 520 if layer in ("metal3", "metal4") else 0
             grow_x = max(grow, (smallest - (x1 - x0)) / 2)
             grow_y = max(grow, (smallest - (y1 - y0)) / 2)
@@ -213,7 +213,7 @@ def res_variant(device):
 
 
 def cap_variant(device):
-    # the generator stops at 30 um unless its limits are raised
+    # The generator stops at 30 um unless its limits are raised.
     return (device.model, (("w", fmt(device.size("w"))), ("l", fmt(device.size("l"))),
                            ("wmax", "100"), ("lmax", "100")))
 
@@ -383,7 +383,7 @@ class Array(Frame):
         x = LINK + (CG_PITCH if regions[0][0] == "S" else 0)
         for index, region in enumerate(regions):
             if region[0] == "S":
-                # each unit's slice cascode starts one column further in, to leave its own gate column free
+                # Each unit's slice cascode starts one column further in, to leave its gate column free.
                 width = max(span[region]["A"], 3 * CG_PITCH + span[region]["B"])
             else:
                 width = max(span[region].values())
@@ -479,7 +479,7 @@ class Array(Frame):
                     pieces[-1][2] = max(pieces[-1][2], x1)
                 else:
                     pieces.append([net, x0, x1])
-            # the replica's pieces reach out to its columns on either side of the centre
+            # replica reaches its columns
             for piece in pieces:
                 if piece[0] == self.ib:
                     piece[1] = self.ib_x - 400
@@ -506,7 +506,7 @@ class Array(Frame):
         top = self.band_span(len(ROWS))[1] + RING_SPACE + RING + 1000
         full = (self.band_span(0)[0], self.band_span(len(ROWS))[1])
 
-        # supply, drain and cascode-source buses over the outer and inner regions
+        # supply, drain and cascode-source buses
         for region in ("O", "I"):
             a0, a1 = self.extent[region]
             cascodes = [s for s in self.segments if s["kind"] == "B" and s["region"] == region]
@@ -522,7 +522,7 @@ class Array(Frame):
             self.column(self.vss, sum(vss_room) / 2, 1500, bottom, full[1], "bottom")
             self.column(self.mid, sum(mid_room) / 2, 1000, full[0], full[1])
 
-        # gate columns from the taps down to the bottom exit
+        # gate columns to the bottom
         for net, x in ((self.gate, self.outer_tap), (self.gate, self.inner_tap),
                        (self.vcas, self.vcas_outer), (self.vcas, self.vcas_inner), (self.ib, self.ib_x)):
             high = max(y for name, tap, y in self.taps if name == net and tap == x)
@@ -535,7 +535,7 @@ class Array(Frame):
         for net, x, row in self.slice_gates:
             self.column(net, x, 400, bottom, row * ROW_PITCH + 300, "bottom")
 
-        # every column against every other and against the taps
+        # column and tap clearance
         boxes = [(c["x"] - c["width"] / 2, c["y0"], c["x"] + c["width"] / 2, c["y1"], c["net"])
                  for c in self.columns]
         boxes += [(tap - 200, y - 200, tap + 200, y + 200, net) for net, tap, y in self.taps]
@@ -572,7 +572,7 @@ class Array(Frame):
                            (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING)):
             left, right = sorted((self.global_x(a), self.global_x(c)))
             substrate_strip(self.drawing, left, self.global_y(b), right, self.global_y(d))
-        # the supply columns tie the ring where they leave through it
+        # ring ties at vss exits
         for c in self.columns:
             if c["net"] == self.vss and c["exit"] == "bottom":
                 self.cut("metal1", "metal2", c["x"] - 400, y0 + 170, c["x"] + 400, y0 + RING - 170)
@@ -620,7 +620,7 @@ def bias_switch(frame, geometry, switch):
         frame.rect("via1", x - STUB, track[gate_track] - STUB, x + STUB, track[gate_track] + STUB)
         extent[gate_track].append(x)
         if device.model.startswith("sky130_fd_pr__pfet"):
-            # the n-well ring goes to vdd from its side that faces the array
+            # n-well ring to vdd
             ring = mos.ring[0]
             side = x + frame.sign * (ring[0] + 85 if frame.sign > 0 else ring[2] - 85)
             tie = y + ring[1] + 500
@@ -630,7 +630,7 @@ def bias_switch(frame, geometry, switch):
             extent["vdd"].append(side)
         cursor += width + 1800
 
-    # the inverter output crosses to the top track at the outer end
+    # inverter output to top track
     outer = cursor + 600
     extent["off"].append(outer)
     extent["off_top"].append(outer)
@@ -647,7 +647,7 @@ def draw_tracks(frame, switch, reach):
         frame.rect("metal2", min(xs) - 300, y - 250, max(xs) + 300, y + 250)
 
 
-# placement of the other devices
+# placing the other devices
 
 def place_res(drawing, geometry, device, x, y):
     """A resistor strip centred on (x, y); returns its lower and upper metal-1 pads."""
@@ -687,7 +687,7 @@ def centre(rect):
     return (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
 
 
-# floorplan
+# core floorplan
 
 CENTRE = 8000        # half the space between the two arrays
 CAP_GAP = 2000       # between neighbouring capacitors
@@ -785,13 +785,13 @@ class Core:
                      "xcc_lead": self.cap("xcc_lead", ccas_width / 2 + CAP_GAP, bottom)}
         self.cap_top = bottom + max(cc_height, ccas_height)
 
-        # the input bar runs under the termination and up under both coupling capacitors
+        # rf_in bar and risers
         plates = [self.caps[name]["plate"] for name in ("xcc_lag", "xcc_lead")]
         draw.rect("metal3", plates[0][0], 0, plates[1][2], lower_top + 300)
         for plate in plates:
             draw.rect("metal3", plate[0], lower_top, plate[2], plate[1] + 500)
         draw.label("rf_in", "metal3", 0, 1000)
-        # the termination's ground runs straight into the cascode capacitor's bottom plate
+        # termination ground to xccas
         draw.rect("metal3", -span, upper[0] - 300, span, bottom + 500)
         self.term_span = span
 
@@ -803,7 +803,7 @@ class Core:
         self.vcas_y = self.vss_y + 1000 + 1500 + 400
         self.ib_y = self.vcas_y + 400 + 600 + 400
         self.exit_y = self.ib_y + 400 + 600
-        # drawn once aside to measure them, so that their inner edges sit at +-CENTRE
+        # Each array is drawn once aside to measure it, so that its inner edge sits at +-CENTRE.
         trial = Array(Drawing(), self.geometry, self.lag_roles, (0, 0), False).build()
         lag_box = trial.box
         lead_box = Array(Drawing(), self.geometry, self.lead_roles, (0, 0), True).build().box
@@ -821,7 +821,7 @@ class Core:
         draw, lag, lead = self.drawing, self.lag, self.lead
         vss_y, vcas_y, gate_y = self.vss_y, self.vcas_y, self.gate_y
 
-        # Both arrays' sources join this bar, and so meet the supply on the axis.
+        # source bar on the axis
         columns = lag.exit(lag.vss) + lead.exit(lead.vss)
         draw.rect("metal3", columns[0]["x"] - 1000, vss_y - 1000, columns[-1]["x"] + 1000, vss_y + 1000)
         for column in columns:
@@ -837,7 +837,8 @@ class Core:
         draw.rect("metal4", -1500, self.caps["xccas"]["top"][3] - 500, 1500, vcas_y)
         draw.label("vcas", "metal4", 0, vcas_y)
 
-        # The outer gate column drops to its track; the inner one crosses the supply bar in m4.
+        # gate columns to their tracks
+        # The inner column crosses the supply bar in m4.
         self.stair_left = min(e["x"] for e in lead.exits if e["net"].startswith("cg")) - 1500
         self.gate_points = {}
         for array, cap in ((lag, "xcc_lag"), (lead, "xcc_lead")):
@@ -917,7 +918,7 @@ class Core:
                 draw.rect("metal4", x - 200, middle - 200, plate_top[0] + 500, middle + 200)
             draw.label(exit_["net"], "metal4", x, y)
 
-        # bottom plates meshed in m3 and tied to the lead array's guard ring past its gate column
+        # plate mesh and ring tie
         for (r, c), placed in landed.items():
             plate = placed["plate"]
             if (r, c + 1) in landed:
@@ -931,7 +932,7 @@ class Core:
         top_row = [landed[(rows - 1, c)]["plate"] for c in range(columns) if (rows - 1, c) in landed]
         near = min(top_row, key=lambda plate: abs(centre(plate)[0] - riser))
         if not near[0] + 500 <= riser <= near[2] - 500:
-            # a jog along the top of the nearest pad, under the tracks
+            # jog along the nearest pad
             edge = near[0] + 500 if riser < near[0] else near[2] - 500
             draw.rect("metal3", min(riser, edge) - 300, near[3] - 900, max(riser, edge) + 300, near[3] - 100)
         ring_y = lead.box[1] + RING / 2
@@ -958,7 +959,7 @@ class Core:
         assert frame.global_y(made["bottom"]) >= 0, "bias switches do not fit under the channel"
         track = made["track"]
 
-        # gate resistor with its lower pad on the bias track
+        # gate resistor on bias track
         resistor_x = frame.global_x(-1800)
         lower, upper = place_res(draw, self.geometry, rb, resistor_x,
                                  frame.global_y(track["bias"]) - lower_pad_centre(self.geometry, rb))
@@ -969,7 +970,7 @@ class Core:
         points = self.gate_points[array.gate] + [resistor_x]
         draw.rect("metal4", min(points) - 1000, self.gate_y - 400, max(points) + 1000, self.gate_y + 400)
 
-        # replica current from its track under the array, across the gate track in m3
+        # replica current track
         ib_y = self.ib_y
         column = array.exit(array.ib)[0]
         self.column_down(column, ib_y - 200)
@@ -983,7 +984,7 @@ class Core:
         frame.cut("metal2", "metal3", -3600 - 140, track["ib"] - 140, -3600 + 140, track["ib"] + 140)
         draw.label(array.ib, "metal4", (column["x"] + drop) / 2, ib_y)
 
-        # ground: the lag side reaches its guard ring in m2, the lead side the slice capacitors' plates
+        # The lag side is grounded at its guard ring and the lead side at the slice capacitors' plates.
         reach = {"bias": [-1800], "ib": [-3600], "vdd": [made["outer"] + 2000], "vss": [-5400]}
         if tag == "lag":
             ring_y = array.box[1] + RING / 2
@@ -1018,7 +1019,7 @@ class Core:
             pad = (x + mos.pads_x[0], y + mos.top[0], x + mos.pads_x[1], y + mos.top[1])
             pins[name] = (x + mos.xs[0], x + mos.xs[-1], y + mos.strip_y[0], y + mos.strip_y[1], pad)
         for name in pins:
-            # each diode's drain meets its gate contact above it
+            # diode drain to gate
             drain, _, low, high, pad = pins[name]
             draw.rect("metal1", drain - STUB, low, drain + STUB, pad[3])
             draw.rect("metal1", drain - STUB, pad[1], pad[2], pad[3])
@@ -1054,7 +1055,7 @@ class Core:
                 xs += [lower[0], lower[2]]
             bars[array.out] = [min(xs), outs[0]["y"] - 300, max(xs), outs[0]["y"] + 2700]
 
-        # supply bar over the loads, fed down to both switches at the outer ends
+        # supply bar over the loads
         upper = self.rcas_upper
         draw.stack("metal1", "metal3", *centre(upper))
         low = min([pad[1] for pad in load_pads] + [upper[1]]) - 300
@@ -1067,7 +1068,7 @@ class Core:
             draw.stack("metal3", "metal4", x, (low + high) / 2)
         draw.label("vdd", "metal3", sum(xs) / 2, (low + high) / 2)
 
-        # lag shunt capacitors beside the lag array, their bottom plates on its guard ring
+        # lag shunt capacitors
         lag = self.lag
         first_width, _ = cap_size(geometry, d["xc1_lag"])
         second_width, _ = cap_size(geometry, d["xc2_lag"])
@@ -1081,7 +1082,8 @@ class Core:
             draw.rect("metal3", plate[2] - 200, y - 500, ring_x + 300, y + 500)
             draw.cut("metal2", "metal3", ring_x - 140, y - 300, ring_x + 140, y + 300)
             draw.cut("metal1", "metal2", ring_x - STUB, y - 300, ring_x + STUB, y + 300)
-        # lag_a comes down to the first from the drain bar; m3 keeps 1.34 um off the MIM (capm.11)
+        # lag_a to the first shunt
+        # Metal 3 keeps 1.34 um off the MIM here (capm.11).
         x = centre(first["top"])[0]
         bar = bars[lag.out]
         bar[0] = min(bar[0], x - 1000)
@@ -1093,7 +1095,7 @@ class Core:
             draw.rect("metal3", x0, y0, x1, y1)
         draw.label(lag.out, "metal3", lag.exit(lag.out, "top")[0]["x"], bars[lag.out][1] + 1500)
 
-        # DC block and the lead's series capacitors over the supply bar
+        # DC block and series capacitors
         tier = high + 3000
         block_width, _ = cap_size(geometry, d["xcblk_lag"])
         block = self.cap("xcblk_lag", -2000 - block_width, tier)
@@ -1101,7 +1103,7 @@ class Core:
         lead_second = self.cap("xc2_lead", lead_first["plate"][2] + CAP_GAP, tier)
         tier_top = max(placed["plate"][3] for placed in (block, lead_first, lead_second))
 
-        # lag_b from the second shunt capacitor up to the block's bottom plate
+        # lag_b to the DC block
         x = min(first["plate"][0], second["plate"][0]) - 1500
         y = centre(second["top"])[1]
         draw.rect("metal4", x - 300, y - 300, second["top"][0] + 500, y + 300)
@@ -1113,18 +1115,18 @@ class Core:
         draw.rect("metal3", inside - 300, tab - 300, inside + 300, block["plate"][1] + 500)
         draw.label(d["xcblk_lag"].nets[1], "metal3", inside, tab)
 
-        # lead_m between the lead's two series capacitors
+        # lead_m between series capacitors
         y = (lead_first["plate"][1] + min(lead_second["plate"][3], lead_first["plate"][3])) / 2
         draw.rect("metal3", lead_first["plate"][2] - 200, y - 1000, lead_second["plate"][0] + 200, y + 1000)
         draw.label(d["xc1_lead"].nets[1], "metal3", (lead_first["plate"][2] + lead_second["plate"][0]) / 2, y)
 
-        # drain_lead from its bar up into the first series capacitor
+        # drain_lead to first capacitor
         bar = bars[self.lead.out]
         x = max(lead_first["top"][0] + 1000, min(bar[2] - 1000, centre(lead_first["top"])[0]))
         draw.cut("metal3", "metal4", x, bar[1] + 1500, x, bar[1] + 1500)
         draw.rect("metal4", x - 500, bar[1] + 1200, x + 500, lead_first["top"][1] + 500)
 
-        # rf_out over the top, with the junction's hold resistor in the slot between the plates
+        # rf_out bridge and hold resistor
         bridge = tier_top + 1500
         xs = [centre(placed["top"])[0] for placed in (block, lead_second)]
         for x, placed in zip(xs, (block, lead_second)):
@@ -1137,7 +1139,7 @@ class Core:
         draw.rect("metal4", -300, centre(upper)[1], 300, bridge)
         hold = centre(lower)[1]
         draw.stack("metal1", "metal4", 0, hold)
-        # its ground comes up between the arrays from the supply return
+        # hold resistor ground riser
         riser, turn = CENTRE - 2000, high + 2000
         draw.rect("metal3", riser - 300, self.vss_y, riser + 300, self.vcas_y + 1200)
         draw.cut("metal3", "metal4", riser, self.vcas_y + 1000, riser, self.vcas_y + 1000)

@@ -28,15 +28,17 @@ def is_mosfet(fields):
             and "fet" in fields[5].lower() and "=" not in fields[5])
 
 
-# Magic extracts every finger of a gencell transistor as a device of its own, about 1,500 in the
-# core, which makes a simulation about 20 times slower than the schematic. Fingers that share
-# gate, bulk, model, length and finger width, with source and drain on the same two nets, are
-# one device. Their junctions add, with drain and source swapped for a finger that was extracted
-# the other way round. Every other line, the wiring capacitance among them, passes unchanged.
+# Magic extracts each finger of a gencell transistor as its own device (about 1,500 in the core),
+# which makes a simulation about 20 times slower than the schematic. Fingers with the same gate,
+# bulk, model, length and finger width, and source and drain on the same two nets, are one device.
+# Their junctions add, with drain and source swapped for a finger extracted the other way round.
+# Every other line, wiring capacitance included, passes unchanged.
 def merge(lines):
     """Netlist lines with parallel fingers merged, in the order of first appearance."""
     groups = OrderedDict()
     out = []
+
+    # group the fingers
     for line in lines:
         fields = line.split()
         if not fields or not is_mosfet(fields):
@@ -65,6 +67,7 @@ def merge(lines):
         device["pd"] += params["pd"] if same_way else params["ps"]
         device["ps"] += params["ps"] if same_way else params["pd"]
 
+    # one line per group
     merged = []
     for item in out:
         if isinstance(item, str):
@@ -85,7 +88,7 @@ def main(argv):
     text = source.read_text()
     if ".subckt" not in text.lower() or ".ends" not in text.lower():
         raise NetlistError(f"{source} holds no subcircuit")
-    # continuation lines are joined first, so that every device is one line
+    # join continuation lines
     joined = text.replace("\n+", " ").splitlines()
     merged = merge(joined)
     count_before = sum(1 for line in joined if line.split() and is_mosfet(line.split()))

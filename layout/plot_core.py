@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "core.gds"
 PNG = ROOT / "doc" / "img" / "core_layout.png"
 
-# (layer, datatype): colour, drawn bottom to top
+# layer colours, bottom to top
 COLOURS = {
     (65, 20): 0x2e8b57,   # diffusion
     (65, 44): 0x8b6914,   # taps
@@ -38,7 +38,7 @@ def main():
         layer.visible = colour is not None
         if colour is not None:
             layer.fill_color = layer.frame_color = colour
-            # hatched upper metals and hollow MIMs leave the devices visible under them
+            # Upper metals are hatched and MIMs hollow, so the devices stay visible under them.
             layer.dither_pattern = {70: 5, 71: 9, 89: 1}.get(layer.source_layer, 0)
         view.set_layer_properties(properties, layer)
         properties.next()

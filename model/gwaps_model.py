@@ -11,7 +11,7 @@ Q_COIL = 10.0
 BOLTZMANN = 1.380649e-23
 T_SOURCE = 290.0
 
-INPUT, LAG_DRAIN, LEAD_DRAIN, OUTPUT, GROUND = range(5)
+INPUT, LAG_DRAIN, LEAD_DRAIN, OUTPUT, SUPPLY, GROUND = range(6)
 
 
 # two-port sections
@@ -53,6 +53,21 @@ def coil_impedance(omega, inductance, resistance):
 
 
 # blocks
+
+@dataclass
+class Supply:
+    """The chip's vdd: the decoupling to the chip's ground and the package's lead to the board."""
+    decoupling_c: float
+    decoupling_r: float
+    package_l: float
+    package_r: float
+
+    def decoupling_y(self, omega):
+        return 1 / (self.decoupling_r + 1 / (1j * omega * self.decoupling_c))
+
+    def package_y(self, omega):
+        return 1 / (self.package_r + 1j * omega * self.package_l)
+
 
 @dataclass
 class Amplifier:
@@ -173,12 +188,12 @@ class LeadAmplifier:
 class Gwaps:
     """Both states at one corner. on_fingers[code] is the lead amplifier's input width in fingers.
 
-    Each state is one nodal solve at the input, the two drains, the junction and the chip's
+    Each state is one nodal solve at the input, the two drains, the junction, vdd and the chip's
     ground. The on amplifier is a current of gm times the gate coupling divider times the input
-    voltage, every drain sees R_D, its output conductance and its capacitance, and each network
-    enters as the Y-parameters of its ABCD cascade. The input coil (input_l, input_r) is a shunt
-    at the input. Everything on the chip returns to the chip's ground, which ground_l joins to the
-    board's, where both ports return.
+    voltage, every drain sees R_D to vdd, its output conductance and its capacitance, and each
+    network enters as the Y-parameters of its ABCD cascade. The input coil (input_l, input_r) is
+    a shunt at the input. Everything on the chip returns to the chip's ground, which ground_l
+    joins to the board's, where both ports return. Without a supply, vdd is the chip's ground.
     """
     lag_input_y: complex
     lag_on: Amplifier
@@ -193,6 +208,7 @@ class Gwaps:
     ground_l: float = 0.0
     input_l: float = 0.0
     input_r: float = 0.0
+    supply: Supply | None = None
 
     def amplifiers(self, state, code):
         if state == "lag":
@@ -212,46 +228,75 @@ class Gwaps:
         return 1 / coil_impedance(omega, self.input_l, self.input_r)
 
     def chip(self, state, code, omega):
-        """Admittance matrix of the chip alone, every node against the chip's ground."""
+        """Admittance matrix of the chip alone, every node up to vdd against the chip's ground."""
         lag, lead = self.amplifiers(state, code)
-        y = np.zeros((4, 4), dtype=complex)
+        y = np.zeros((5, 5), dtype=complex)
         y[INPUT, INPUT] = self.input_admittance(state, code) + self.input_coil_y(omega)
         y[OUTPUT, OUTPUT] = self.junction_y
+        if self.supply is not None:
+            y[SUPPLY, SUPPLY] = self.supply.decoupling_y(omega)
         for node, amplifier, network in ((LAG_DRAIN, lag, self.lag_network),
                                          (LEAD_DRAIN, lead, self.lead_network)):
-            y[node, node] += amplifier.drain_y(omega)
+            load = [node, SUPPLY]
+            y[np.ix_(load, load)] += amplifier.load_g * np.array([[1, -1], [-1, 1]])
+            y[node, node] += amplifier.drain_y(omega) - amplifier.load_g
             y[node, INPUT] += amplifier.transadmittance
             y[INPUT, node] += amplifier.reverse
             pair = [node, OUTPUT]
             y[np.ix_(pair, pair)] += abcd_to_y(network.abcd(omega))
         return y
 
+    def reduction(self):
+        """Columns map the nodes solved for onto every node; board-tied rows are zero.
+
+        Without ground inductance the chip's ground is the board, and without a supply vdd
+        follows the chip's ground.
+        """
+        free = [INPUT, LAG_DRAIN, LEAD_DRAIN, OUTPUT]
+        if self.supply is not None:
+            free.append(SUPPLY)
+        if self.ground_l != 0:
+            free.append(GROUND)
+        t = np.zeros((6, len(free)))
+        for column, node in enumerate(free):
+            t[node, column] = 1.0
+        if self.supply is None:
+            t[SUPPLY] = t[GROUND]
+        return t
+
     def nodal(self, state, code, frequency=F0):
-        """The chip with its ground as a fifth node, both ports loaded against the board.
+        """Every node against the board, both ports loaded there.
 
         Rows and columns of the chip's matrix sum to zero once its ground is added, so the
-        amplifiers' currents return there. With no ground inductance the two grounds are one
-        and the matrix keeps four rows.
+        amplifiers' currents return there.
         """
         omega = 2 * math.pi * frequency
         chip = self.chip(state, code, omega)
-        y = np.zeros((5, 5), dtype=complex)
-        y[:4, :4] = chip
-        y[:4, GROUND] = -chip.sum(axis=1)
-        y[GROUND, :4] = -chip.sum(axis=0)
+        y = np.zeros((6, 6), dtype=complex)
+        y[:5, :5] = chip
+        y[:5, GROUND] = -chip.sum(axis=1)
+        y[GROUND, :5] = -chip.sum(axis=0)
         y[GROUND, GROUND] = chip.sum()
         y[INPUT, INPUT] += 1 / Z0
         y[OUTPUT, OUTPUT] += 1 / Z0
-        if self.ground_l == 0:
-            return y[:4, :4]
-        y[GROUND, GROUND] += 1 / (1j * omega * self.ground_l)
+        if self.supply is not None:
+            y[SUPPLY, SUPPLY] += self.supply.package_y(omega)
+        if self.ground_l != 0:
+            y[GROUND, GROUND] += 1 / (1j * omega * self.ground_l)
         return y
+
+    def transfer(self, state, code, frequency, node, transpose=False):
+        """Every node's voltage per unit current into node.
+
+        With transpose, node's voltage per unit current into each node instead.
+        """
+        t = self.reduction()
+        y = t.T @ self.nodal(state, code, frequency) @ t
+        return t @ np.linalg.solve(y.T if transpose else y, t.T @ np.eye(6)[:, node])
 
     def s21(self, state, code, frequency=F0):
         # The source is a current of V/Z0 into the input node, and S21 = 2 v_out / V.
-        y = self.nodal(state, code, frequency)
-        transfer = np.linalg.solve(y, np.eye(len(y))[:, INPUT])
-        return 2 * transfer[OUTPUT] / Z0
+        return 2 * self.transfer(state, code, frequency, INPUT)[OUTPUT] / Z0
 
     def gain_db(self, state, code, frequency=F0):
         return 20 * math.log10(abs(self.s21(state, code, frequency)))
@@ -265,35 +310,39 @@ class Gwaps:
 
         The networks are passive, so their noise currents at the two ends have the correlation
         4kT Re(Y) and need no inner nodes. Every noise current of the chip returns to the chip's
-        ground, and the source's to the board's.
+        ground or vdd, the package's and the source's to the board's.
         """
         omega = 2 * math.pi * frequency
         lag, lead = self.amplifiers(state, code)
         on, off = (lag, lead) if state == "lag" else (lead, lag)
         on_node, off_node = (LAG_DRAIN, LEAD_DRAIN) if state == "lag" else (LEAD_DRAIN, LAG_DRAIN)
 
-        # Row OUTPUT of the inverse: the output voltage per unit current into each node.
-        y = self.nodal(state, code, frequency)
-        to_output = np.linalg.solve(y.T, np.eye(len(y))[:, OUTPUT])
-        to_board = to_output[:4]
-        if len(y) > GROUND:
-            to_output = to_output[:4] - to_output[GROUND]
-        gain = np.abs(to_output) ** 2
-        kt4 = 4 * BOLTZMANN * temperature
+        # the output voltage per unit current into each node, against the board
+        to_board = self.transfer(state, code, frequency, OUTPUT, transpose=True)
+        to_output = to_board - to_board[GROUND]
+        four_kt = 4 * BOLTZMANN * temperature
+
+        def between(first, second):
+            return abs(to_output[first] - to_output[second]) ** 2
 
         def network_noise(node, network):
             t = to_output[[node, OUTPUT]]
-            return kt4 * float(np.real(t @ abcd_to_y(network.abcd(omega)).real @ t.conj()))
+            return four_kt * float(np.real(t @ abcd_to_y(network.abcd(omega)).real @ t.conj()))
 
+        supply = 0.0
+        if self.supply is not None:
+            supply = four_kt * (self.supply.decoupling_y(omega).real * between(SUPPLY, GROUND)
+                            + self.supply.package_y(omega).real * abs(to_board[SUPPLY]) ** 2)
         parts = {
-            "termination": kt4 * self.input_admittance(state, code).real * gain[INPUT],
-            "device": kt4 * self.gamma * on.gm * gain[on_node],
-            "load_on": kt4 * on.load_g * gain[on_node],
-            "load_off": kt4 * off.load_g * gain[off_node],
+            "termination": four_kt * self.input_admittance(state, code).real * between(INPUT, GROUND),
+            "device": four_kt * self.gamma * on.gm * between(on_node, GROUND),
+            "load_on": four_kt * on.load_g * between(on_node, SUPPLY),
+            "load_off": four_kt * off.load_g * between(off_node, SUPPLY),
             "coils": network_noise(LAG_DRAIN, self.lag_network)
             + network_noise(LEAD_DRAIN, self.lead_network)
-            + kt4 * self.input_coil_y(omega).real * gain[INPUT],
-            "junction": kt4 * self.junction_y.real * gain[OUTPUT],
+            + four_kt * self.input_coil_y(omega).real * between(INPUT, GROUND),
+            "junction": four_kt * self.junction_y.real * between(OUTPUT, GROUND),
+            "supply": supply,
         }
         source = 4 * BOLTZMANN * T_SOURCE / Z0 * abs(to_board[INPUT]) ** 2
         return {name: value / source for name, value in parts.items()}

@@ -20,9 +20,11 @@ import measure  # noqa: E402
 
 ROOT = Path.cwd()
 TOP = ROOT / "cells" / "gwaps.sp"
-CORE = ROOT / "cells" / "core.sp"
 
+# The block runs take the lead amplifier at these codes; the rest are held out.
 CODES = (0, 8, 15)
+ALL_CODES = tuple(range(16))
+HELD_OUT = tuple(code for code in ALL_CODES if code not in CODES)
 THERMOMETER = [f"t{k}" for k in range(15)]
 CASCODE_GATES = [f"cg{k}" for k in range(15)] + ["cghalf"]
 STEP = 0.02
@@ -31,17 +33,18 @@ FIT_START, FIT_STOP = 2.0e9, 2.8e9
 OMEGA = 2 * math.pi * model.F0
 
 # Core ports in the order of the rows of every Y column, then the detector's input.
-PORTS = ("i", "a", "b", "m", "o")
-ROWS = PORTS + ("d",)
+PORTS = ("rf_in", "lag_a", "lag_b", "lead_m", "rf_out")
+ROWS = PORTS + ("detector",)
 
 # Passive parts of the top level, read from the netlist text. The coils, wire loads and the
-# package's ground are plain elements there, outside every block, so no block simulation shows them.
+# package are plain elements there, outside every block, so no block simulation shows them.
 TOP_ELEMENTS = ("llag", "rlag", "llead", "rlead", "lin", "rin", "cw_lag_a", "cw_lag_b", "cw_lead_m",
-                "cw_rf_out", "lgnd")
+                "cw_rf_out", "lgnd", "rsup", "lsup")
 
-# lead amplifier's input devices: base, trim slices xm_lead0.. and the half slice
-LEAD_BASE = "xm_lead"
-LEAD_HALF = "xm_leadh"
+# lead amplifier's input nets: base, trim slices mid_lead0.. and the half slice
+LEAD_GATE = "gate_lead"
+LEAD_BASE = "mid_lead"
+LEAD_HALF = "mid_leadh"
 
 BIAS_NAMES = ("ib_lag", "ib_dac", "ib_lead", "ib_det", "ib_cmp")
 
@@ -103,30 +106,47 @@ def element_values(text, names):
     return found
 
 
-def finger_counts(text, names):
-    """nf of each named transistor, which must appear exactly once."""
-    found = {}
-    for line in text.splitlines():
+def subcircuit(text, name):
+    """Lines of one .subckt, continuations joined; it must be defined exactly once."""
+    lines = text.replace("\n+", " ").splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise BenchError(f"subcircuit {name} is defined {len(starts)} times")
+    for index in range(starts[0] + 1, len(lines)):
+        if lines[index].lower().split()[:1] == [".ends"]:
+            return lines[starts[0] + 1:index]
+    raise BenchError(f"subcircuit {name} has no .ends")
+
+
+def finger_counts(lines, gate, nets):
+    """Fingers of the transistors gated by gate with drain or source on each of nets.
+
+    Devices are counted by their nets, so the schematic and the extraction, whose devices carry
+    Magic's names, give the same counts.
+    """
+    found = dict.fromkeys(nets, 0)
+    for line in lines:
         fields = line.split(";")[0].split()
-        if not fields or fields[0].lower() not in names:
+        if len(fields) < 5 or fields[0][0].lower() not in "xm" or fields[2] != gate:
             continue
-        name = fields[0].lower()
-        if name in found:
-            raise BenchError(f"{name} appears twice")
+        ends = [net for net in (fields[1], fields[3]) if net in found]
+        if not ends:
+            continue
         counts = [field[3:] for field in fields if field.lower().startswith("nf=")]
         if len(counts) != 1 or not counts[0].isdigit() or int(counts[0]) < 1:
-            raise BenchError(f"{name} has no finger count")
-        found[name] = int(counts[0])
-    missing = [name for name in names if name not in found]
+            raise BenchError(f"{fields[0]} has no finger count")
+        found[ends[0]] += int(counts[0])
+    missing = [net for net, count in found.items() if count == 0]
     if missing:
-        raise BenchError(f"not in the netlist: {', '.join(missing)}")
+        raise BenchError(f"no device on {', '.join(missing)}")
     return found
 
 
-def on_fingers(text, slices=len(THERMOMETER)):
+def on_fingers(text, cell="core", slices=len(THERMOMETER)):
     """Input fingers of the lead amplifier that are on at each code, half slice included."""
     names = [f"{LEAD_BASE}{k}" for k in range(slices)]
-    counts = finger_counts(text, [LEAD_BASE, LEAD_HALF] + names)
+    counts = finger_counts(subcircuit(text, cell), LEAD_GATE, [LEAD_BASE, LEAD_HALF] + names)
     widths = [counts[name] for name in names]
     return counts[LEAD_BASE] + counts[LEAD_HALF] + np.concatenate([[0], np.cumsum(widths)])
 
@@ -238,7 +258,7 @@ def core_points():
 
 def point_ports(point):
     """Ports driven at each point. lag_b and rf_out see only passive parts, so once is enough."""
-    return PORTS if point == "lag" else ("i", "a", "m")
+    return PORTS if point == "lag" else ("rf_in", "lag_a", "lead_m")
 
 
 def core_deck(header, netlist, supply, currents):
@@ -248,7 +268,8 @@ def core_deck(header, netlist, supply, currents):
     port admittance matrix. The drain and lag_b reach theirs through 1 mF, which leaves the DC
     levels of the circuit alone, and 1 H joins them at DC as the coil does. The trim DAC sets
     the slices' cascode gates and mirrors the lead replica's current from ib_dac, so the lead
-    amplifier's current step is made there.
+    amplifier's current step is made there. The top's decoupling sits alone beside them, driven
+    in every AC run, and is written once.
     """
     def select(lag_level, code, port=None, step_lag=0.0, step_dac=0.0, c_port="1m"):
         settings = [f"lag_level={lag_level}", f"code={code}", f"step_lag={step_lag:.6e}",
@@ -269,6 +290,9 @@ def core_deck(header, netlist, supply, currents):
             lines += select(lag_level, code, port)
             lines += [f"ac lin {FIT_POINTS} {FIT_START:.6g} {FIT_STOP:.6g}",
                       f"wrdata core_{point}_{port}.txt i(vpi) i(vpa) i(vpb) i(vpm) i(vpo) i(vpd)"]
+            if (point, port) == ("lag", "rf_in"):
+                lines.append("wrdata core_decoupling.txt i(vpdec)")
+                lines.append("wrdata core_damper.txt i(vpdamp)")
 
     # The lag drain opened, with everything else as in the Y runs, gives its noise current.
     lines += select(1, 8, c_port="1e-18")
@@ -278,11 +302,12 @@ def core_deck(header, netlist, supply, currents):
     return f"""* GWAPS core and detector at their ports
 .include {header}
 .include {netlist}
+.include {TOP}
 .param supply={supply} code=8 lag_level=1
 .param i_lag={currents['ib_lag']:.6e} i_dac={currents['ib_dac']:.6e}
 .param i_det={currents['ib_det']:.6e} i_cmp={currents['ib_cmp']:.6e}
 .param step_lag=0 step_dac=0 c_port=1m
-.param ac_i=0 ac_a=0 ac_b=0 ac_m=0 ac_o=0
+.param ac_rf_in=0 ac_lag_a=0 ac_lag_b=0 ac_lead_m=0 ac_rf_out=0
 
 * The DAC, detector and comparator have their own supplies, so i(vsup) is the core's alone.
 vsup vdd 0 {{supply}}
@@ -295,20 +320,25 @@ icmp feed ib_cmp {{i_cmp}}
 {controls()}
 
 * port sources
-vpi rf_in 0 dc 0 ac {{ac_i}}
-vpo rf_out 0 dc 0 ac {{ac_o}}
-vpm lead_m 0 dc 0 ac {{ac_m}}
-vpa drive_a 0 dc 0 ac {{ac_a}}
+vpi rf_in 0 dc 0 ac {{ac_rf_in}}
+vpo rf_out 0 dc 0 ac {{ac_rf_out}}
+vpm lead_m 0 dc 0 ac {{ac_lead_m}}
+vpa drive_a 0 dc 0 ac {{ac_lag_a}}
 cpa drive_a lag_a {{c_port}}
-vpb drive_b 0 dc 0 ac {{ac_b}}
+vpb drive_b 0 dc 0 ac {{ac_lag_b}}
 cpb drive_b lag_b 1m
 lfeed lag_a lag_b 1
-vpd det_in 0 dc 0 ac {{ac_o}}
+vpd det_in 0 dc 0 ac {{ac_rf_out}}
 
 {core_instance("vdd", "0")}
 {dac_instance("ib_lead", "feed")}
 xdet det_in ib_det vdet vref vdd_detector 0 detector
 xcmp vdet vref az latch ib_cmp decision vdd_detector 0 comparator
+
+vpdec decoupling_top 0 dc 0 ac 1
+xdecoupling decoupling_top 0 decoupling
+vpdamp damper_top 0 dc 0 ac 1
+xdamper damper_top 0 output_damper
 
 * KLU breaks .noise, so the default sparse solver is kept.
 .control
@@ -321,12 +351,18 @@ option sparse
 
 
 def transistor_deck(header, netlist, supply):
-    """S-parameters of the whole top at each code, both states, the half step on."""
+    """S21 of the whole top at F0 at every code, both states, the half step on.
+
+    The whole top's operating point fails dynamic gmin stepping at every code, and true gmin
+    stepping then takes three times as long as source stepping alone, which lands on the same
+    point, so gmin stepping is skipped.
+    """
     runs = []
-    for code in CODES:
+    for code in ALL_CODES:
         for state, level in (("lag", 1), ("lead", 0)):
             runs += [f"alterparam code={code}", f"alterparam lag_level={level}", "reset",
-                     "sp lin 3 2.3g 2.5g", f"wrdata transistor_{state}{code}.txt s_2_1"]
+                     f"sp lin 1 {model.F0:.6g} {model.F0:.6g}",
+                     f"wrdata transistor_{state}{code}.txt s_2_1"]
     return f"""* GWAPS transistor S-parameters for the model comparison
 .include {header}
 .include {netlist}
@@ -339,8 +375,9 @@ xpackage board_supply 0 vdd vss package
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
-xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision vdd vss gwaps
+xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision vdd vss gwaps_analog
 
+.option gminsteps=0
 .control
 set num_threads=1
 {chr(10).join(runs)}
@@ -413,47 +450,71 @@ def lead_drain(admittance, c_1, c_m):
     return 1j * OMEGA * c_1 * series / (1j * OMEGA * c_1 - series)
 
 
+def decoupling(path):
+    """Series capacitance and resistance of the top's decoupling at F0."""
+    frequency, (current,) = measure.read_wrdata(path, 1)
+    if not np.allclose(frequency, np.linspace(FIT_START, FIT_STOP, FIT_POINTS), rtol=1e-9):
+        raise BenchError(f"{path}: not the frequencies asked for")
+    impedance = -1 / at_f0(frequency, current)
+    if impedance.real < -1e-6 * abs(impedance) or impedance.imag >= 0:
+        raise BenchError(f"{path}: the decoupling is not a capacitor ({impedance:.4g} ohm)")
+    return -1 / (OMEGA * impedance.imag), max(impedance.real, 0.0)
+
+
+def damper(path):
+    """Admittance of the top's output damper at F0."""
+    frequency, (current,) = measure.read_wrdata(path, 1)
+    if not np.allclose(frequency, np.linspace(FIT_START, FIT_STOP, FIT_POINTS), rtol=1e-9):
+        raise BenchError(f"{path}: not the frequencies asked for")
+    admittance = -at_f0(frequency, current)
+    if admittance.real <= 0 or admittance.imag <= 0:
+        raise BenchError(f"{path}: the damper is not a resistor and capacitor ({admittance:.4g} S)")
+    return complex(admittance)
+
+
 def behind_c_1(drain, c_1):
     """Turns a transfer seen at the shorted lead_m into the same transfer at the drain."""
     return (1j * OMEGA * c_1 + drain) / (1j * OMEGA * c_1)
 
 
-def build_model(fingers, columns, values, top, temperature):
+def build_model(fingers, columns, values, top, temperature, decoupling_cr, damper_y=0j):
     """The model's elements from the block runs. columns[point][port] is (frequency, rows).
 
-    fingers[code] is the lead amplifier's input width in fingers at each code.
+    fingers[code] is the lead amplifier's input width in fingers at each code, decoupling_cr
+    the top's decoupling as a capacitance and its series resistance, and damper_y the output
+    damper's admittance at F0.
     """
     def y(point, port, row):
         frequency, rows = columns[point][port]
         return at_f0(frequency, rows[row])
 
     # passive parts
-    c_block = -y("lag", "b", "o").imag / OMEGA
-    c_b = (y("lag", "b", "b") + y("lag", "b", "o")).imag / OMEGA + top["cw_lag_b"]
-    c_2 = -y("lag", "m", "o").imag / OMEGA
-    junction = sum(y("lag", "o", row) for row in PORTS) + y("lag", "o", "d") \
-        + 1j * OMEGA * top["cw_rf_out"]
+    c_block = -y("lag", "lag_b", "rf_out").imag / OMEGA
+    c_b = (y("lag", "lag_b", "lag_b") + y("lag", "lag_b", "rf_out")).imag / OMEGA + top["cw_lag_b"]
+    c_2 = -y("lag", "lead_m", "rf_out").imag / OMEGA
+    junction = sum(y("lag", "rf_out", row) for row in PORTS) + y("lag", "rf_out", "detector") \
+        + 1j * OMEGA * top["cw_rf_out"] + damper_y
 
     # Lead amplifier off, and its network. The two drain loads are drawn alike, so the lag
     # drain's conductance with its amplifier off stands for the lead's.
-    lag_off_y = y("lead8", "a", "a")
-    frequency, rows = columns["lag"]["m"]
-    c_1, c_m = fit_lead_network(frequency, rows["m"] + rows["o"], lag_off_y.real)
-    off = lead_drain(y("lag", "m", "m") + y("lag", "m", "o"), c_1, c_m)
+    lag_off_y = y("lead8", "lag_a", "lag_a")
+    frequency, rows = columns["lag"]["lead_m"]
+    c_1, c_m = fit_lead_network(frequency, rows["lead_m"] + rows["rf_out"], lag_off_y.real)
+    off = lead_drain(y("lag", "lead_m", "lead_m") + y("lag", "lead_m", "rf_out"), c_1, c_m)
     lead_off = model.Amplifier(0.0, 0.0, off.real, 0.0, off.imag / OMEGA,
-                               y("lag", "m", "i") * behind_c_1(off, c_1))
+                               y("lag", "lead_m", "rf_in") * behind_c_1(off, c_1))
 
     # lead amplifier on, at each code's width
     dividers, output_g, drain_c, gms, input_y, reverse = [], [], [], [], [], []
     for code in CODES:
         point = f"lead{code}"
-        on = lead_drain(y(point, "m", "m") + y(point, "m", "o"), c_1, c_m)
+        on = lead_drain(y(point, "lead_m", "lead_m") + y(point, "lead_m", "rf_out"), c_1, c_m)
         gms.append(step_gm(values, point))
-        dividers.append(y(point, "i", "m") * behind_c_1(on, c_1) / gms[-1])
+        dividers.append(y(point, "rf_in", "lead_m") * behind_c_1(on, c_1) / gms[-1])
         output_g.append(on.real - lead_off.load_g)
         drain_c.append(on.imag / OMEGA)
-        input_y.append(y(point, "i", "i"))
-        reverse.append(y(point, "m", "i") * behind_c_1(on, c_1))
+        input_y.append(y(point, "rf_in", "rf_in"))
+        reverse.append(y(point, "lead_m", "rf_in") * behind_c_1(on, c_1))
     widths = np.array([fingers[code] for code in CODES], float)
     law = model.WidthLaw.fit(widths, gms)
     lead = model.LeadAmplifier(widths, np.array(dividers), np.array(output_g), np.array(drain_c),
@@ -463,27 +524,28 @@ def build_model(fingers, columns, values, top, temperature):
     # capacitance, which we take from the lead amplifier for the same reason.
     c_a = lag_off_y.imag / OMEGA - lead_off.drain_c
     lag_off = model.Amplifier(0.0, 0.0, lag_off_y.real, 0.0, lead_off.drain_c,
-                              y("lead8", "a", "i"))
-    lag_on_y = y("lag", "a", "a")
+                              y("lead8", "lag_a", "rf_in"))
+    lag_on_y = y("lag", "lag_a", "lag_a")
     lag_gm = step_gm(values, "lag")
-    lag_on = model.Amplifier(lag_gm, y("lag", "i", "a") / lag_gm, lag_off.load_g,
+    lag_on = model.Amplifier(lag_gm, y("lag", "rf_in", "lag_a") / lag_gm, lag_off.load_g,
                              lag_on_y.real - lag_off.load_g, lag_on_y.imag / OMEGA - c_a,
-                             y("lag", "a", "i"))
+                             y("lag", "lag_a", "rf_in"))
 
     # Effective gamma of the lag amplifier from its drain noise with the drain open.
-    kt4 = 4 * model.BOLTZMANN * temperature
+    four_kt = 4 * model.BOLTZMANN * temperature
     noise_current = values["lag_drain_noise"] ** 2 * abs(lag_on_y) ** 2
-    gamma = (noise_current - kt4 * lag_off.load_g) / (kt4 * lag_gm)
+    gamma = (noise_current - four_kt * lag_off.load_g) / (four_kt * lag_gm)
     if gamma <= 0:
         raise BenchError(f"the lag drain is quieter than its own load (gamma {gamma:.3f})")
 
     lag_network = model.LagNetwork(c_a + top["cw_lag_a"], top["llag"], top["rlag"], c_b, c_block)
     lead_network = model.LeadNetwork(c_1, c_m + top["cw_lead_m"], top["llead"], top["rlead"], c_2)
     return model.Gwaps(
-        lag_input_y=y("lag", "i", "i"), lag_on=lag_on,
+        lag_input_y=y("lag", "rf_in", "rf_in"), lag_on=lag_on,
         lag_off=lag_off, lead_off=lead_off, lead=lead, on_fingers=np.asarray(fingers),
         lag_network=lag_network, lead_network=lead_network, junction_y=junction, gamma=gamma,
-        ground_l=top["lgnd"], input_l=top["lin"], input_r=top["rin"])
+        ground_l=top["lgnd"], input_l=top["lin"], input_r=top["rin"],
+        supply=model.Supply(*decoupling_cr, top["lsup"], top["rsup"]))
 
 
 def core_value_names():
@@ -502,9 +564,16 @@ def phase_error_deg(predicted, simulated):
     return measure.worst_of(errors, max)
 
 
+def gain_error_db(predicted, simulated):
+    """Largest difference between two equally long lists of gains in dB."""
+    if not predicted or len(predicted) != len(simulated):
+        raise BenchError("gains to compare are missing")
+    return measure.worst_of([abs(p - s) for p, s in zip(predicted, simulated)], max)
+
+
 def transistor_s21(work):
     s21 = {}
-    for code in CODES:
+    for code in ALL_CODES:
         for state in ("lag", "lead"):
             frequency, (values,) = measure.read_wrdata(work / f"transistor_{state}{code}.txt", 1)
             s21[state, code] = complex(measure.at_frequency(frequency, values, model.F0))
@@ -525,7 +594,7 @@ def environment():
 def main():
     header, netlist, work, supply, temperature = environment()
     top = element_values(TOP.read_text(), TOP_ELEMENTS)
-    fingers = on_fingers(CORE.read_text())
+    fingers = on_fingers(netlist.read_text())
 
     # The bias and the transistor runs are independent; the core needs the bias currents.
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -541,20 +610,33 @@ def main():
     columns = {point: {port: read_column(work / f"core_{point}_{port}.txt")
                        for port in point_ports(point)}
                for point, _, _, _ in core_points()}
-    gwaps = build_model(fingers, columns, values, top, temperature)
+    gwaps = build_model(fingers, columns, values, top, temperature,
+                        decoupling(work / "core_decoupling.txt"), damper(work / "core_damper.txt"))
     s21 = transistor_s21(work)
 
+    # model and transistors at every code
+    rows = gwaps.against_code(temperature)
+    predicted = {code: (phase, lag, lead) for code, phase, lag, lead, _ in rows}
+    simulated = {code: (measure.phase_step_deg(s21["lead", code], s21["lag", code]),
+                        float(measure.db(s21["lag", code])), float(measure.db(s21["lead", code])))
+                 for code in ALL_CODES}
+
+    def compare(codes, column):
+        return [predicted[code][column] for code in codes], \
+            [simulated[code][column] for code in codes]
+
+    def difference(codes):
+        return [[table[code][2] - table[code][1] for code in codes]
+                for table in (predicted, simulated)]
+
     figures = {}
-    predicted, simulated = [], []
     for code in CODES:
-        predicted.append(gwaps.differential_phase_deg(code))
-        simulated.append(measure.phase_step_deg(s21["lead", code], s21["lag", code]))
-        figures[f"model_phase_code{code}_deg"] = predicted[-1]
-        figures[f"transistor_phase_code{code}_deg"] = simulated[-1]
-        figures[f"model_gain_lead_code{code}_db"] = gwaps.gain_db("lead", code)
-        figures[f"transistor_gain_lead_code{code}_db"] = float(measure.db(s21["lead", code]))
-    figures["model_gain_lag_db"] = gwaps.gain_db("lag", 8)
-    figures["transistor_gain_lag_db"] = float(measure.db(s21["lag", 8]))
+        figures[f"model_phase_code{code}_deg"] = predicted[code][0]
+        figures[f"transistor_phase_code{code}_deg"] = simulated[code][0]
+        figures[f"model_gain_lead_code{code}_db"] = predicted[code][2]
+        figures[f"transistor_gain_lead_code{code}_db"] = simulated[code][2]
+    figures["model_gain_lag_db"] = predicted[8][1]
+    figures["transistor_gain_lag_db"] = simulated[8][1]
     figures["model_nf_db"] = measure.worst_of(
         [gwaps.noise_figure_db(state, 8, temperature) for state in ("lag", "lead")], max)
     figures["model_gamma"] = gwaps.gamma
@@ -564,13 +646,21 @@ def main():
     figures["model_ib_lead_ua"] = currents["ib_lead"] * 1e6
     figures["model_lead_c1_pf"] = gwaps.lead_network.c_1 * 1e12
     figures["model_lead_drain_off_ff"] = gwaps.lead_off.drain_c * 1e15
-    figures["phase_error_deg"] = phase_error_deg(predicted, simulated)
+    figures["model_decoupling_pf"] = gwaps.supply.decoupling_c * 1e12
+    figures["phase_error_deg"] = phase_error_deg(*compare(ALL_CODES, 0))
+    figures["held_out_phase_error_deg"] = phase_error_deg(*compare(HELD_OUT, 0))
+    figures["held_out_lag_error_db"] = gain_error_db(*compare(HELD_OUT, 1))
+    figures["held_out_lead_error_db"] = gain_error_db(*compare(HELD_OUT, 2))
+    figures["held_out_gain_error_db"] = gain_error_db(*difference(HELD_OUT))
+    figures["gain_error_db"] = gain_error_db(*difference(ALL_CODES))
 
     with open(work / "model_against_code.csv", "w") as table:
-        table.write("code,fingers,phase_deg,gain_lag_db,gain_lead_db,nf_lead_db\n")
-        for code, phase, gain_lag, gain_lead, nf in gwaps.against_code(temperature):
+        table.write("code,fingers,phase_deg,gain_lag_db,gain_lead_db,nf_lead_db,"
+                    "transistor_phase_deg,transistor_gain_lag_db,transistor_gain_lead_db\n")
+        for code, phase, gain_lag, gain_lead, nf in rows:
+            transistor = ",".join(f"{value:.3f}" for value in simulated[code])
             table.write(f"{code},{fingers[code]},{phase:.3f},{gain_lag:.3f},{gain_lead:.3f},"
-                        f"{nf:.3f}\n")
+                        f"{nf:.3f},{transistor}\n")
 
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -1,9 +1,8 @@
 // Gain calibration of the GWAPS bit by successive approximation.
-// After reset the bias is left 16 cycles to settle, then four steps of ten cycles each compare
-// the detector level of the lag state with the lead state at a trial code, most significant bit
-// first, and clear the trial bit whenever the lead state is louder. One cycle after the last step
-// the code is held, the half-step cell is switched on and ready is raised. From then on the state
-// follows sel_lead without the clock, so clk may be stopped once ready is high.
+// After reset and a settling wait, each step compares the detector level of the lag state with
+// the lead state at a trial code, most significant bit first, and clears the trial bit when the
+// lead state is louder. The code is then held, the half-step cell is switched on and ready is
+// raised. From then on the state follows sel_lead without the clock, so clk may be stopped.
 `timescale 1ns/1ps
 
 module cal_sar (

@@ -24,11 +24,12 @@ module cal_sar_cosim (
         .ready    (ready)
     );
 
+    // trim lines inverted, for the inv_1 drivers of cal_sar_io
     always_comb begin
         out[20] = lag_on;
         out[19] = lead_on;
-        for (int k = 0; k < 15; k++) out[18 - k] = t[k];
-        out[3] = half;
+        for (int k = 0; k < 15; k++) out[18 - k] = ~t[k];
+        out[3] = ~half;
         out[2] = az;
         out[1] = latch;
         out[0] = ready;

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -36,12 +38,24 @@ def test_parse_meas_garbled():
 
 
 def test_sp_deck_sets_the_code_and_half_cell():
+    # The logic drives the trim lines inverted, through inv_1 cells, so code 5 is t0 to t4 at 0 V.
     deck = calibration.sp_deck("header.spice", "cells.spice", 1.8, "out", 5, True)
-    assert "t4_level=1.8" in deck and "t5_level=0.0" in deck
-    assert "half_level=1.8" in deck
-    deck = calibration.sp_deck("header.spice", "cells.spice", 1.8, "out", 8, False)
-    assert "t7_level=1.8" in deck and "t8_level=0.0" in deck
+    assert "t4_level=0.0" in deck and "t5_level=1.8" in deck
     assert "half_level=0.0" in deck
+    assert "vd_t4 d_t4_n 0 {t4_level}" in deck and "vd_half d_half_n 0 {half_level}" in deck
+    assert "vd_az d_az 0 {az_level}" in deck
+    deck = calibration.sp_deck("header.spice", "cells.spice", 1.8, "out", 8, False)
+    assert "t7_level=0.0" in deck and "t8_level=1.8" in deck
+    assert "half_level=1.8" in deck and "ready_level=1.8" in deck
+
+
+def test_logic_nets_match_the_driver_cells():
+    io = (Path(__file__).resolve().parent.parent / "rtl" / "cal_sar_io.sp").read_text()
+    drivers = {fields[1]: fields[-1] for fields in (line.split(";")[0].split()
+               for line in io.splitlines() if line.startswith("x"))}
+    for name in calibration.LOGIC_OUT:
+        cell = "inv_1" if name in calibration.INVERTED else "buf_"
+        assert cell in drivers[calibration.logic_net(name)], name
 
 
 # simulator log
@@ -74,6 +88,9 @@ def test_fine_spans_cover_the_windows_and_the_decisions():
     for edge in calibration.decision_times():
         assert any(low <= edge - calibration.DECISION_LEAD_S + 1e-15 and high > edge
                    for low, high in spans)
+    # from sel_lead to the end of the lead window, for the switching time
+    assert any(low < calibration.SELECT_AT_S and high >= calibration.LEAD_WINDOW[1]
+               for low, high in spans)
 
 
 def test_fine_envelope_is_one_only_inside_the_spans():
@@ -89,17 +106,39 @@ def test_fine_envelope_is_one_only_inside_the_spans():
     assert np.interp((first[1] + second[0]) / 2, times, levels) == 0
 
 
-def test_both_decks_place_the_chip_behind_the_package():
-    chip = calibration.chip(1.8, "dc 1.8")
-    assert "xpackage vsrc 0 vdd vss package" in chip
-    assert " vdd vss gwaps" in chip and " vdd vss cal_sar_io" in chip
+def instances(netlist, subcircuit=None):
+    """Cell names of the x instances of a netlist, or of one of its subcircuits, in order."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    if subcircuit is not None:
+        first = next(k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", subcircuit])
+        last = next(k for k in range(first, len(lines)) if lines[k].startswith(".ends"))
+        lines = lines[first + 1:last]
+    return [[field for field in line.split() if "=" not in field][-1]
+            for line in lines if line.lower().startswith("x")]
+
+
+def test_the_transient_places_the_top_level_with_its_pins():
     tran = calibration.tran_deck("header.spice", "cells.spice", 1.8, "tran.txt")
-    sp = calibration.sp_deck("header.spice", "cells.spice", 1.8, "out", 8, False)
-    # Same devices in the same order, so a mismatch sample draws alike in both.
-    assert calibration.chip(1.8, "X") in tran.replace("dc 0 pwl(0 0 1e-07 1.8)", "X")
-    assert calibration.chip(1.8, "X") in sp.replace("dc 1.8", "X", 1)
+    assert "xpackage vsrc 0 vdd vss package" in tran
+    assert "xgwaps rf_in rf_out vdd vss clk rst_n sel_lead ready gwaps supply=1.8" in tran
+    assert "d_cosim" not in tran
     assert calibration.STEP_S < calibration.COARSE_STEP_S
     assert f"0 {calibration.COARSE_STEP_S}" in tran
+
+
+def test_the_sp_deck_places_the_blocks_in_the_top_level_order():
+    # Same devices in the same order, so a mismatch sample draws alike in both decks.
+    top = (Path(__file__).resolve().parent.parent / "cells" / "gwaps.sp").read_text()
+    order = instances(top, "gwaps")
+    assert order == ["gwaps_analog", "cal_sar_io"]
+    sp = calibration.sp_deck("header.spice", "cells.spice", 1.8, "out", 8, False)
+    assert instances(sp) == ["package"] + order
+    assert "xpackage vsrc 0 vdd vss package" in sp
 
 
 def test_tran_deck_restores_trtol_before_the_run():

@@ -58,6 +58,58 @@ def test_phase_step_of_zero_fails():
         measure.phase_step_deg(0j, 1 + 0j)
 
 
+# phase settling
+
+def stepped_tone(phase_deg, t, f=2.4e9):
+    return 0.1 * np.cos(2 * math.pi * f * t + np.radians(phase_deg))
+
+
+def test_phase_settling_step():
+    f = 2.4e9
+    t = uneven_grid(0, 60e-9, 60000)
+    reference = 0.3 * np.cos(2 * math.pi * f * t)
+    start = 10e-9
+    signal = stepped_tone(np.where(t < start + 3e-9, -45.0, 45.0), t)
+
+    # the step falls in period 7 after start, which ends 8 periods on
+    settle = measure.phase_settling_time(t, signal, reference, f, start, 50e-9, 5.0)
+    assert settle == pytest.approx(8 / f, rel=1e-6)
+    assert measure.phase_settling_time(t, signal, reference, f, 14e-9, 50e-9, 5.0) == 0.0
+
+
+def test_phase_settling_exponential():
+    f = 2.4e9
+    t = uneven_grid(0, 60e-9, 60000)
+    reference = 0.3 * np.cos(2 * math.pi * f * t)
+    start = 10e-9
+    signal = stepped_tone(np.where(t < start, 90.0, 90.0 * np.exp(-(t - start) / 2e-9)), t)
+    settle = measure.phase_settling_time(t, signal, reference, f, start, 50e-9, 1.0)
+    assert settle == pytest.approx(2e-9 * math.log(90), abs=1 / f)
+
+
+def test_phase_settling_never():
+    f = 2.4e9
+    t = uneven_grid(0, 60e-9, 60000)
+    reference = 0.3 * np.cos(2 * math.pi * f * t)
+    signal = 0.1 * np.cos(2 * math.pi * (f + 10e6) * t)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_settling_time(t, signal, reference, f, 10e-9, 50e-9, 5.0)
+
+
+def test_phase_settling_missing_span():
+    f = 2.4e9
+    t = uneven_grid(0, 30e-9, 30000)
+    reference = 0.3 * np.cos(2 * math.pi * f * t)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_settling_time(t, reference, reference, f, 10e-9, 50e-9, 5.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_settling_time(t, reference, reference, f, 10e-9, 12e-9, 5.0)
+    signal = reference.copy()
+    signal[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.phase_settling_time(t, signal, reference, f, 0.0, 20e-9, 5.0)
+
+
 # crossings and averages
 
 def test_crossing_time_rising_and_falling():
@@ -115,19 +167,41 @@ def steps(t, edges, start):
 
 def test_az_lead_times_both_orders():
     t = np.linspace(0, 500, 50001)
-    az = steps(t, [60, 100, 260, 300], 0.0)
     lag_on = steps(t, [140, 310], 1.0)
     lead_on = steps(t, [140.5, 310.5], 0.0)
-    leads = measure.az_lead_times(t, az, lag_on, lead_on, 0.5)
-    assert leads == pytest.approx([40.0, 10.0], abs=0.05)
-    swapped = measure.az_lead_times(t, az, lead_on, lag_on, 0.5)
-    assert min(swapped) == pytest.approx(10.0, abs=0.05)
+    short_last = steps(t, [60, 100, 260, 300], 0.0)
+    leads = measure.az_lead_times(t, short_last, lag_on, lead_on, 0.5)
+    assert leads == pytest.approx([40.0, 40.5, 10.0, 10.5], abs=0.02)
+    short_first = steps(t, [60, 130, 220, 260], 0.0)
+    leads = measure.az_lead_times(t, short_first, lead_on, lag_on, 0.5)
+    assert leads == pytest.approx([10.0, 10.5, 50.0, 50.5], abs=0.02)
+    assert measure.worst_of(leads, min) == pytest.approx(10.0, abs=0.02)
 
 
-def test_az_lead_times_without_fall():
-    t = np.linspace(0, 10, 101)
+def test_az_lead_times_fall_after_change():
+    t = np.linspace(0, 500, 50001)
+    az = steps(t, [60, 140.1], 0.0)
+    lag_on = steps(t, [140], 1.0)
+    leads = measure.az_lead_times(t, az, lag_on, 1.0 - lag_on, 0.5)
+    assert leads == pytest.approx([-0.1, -0.1], abs=0.02)
+    high_from_start = steps(t, [140.1], 1.0)
+    leads = measure.az_lead_times(t, high_from_start, lag_on, 1.0 - lag_on, 0.5)
+    assert leads == pytest.approx([-0.1, -0.1], abs=0.02)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "no_change"])
+def test_az_lead_times_garbled(garble):
+    t = np.linspace(0, 500, 50001)
+    az = steps(t, [60, 100], 0.0)
+    lag_on = steps(t, [140], 1.0)
+    if garble == "short":
+        az = az[:-1]
+    elif garble == "nan":
+        az[200] = np.nan
+    else:
+        lag_on = np.ones_like(t)
     with pytest.raises(measure.MeasureError):
-        measure.az_lead_times(t, np.zeros_like(t), np.ones_like(t), np.zeros_like(t), 0.5)
+        measure.az_lead_times(t, az, lag_on, 1.0 - np.ones_like(t), 0.5)
 
 
 # S-parameters
@@ -153,6 +227,42 @@ def test_at_frequency():
     assert measure.at_frequency(frequency, values, 2.4e9) == 2
     with pytest.raises(measure.MeasureError):
         measure.at_frequency(frequency, values, 2.45e9)
+
+
+def test_stability_mu_attenuator_and_amplifier():
+    # a matched attenuator of 6 dB gives 1 / |S21|^2, a matched amplifier 1 / |S12 S21|
+    half = np.full(3, 0.5 + 0j)
+    zero = np.zeros(3, complex)
+    assert measure.stability_mu(zero, half, half, zero) == pytest.approx([4.0] * 3)
+    assert measure.stability_mu(0j, 10.0, 0.05, 0j) == pytest.approx(2.0)
+    assert measure.stability_mu(0j, 10.0, 0.2, 0j) == pytest.approx(0.5)
+
+
+def test_stability_mu_unilateral():
+    # with S12 = 0, mu is 1 / |S22|; dropping the conjugate or swapping ports gives other values
+    assert measure.stability_mu(0.5j, 3.0, 0.0, 0.4) == pytest.approx(2.5)
+    assert measure.stability_mu(0.4, 3.0, 0.0, 0.5j) == pytest.approx(2.0)
+
+
+def test_stability_mu_garbled():
+    with pytest.raises(measure.MeasureError):
+        measure.stability_mu(0j, math.nan, 0.1, 0j)
+    with pytest.raises(measure.MeasureError):
+        measure.stability_mu(0j, 0j, 0j, 0j)
+
+
+def test_rms_phase_error():
+    # rms about the target, not the spread about the mean nor the mean deviation
+    assert measure.rms_phase_error_deg([89.0, 93.0]) == pytest.approx(math.sqrt(5))
+    assert measure.rms_phase_error_deg(np.array([93.0, 89.0])) == pytest.approx(math.sqrt(5))
+    assert measure.rms_phase_error_deg([-268.0, 88.0]) == pytest.approx(2.0)
+    assert measure.rms_phase_error_deg([44.0, 46.0], target=45.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("phases", [[], [90.0, math.nan], ["ninety"]])
+def test_rms_phase_error_garbled(phases):
+    with pytest.raises(measure.MeasureError):
+        measure.rms_phase_error_deg(phases)
 
 
 # ngspice files

@@ -125,6 +125,39 @@ def test_ground_inductance_against_ngspice():
     assert spice["lead_db"] - spice["lag_db"] > 0.4
 
 
+SUPPLY = model.Supply(20e-12, 0.5, 1e-9, 0.2)
+
+
+def test_supply_against_ngspice():
+    # Drain loads on a decoupled vdd behind the package, noise at 290 K.
+    names = ("lag_db", "lag_deg", "lead_db", "lead_deg", "lag_noise_total", "lag_noise_circuit")
+    spice = ngspice_values(CASES / "ideal_chip_supply.sp", names)
+    chip = ideal_chip(gamma=0.0, ground_l=45e-12)
+    chip.supply = SUPPLY
+    for state in ("lag", "lead"):
+        assert chip.gain_db(state, 8) == pytest.approx(spice[f"{state}_db"], abs=1e-4)
+        assert math.degrees(np.angle(chip.s21(state, 8))) \
+            == pytest.approx(spice[f"{state}_deg"], abs=0.01)
+    circuit = spice["lag_noise_circuit"] ** 2
+    source = spice["lag_noise_total"] ** 2 - circuit
+    parts = chip.noise_parts("lag", 8, model.T_SOURCE)
+    assert sum(parts.values()) == pytest.approx(circuit / source, rel=1e-4)
+    assert parts["supply"] > 1e-3
+
+    # The same chip on a vdd at its ground is 0.3 dB off.
+    chip.supply = None
+    assert abs(chip.gain_db("lag", 8) - spice["lag_db"]) > 0.3
+
+
+def test_a_stiff_supply_is_no_supply():
+    chip, grounded = ideal_chip(ground_l=45e-12), ideal_chip(ground_l=45e-12)
+    chip.supply = model.Supply(1.0, 0.0, 1.0, 0.0)
+    for state in ("lag", "lead"):
+        assert chip.s21(state, 8) == pytest.approx(grounded.s21(state, 8), rel=1e-6)
+        assert chip.noise_figure_db(state, 8, model.T_SOURCE) \
+            == pytest.approx(grounded.noise_figure_db(state, 8, model.T_SOURCE), abs=1e-6)
+
+
 def test_a_vanishing_ground_inductance_is_no_inductance():
     chip, grounded = ideal_chip(ground_l=1e-18), ideal_chip()
     for state in ("lag", "lead"):
@@ -288,9 +321,18 @@ def test_bias_currents_missing_or_reversed():
 
 # lead amplifier's fingers
 
-def test_on_fingers_from_the_netlist():
-    fingers = bench.on_fingers((CASES / "lead_slices.sp").read_text(), slices=3)
+EXTRACTED_SLICES = (CASES / "lead_slices_extracted.spice").read_text()
+
+
+def test_on_fingers_from_the_extraction():
+    fingers = bench.on_fingers(EXTRACTED_SLICES, slices=3)
     assert list(fingers) == [340 + 6, 355, 365, 376]
+
+
+def test_schematic_names_count_alike():
+    lines = bench.subcircuit((CASES / "lead_slices.sp").read_text(), "lead_test")
+    counts = bench.finger_counts(lines, "gate", ["mid", "midh", "mid0", "mid1", "mid2"])
+    assert counts == {"mid": 340, "midh": 6, "mid0": 9, "mid1": 10, "mid2": 11}
 
 
 def test_on_fingers_of_the_core_grow_by_each_slice():
@@ -300,16 +342,21 @@ def test_on_fingers_of_the_core_grow_by_each_slice():
 
 
 @pytest.mark.parametrize("edit", [("nf=10", "nf=ten"), ("nf=10", "w=8.4"),
-                                  ("xm_lead2 ", "xm_lead1 "), ("xm_leadh ", "xm_lead_half ")])
-def test_on_fingers_missing_twice_or_garbled(edit):
-    text = (CASES / "lead_slices.sp").read_text().replace(*edit)
+                                  ("nf=11", "nf=0"), ("mid_lead2 gate", "mid_lead5 gate"),
+                                  ("X30 mid_leadh gate_lead", "X30 mid_leadh gate_lag"),
+                                  (".subckt core", ".subckt core_test"),
+                                  (".ends core", "* end")])
+def test_on_fingers_missing_or_garbled(edit):
     with pytest.raises(bench.BenchError):
-        bench.on_fingers(text, slices=3)
+        bench.on_fingers(EXTRACTED_SLICES.replace(*edit), slices=3)
 
 
-def test_on_fingers_slice_missing():
+def test_on_fingers_slice_missing_or_core_twice():
     with pytest.raises(bench.BenchError):
-        bench.on_fingers((CASES / "lead_slices.sp").read_text(), slices=4)
+        bench.on_fingers(EXTRACTED_SLICES, slices=4)
+    core = EXTRACTED_SLICES[EXTRACTED_SLICES.index(".subckt core"):]
+    with pytest.raises(bench.BenchError):
+        bench.on_fingers(EXTRACTED_SLICES + core, slices=3)
 
 
 # decks
@@ -342,6 +389,24 @@ def test_transistor_deck_places_the_package():
     assert instance_nodes(deck, "xchip")[-2:] == ["vdd", "vss"]
 
 
+def test_transistor_deck_runs_every_code_in_both_states():
+    deck = bench.transistor_deck("header.spice", "cells.spice", 1.8)
+    files = re.findall(r"^wrdata (\S+) s_2_1$", deck, re.MULTILINE)
+    assert sorted(files) == sorted(f"transistor_{state}{code}.txt" for code in range(16)
+                                   for state in ("lag", "lead"))
+    assert deck.count("sp lin 1 2.4e+09 2.4e+09") == 32
+    assert bench.HELD_OUT == (1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12, 13, 14)
+
+
+def test_core_deck_measures_the_decoupling_once():
+    deck = bench.core_deck("header.spice", "cells.spice", 1.8,
+                           dict.fromkeys(bench.BIAS_NAMES, 1e-4))
+    assert deck.count("wrdata core_decoupling.txt i(vpdec)") == 1
+    assert "xdecoupling decoupling_top 0 decoupling" in deck
+    assert deck.count("wrdata core_damper.txt i(vpdamp)") == 1
+    assert "xdamper damper_top 0 output_damper" in deck
+
+
 def column_file(path, frequency):
     rows = [" ".join(f"{f} {-(k + 1) * 1e-3} {k * 1e-4}" for k in range(len(bench.ROWS)))
             for f in frequency]
@@ -352,8 +417,8 @@ def column_file(path, frequency):
 def test_read_column(tmp_path):
     grid = np.linspace(bench.FIT_START, bench.FIT_STOP, bench.FIT_POINTS)
     frequency, rows = bench.read_column(column_file(tmp_path / "column.txt", grid))
-    assert rows["i"][0] == pytest.approx(1e-3)
-    assert rows["d"][0] == pytest.approx(6e-3 - 5e-4j)
+    assert rows["rf_in"][0] == pytest.approx(1e-3)
+    assert rows["detector"][0] == pytest.approx(6e-3 - 5e-4j)
 
 
 def test_read_column_fails(tmp_path):
@@ -377,6 +442,61 @@ def test_lead_network_fit_recovers_its_elements():
     assert fitted_c_m == pytest.approx(c_m, rel=1e-4)
     at_f0 = admittance[frequency == model.F0][0]
     assert bench.lead_drain(at_f0, c_1, c_m) == pytest.approx(load_g + 1j * bench.OMEGA * c_d)
+
+
+def decoupling_file(path, capacitance, resistance, grid=None):
+    grid = np.linspace(bench.FIT_START, bench.FIT_STOP, bench.FIT_POINTS) if grid is None else grid
+    current = -1 / (resistance + 1 / (2j * np.pi * grid * capacitance))
+    path.write_text("".join(f"{f} {i.real} {i.imag}\n" for f, i in zip(grid, current)))
+    return path
+
+
+def test_decoupling(tmp_path):
+    capacitance, resistance = bench.decoupling(decoupling_file(tmp_path / "c.txt", 80e-12, 0.1))
+    assert capacitance == pytest.approx(80e-12, rel=1e-9)
+    assert resistance == pytest.approx(0.1, rel=1e-6)
+    assert bench.decoupling(decoupling_file(tmp_path / "c.txt", 80e-12, 0.0))[1] == 0.0
+
+
+def test_decoupling_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.decoupling(decoupling_file(tmp_path / "c.txt", -1e-9, 0.1))
+    with pytest.raises(bench.BenchError):
+        bench.decoupling(decoupling_file(tmp_path / "c.txt", 80e-12, -0.1))
+    with pytest.raises(bench.BenchError):
+        bench.decoupling(decoupling_file(tmp_path / "c.txt", 80e-12, 0.1,
+                                         np.linspace(1e9, 2e9, bench.FIT_POINTS)))
+    garbled = decoupling_file(tmp_path / "c.txt", 80e-12, 0.1)
+    garbled.write_text(garbled.read_text().replace(" ", " x", 1))
+    with pytest.raises(measure.MeasureError):
+        bench.decoupling(garbled)
+
+
+def test_damper(tmp_path):
+    # 92 ohm and 0.12 pF read back as their admittance at F0
+    path = decoupling_file(tmp_path / "d.txt", 0.12e-12, 92.0)
+    expected = 1 / (92.0 + 1 / (1j * bench.OMEGA * 0.12e-12))
+    assert bench.damper(path) == pytest.approx(expected, rel=1e-9)
+
+
+def test_damper_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.damper(decoupling_file(tmp_path / "d.txt", 0.12e-12, -92.0))
+    with pytest.raises(bench.BenchError):
+        bench.damper(decoupling_file(tmp_path / "d.txt", 0.12e-12, 92.0,
+                                     np.linspace(1e9, 2e9, bench.FIT_POINTS)))
+
+
+def test_gain_error_both_orders():
+    assert bench.gain_error_db([0.5, -1.2], [0.52, -1.1]) == pytest.approx(0.1)
+    assert bench.gain_error_db([-1.2, 0.5], [-1.1, 0.52]) == pytest.approx(0.1)
+    assert bench.gain_error_db([1.0], [1.25]) == pytest.approx(0.25)
+    with pytest.raises(bench.BenchError):
+        bench.gain_error_db([], [])
+    with pytest.raises(bench.BenchError):
+        bench.gain_error_db([0.5, 0.6], [0.5])
+    with pytest.raises(measure.MeasureError):
+        bench.gain_error_db([0.5, math.nan], [0.5, 0.6])
 
 
 def test_phase_error_both_orders_and_wrap():

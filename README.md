@@ -9,67 +9,67 @@ slices at one current density. After reset, a successive-approximation loop swit
 until both states have the same gain, holds the code and raises `ready`.
 
 ```
-              3.4 nH        +---------------------------------------------------+
-  rf_in --+----^^^^--vss    |  core (drawn)                                     |
-  50 ohm  |                 |           lag_a   6.8 nH   lag_b                  |
-          +---- 73 ohm      |  +-------+  |  +---^^^^---+  |                    |
-          |                 |  |lag amp|--+--=           +--=--||--+            |
-          +-||-+------------|->|       |                          |            |
-          |    |            |  +-------+    C1 lag     C2 lag DC  +--> rf_out   |
-          |    |            |     ^ bias switch                   |    50 ohm   |
-          +-||-+------------|->+--------+  drain   C1 lead  C2 lead|            |
-                            |  |lead amp|---||----+-----||---------+            |
-                            |  |+slices |   lead_m| 11.3 nH to vss              |
-                            |  +--------+   ^ cg0..cg14, cghalf                 |
-                            +------^--------|-----------------------------------+
-                    ib_lag  |   ib_lead     | vcas
-   +----------+ ------------+  +-----------+-+      +----------+  vdet, vref   +------------+
-   | bias_ref | -------------->| trim_dac  |        | detector |-------------->| comparator |
-   +----------+ ib_dac         +-----------+        +----------+  (rf_out)     +------------+
-     |  ib_det, ib_cmp  ^ t[14:0], half                                         | decision
-     +------------------|-----> detector, comparator                            v
-                        |                  +---------------------------------------------+
-                        +------------------|  cal_sar (25 MHz), az, latch,               |
-               lag_on, lead_on to the core |  lag_on, lead_on, t[14:0], half, ready      |
-                                           +---------------------------------------------+
-                                    clk, rst_n, sel_lead in; ready out
+                      +--------------------------- core (drawn) ---------------------------+
+ rf_in ----+----------|-+-> lag amplifier --> low-pass pi, -45 deg (6.8 nH coil) ---+      |
+ 50 ohm    |          | |                                                           +------|--+--> rf_out, 50 ohm
+     3.4 nH coil      | +-> lead amplifier --> high-pass T, +45 deg (11.3 nH coil) -+      |  |
+     to vss           | 73 ohm termination, bias switches, 15 slices and a half slice      |  +-- damper to vss
+                      |                                                                    |  |   (92 ohm, 0.12 pF)
+                      +------^-------------^------------^--------------^-------------------+  |
+                      ib_lag |    lag_on,  |   ib_lead, |   cg0..cg14, |                      |
+                             |    lead_on  |   vcas     |   cghalf     |                      v
+                    +--------+---+         |     +------+--------------+---+            +----------+
+                    |  bias_ref  |---------|---->|        trim_dac         |            | detector |<-- ib_det
+                    +------------+ ib_dac  |     +------------^------------+            +----+-----+
+                     ib_det and ib_cmp to  |                  | t0..t14, half                 | vdet, vref
+                     the detector and the  |                  |                          +----v-------+
+                     comparator            |                  |                          | comparator |<-- ib_cmp
+                                           |                  |                          +--+------^--+
+                                  +--------+------------------+--------+        decision   |      | az, latch
+                                  |  cal_sar (d_cosim) and driver cells |<------------------+      |
+                                  |                                    |-------------------------+
+                                  +-----^-------------^------------v---+
+                                       clk      rst_n, sel_lead   ready
 ```
 
 ## Results
 
-The core is drawn and every bench simulates its extraction (`make extracted`); the other blocks
-are transistor-level schematics. Figures are at tt unless a range over the three corners (tt,
-slow_cold, fast_hot) is given. A bench name refers to
+The core is drawn and every bench simulates its extraction (`make extracted`), with the other
+blocks as transistor-level schematics and the SAR in d_cosim. Figures are at tt unless a range
+over the three corners (tt, slow_cold, fast_hot) is given. A bench name refers to
 `signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`, and the calibration figures
-come from the CI run of `signoff run signoff/gwaps.toml`. The full tables are in
-`doc/datasheet.md`.
+come from `signoff sim signoff/gwaps.toml calibration`, which runs the three corners and the
+five mismatch samples of CI. The full tables are in `doc/datasheet.md`.
 
-| Figure | Result | Limit | Bench | Status |
+| Figure | Result | Limit | Source, run | Status |
 |---|---|---|---|---|
-| Phase difference at 2.4 GHz, held code | 88.8 to 90.5 deg | 78 to 102 deg | calibration | met on the extracted core |
-| Phase step from the transient after calibration | 89.1 deg at tt, 89.1 to 90.0 deg | 78 to 102 deg | calibration | met |
-| S21, each state, 2.3 to 2.5 GHz | 0.03 dB worst (lead, fast_hot) | at least -2 dB | calibration | met on the extracted core |
-| S11 and S22, both states | -17.4 and -13.3 dB worst | at most -7 dB | calibration | met on the extracted core |
-| Gain mismatch after calibration | 0.21 dB at tt, 0.23 dB worst corner, 0.58 dB worst of 5 samples | at most 0.5 dB | calibration | met at the corners, one sample of five missed, pending |
-| Calibration time | 2.32 us worst | at most 3 us | calibration | met |
-| Power, worse state after calibration | 10.75 mW | at most 14 mW at tt | calibration | met |
-| Power at trim code 15 | 12.42 mW | at most 14 mW at tt | trim | met |
-| Trim span, code 8 to 15 and 0 to 8 | 1.527 and 1.710 dB worst (fast_hot) | at least 1.5 dB | trim | met |
-| Trim step | 0.238 dB worst (slow_cold), 0.242 dB worst of 10 samples | at most 0.25 dB | trim | met |
-| Core phase, drawn core alone | 88.0 to 90.4 deg | 78 to 102 deg | `signoff run signoff/core.toml` | met, DRC and LVS clean |
-| Supply rejection of the bias current | 31.7 dB DC and 23.0 dB at 10 MHz worst | at least 26 and 20 dB | bias | met |
-| Reference start-up | 252 ns worst | at most 500 ns | startup | met |
-| Comparator preamp phase margin | 100.6 deg worst | at least 60 deg | stability | met |
-| Model against transistors, differential phase | 0.41 deg worst | at most 3 deg | model | met |
-| Logic bench, routed setup and hold slack, violations | 0 failures, 22.16 and 0.08 ns, 0 | 0, at least 0, 0 | logic, flow | met |
-| Noise figure (stretch) | 7.62 dB | at most 6 dB | noise | not met |
-| Input P1dB (stretch) | -4.4 dBm | at least -10 dBm | compression | met |
+| Phase difference at 2.4 GHz, held code | 88.8 to 90.5 deg | 78 to 102 deg | extracted, calibration | met |
+| Phase step from the transient after calibration | 89.4 to 90.4 deg | 78 to 102 deg | extracted, calibration | met |
+| S21, each state, 2.3 to 2.5 GHz | -0.08 dB worst (lead, fast_hot) | at least -2 dB | extracted, calibration | met |
+| S11 and S22, both states | -17.3 and -11.9 dB worst | at most -7 dB | extracted, calibration | met |
+| Gain mismatch after calibration | 0.20 dB at tt, 0.23 dB worst corner, 0.58 dB worst of 5 samples | at most 0.5 dB | extracted, calibration | met at the corners, one sample of five missed, pending |
+| Calibration time | 2.32 us worst | at most 3 us | extracted, calibration | met |
+| Power, worse state after calibration | 10.75 mW | at most 14 mW at tt | extracted, calibration | met |
+| Stability factor mu, 0.1 to 20 GHz | 1.022 worst (lead, near 11 GHz) | at least 1 | extracted, calibration | met |
+| Power at trim code 15 | 12.42 mW | at most 14 mW at tt | extracted, trim | met |
+| Trim span, code 8 to 15 and 0 to 8 | 1.527 and 1.710 dB worst (fast_hot) | at least 1.5 dB | extracted, trim | met |
+| Trim step | 0.238 dB worst (slow_cold), 0.242 dB worst of 10 samples | at most 0.25 dB | extracted, trim | met |
+| Core phase, drawn core alone | 88.0 to 90.4 deg | 78 to 102 deg | extracted, `signoff run signoff/core.toml` | met, DRC and LVS clean |
+| Supply rejection of the bias current | 31.7 dB DC and 23.0 dB at 10 MHz worst | at least 26 and 20 dB | extracted, bias | met |
+| Reference start-up | 252 ns worst | at most 500 ns | extracted, startup | met |
+| Comparator preamp phase margin | 100.6 deg worst | at least 60 deg | schematic, stability | met |
+| Model against transistors, differential phase, 16 codes | 0.25 deg worst | at most 3 deg | model, model | met |
+| Model against transistors, lead-minus-lag gain, 13 codes not used by its fit | 0.035 dB worst | at most 0.08 dB | model, model | met |
+| Logic testbench failures | 0 | 0 | RTL in Icarus, logic | met |
+| Setup and hold slack, routing violations | 22.16 and 0.08 ns, 0 | at least 0, 0 | routed layout, flow | met |
+| Noise figure (stretch) | 7.62 dB | at most 6 dB | extracted, noise | not met |
+| Input P1dB (stretch) | -4.4 dBm | at least -10 dBm | extracted, compression | met |
 
-Three figures are not met, and each stands in `signoff/pending`, the one list of what is not
-met. One of the five mismatch samples at tt holds a gain mismatch of 0.58 dB after
-calibration. At the crossed corners (`make crossed`, `doc/crossed_corners.md`) two figures miss
-at ff, 1.62 V, 85 C with R and C low: trim_up at 1.491 dB and the supply rejection at 23.6 and
-17.4 dB.
+One figure of the specification is not met. One of the five mismatch samples at tt holds a gain
+mismatch of 0.58 dB after calibration, and it stands in `signoff/pending`, the one list of what
+is not met. The noise figure misses its stretch limit, which gates nothing. At the crossed
+corners (`make crossed`, `doc/crossed_corners.md`) two figures miss at ff, 1.62 V, 85 C with R
+and C low, trim_up and the supply rejection, and both stand in `signoff/pending` too.
 
 ## Ports
 
@@ -78,18 +78,18 @@ at ff, 1.62 V, 85 C with R and C low: trim_up at 1.491 dB and the supply rejecti
 | rf_in | input | 50 ohm RF input, 0 V DC |
 | rf_out | output | 50 ohm RF output, 0 V DC |
 | vdd, vss | supply | 1.62 to 1.98 V, shared by the analog blocks and the logic |
-| clk | input | 25 MHz calibration clock; it may stop once `ready` is high |
-| rst_n | input | active-low reset; calibration starts when it is released |
+| clk | input | 25 MHz calibration clock, which may stop once `ready` is high |
+| rst_n | input | active-low reset, and calibration starts when it is released |
 | sel_lead | input | state after `ready` (0 lag, 1 lead), followed without the clock |
 | ready | output | calibration done, code held |
 
 ## Using it
 
 The project needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic,
-Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and
-`signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending` with its reason.
+Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages in
+`requirements.txt`, and `signoff`, the project's sign-off tool. `signoff run` ends with one
+verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending` with its reason.
 
 Set-up and the main job, the whole circuit calibrating itself at the typical corner:
 
@@ -100,11 +100,15 @@ the flow and `signoff run` on every configuration in `signoff/`):
 
     make test
 
+`make touchstone` writes Touchstone files of both states with the held code at the three
+corners under `build/touchstone/`, and `make crossed` runs the crossed corners. Neither is part
+of CI.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per leaf block, and `gwaps.sp`, the top level with the coils, package and decoupling |
+| `cells/` | one SPICE subcircuit per leaf block, and `gwaps.sp` with the top level `gwaps` (the pins above), its analog part, the coils, package and decoupling |
 | `rtl/` | the calibration SAR in SystemVerilog, its d_cosim wrapper and its driver cells |
 | `benches/` | ngspice decks, the calibration bench and the measurement code |
 | `layout/` | the script that draws the core, the finger merge of its extraction and its plot |

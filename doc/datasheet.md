@@ -9,19 +9,44 @@ fifteen slices at one current density, each switched at its own cascode gate. Af
 on-chip SAR switches slices until the two states have equal gain, holds the code and raises
 `ready`.
 
-Every figure below is tagged with where it comes from. "Extracted" means the core (both
-amplifiers, their cascodes, replicas, slices and bias switches, the termination, the drain
-loads and every MIM of the networks) is simulated from its drawn layout (`make extracted`,
-Magic with capacitance only, fingers merged into multi-finger devices), with the other blocks
-as transistor-level schematics. "Model" is the small-signal model fed by block simulations of
-the same corner. A run named `CORNER` below is
-`signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`.
+Every figure below names the run that made it and where it comes from:
+- **Extracted.** The core (both amplifiers, their cascodes, replicas, slices and bias
+  switches, the termination, the drain loads and every MIM of the networks) is simulated from
+  its drawn layout (`make extracted`, Magic with capacitance only, fingers merged into
+  multi-finger devices). The other blocks are transistor-level schematics, and the logic runs
+  in d_cosim.
+- **Schematic.** The block's transistor-level schematic, with estimated wire loads.
+- **Model.** The small-signal model, fed by block simulations of the extracted core at the
+  same corner.
+- **Routed layout.** The SAR through the kit's stock OpenROAD flow.
+
+A run named after a bench is `signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`
+at the corner of its column. The calibration figures come from
+`signoff sim signoff/gwaps.toml calibration`, which runs the three corners and the five
+mismatch samples that CI runs.
 
 ![The drawn core](img/core_layout.png)
 
 The drawn core is 56,346 um2 (`signoff run signoff/core.toml`). The coils stay outside it as
-lumped parts with a Q of 10: 6.79 nH in the lag pi, 11.29 nH to ground in the lead T, and a
-3.38 nH shunt coil at rf_in.
+lumped parts with a Q of 10 (6.79 nH in the lag pi, 11.29 nH to ground in the lead T, and a
+3.38 nH shunt coil at rf_in), and so do the decoupling and the output damper.
+
+## Pins
+
+| Pin | Direction | Level | Load or drive | Function |
+|---|---|---|---|---|
+| rf_in | input | 0 V DC, -15 dBm tone during calibration | 50 ohm source. On the die, a 73 ohm termination and the 3.38 nH coil to vss | RF input |
+| rf_out | output | 0 V DC | needs a 50 ohm load, and must have it during calibration | RF output |
+| vdd | supply | 1.62 to 1.98 V | 80 pF of MIM on the die, 7 to 17 mW | supply of the analog blocks and the logic |
+| vss | ground | 0 V | at most about 45 pH to the board's ground | ground |
+| clk | input | CMOS, 0 V and vdd | 2.1 fF (clkbuf_4 input) | 25 MHz calibration clock |
+| rst_n | input | CMOS, active low | 1.7 fF (buf_2 input) | calibration starts at its release |
+| sel_lead | input | CMOS | 1.7 fF (buf_2 input) | state once `ready` is high: 0 lag, 1 lead |
+| ready | output | CMOS | buf_2, tested with 100 fF | calibration done, code held |
+
+Every figure below holds under these default conditions unless its table says otherwise:
+50 ohm at both RF ports, 2.4 GHz, the package of the next section, and the code that the
+chip held after its own calibration with a -15 dBm tone at rf_in.
 
 ## Operating conditions
 
@@ -39,43 +64,78 @@ ranges are kept in `doc/crossed_corners.md`.
 
 The part needs a low-inductance ground, about 45 pH, for example an exposed pad with many
 downbonds. The output current returns through the ground with a phase that differs by 90
-degrees between the states, so ground inductance pulls the phase difference: 45 pH moves it by
-0.83 to 0.92 degrees over the three corners (`core_sp`, `ground_shift_deg`), and in a scratch
-run at tt 1 nH moved it by 10 degrees. Every bench places the same package: 0.2 ohm and 1 nH in
+degrees between the states, so ground inductance pulls the phase difference. 45 pH moves it by
+0.83 to 0.92 degrees over the three corners (extracted, `core_sp`, `ground_shift_deg`), and in a
+scratch run at tt 1 nH moved it by 10 degrees. Every bench places the same package: 0.2 ohm and 1 nH in
 the supply, 45 pH in the ground and 80 pF of MIM decoupling on the die.
 
 ## RF path with the held code
 
-From the calibration bench, which powers the chip from a ramp, lets the logic calibrate itself
-and then takes S-parameters with the code that it held (extracted). These figures come from the
-CI run of `signoff run signoff/gwaps.toml`.
+The calibration bench powers the whole chip (`gwaps`, with the pins above) from a ramp, lets
+it calibrate itself with a -15 dBm tone, reads the phase step and the switching time from the
+transient, and then takes S-parameters with the code that it held (extracted,
+`signoff sim signoff/gwaps.toml calibration`).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
 | Phase difference, lead minus lag, 2.4 GHz | 88.8 | 90.5 | 89.6 | 78 to 102 | deg |
-| Phase step from the transient | 89.1 | 90.0 | 89.9 | 78 to 102 | deg |
-| S21 lag, lowest in band | 0.12 | 0.36 | 0.19 | at least -2 | dB |
-| S21 lead, lowest in band | 0.40 | 0.51 | 0.03 | at least -2 | dB |
-| S11, highest in band, both states | -20.3 | -17.4 | -24.0 | at most -7 | dB |
-| S22, highest in band, both states | -13.4 | -13.3 | -13.5 | at most -7 | dB |
-| Gain mismatch after calibration | 0.206 | 0.063 | 0.225 | at most 0.5 | dB |
-| Gain mismatch at code 8, before calibration | 0.092 | 0.494 | 0.727 | reported | dB |
+| Phase step from the transient | 89.4 | 90.4 | 90.2 | 78 to 102 | deg |
+| rms phase error from 90 deg, 2.3 to 2.5 GHz | 3.12 | 3.38 | 2.42 | | deg |
+| S21 lag, lowest in band | -0.05 | 0.15 | 0.06 | at least -2 | dB |
+| S21 lead, lowest in band | 0.25 | 0.33 | -0.08 | at least -2 | dB |
+| S11, highest in band, both states | -20.3 | -17.3 | -24.0 | at most -7 | dB |
+| S22, highest in band, both states | -12.1 | -11.9 | -12.2 | at most -7 | dB |
+| Stability factor mu, least from 0.1 to 20 GHz | 1.023 | 1.022 | 1.022 | at least 1 | |
+| Gain mismatch after calibration | 0.204 | 0.063 | 0.228 | at most 0.5 | dB |
+| Gain mismatch at code 8, before calibration | 0.090 | 0.493 | 0.723 | | dB |
 | Held code | 8 | 10 | 3 | | |
 | Calibration time from the supply at 1.62 V | 2.314 | 2.304 | 2.322 | at most 3 | us |
-| Supply power, worse state | 10.75 | 7.10 | 16.63 | at most 14 at tt | mW |
+| Switching time, sel_lead to the phase within 1 deg | 43.8 | 72.9 | 30.8 | | ns |
+| Supply power, worse state | 10.75 | 7.11 | 16.63 | at most 14 at tt | mW |
 
-Over five fixed-seed mismatch samples at tt, the logic held codes 5 to 9 and the gain mismatch
-after calibration was 0.581, 0.293, 0.051, 0.101 and 0.357 dB. The first sample misses the
-0.5 dB limit. It stands in `signoff/pending`, and `doc/attempts/gain_mismatch.md` records the
-attempt.
+Over five fixed-seed mismatch samples at tt, the logic held codes 8, 5, 8, 9 and 5, and the
+gain mismatch after calibration was 0.579, 0.295, 0.050, 0.103 and 0.358 dB. The first sample
+misses the 0.5 dB limit and stands in `signoff/pending`, with its attempts in
+`doc/attempts/gain_mismatch.md`. The phase step stayed between 88.8 and 89.8 degrees.
+
+The rms phase error is the deviation of the phase difference from 90 degrees over 21 points
+across the band, which is the figure to compare between parts of an array. The switching time
+runs from the edge of sel_lead at the pin to the end of the last tone period whose phase is
+more than 1 degree from its final value. It is set by the bias switches charging the input
+devices' gates, so it is longest at slow_cold.
+
+The stability factor is lowest in the lead state between 10 and 13 GHz, where both ports
+reflect about 0.9 of the wave. An output damper (92 ohm and 0.12 pF from rf_out to ground,
+outside the drawn core) holds it above 1.02 there for about 0.15 dB of gain in the band. These
+frequencies are beyond what the coils' lumped models describe (a fixed series resistance and no
+self-resonance), so the margin there should be checked again with the drawn coils.
 
 ![S-parameters with the held code](img/sparameters.png)
 
-The plot is written by `doc/plots.py sparameters` from the tt calibration run of that CI run.
+![S21 from 1 to 4 GHz](img/s21_wide.png)
+
+![Stability factor](img/stability.png)
+
+The plots are written by `doc/plots.py sparameters`, `s21` and `stability` from that run.
+`make touchstone` writes the S-parameters of both states from 0.1 to 20 GHz at each corner as
+Touchstone files (`build/touchstone/gwaps_CORNER_STATE.s2p`, written by `benches/touchstone.py`).
 
 The drawn core alone, between 50 ohm ports with bench currents into its replicas, gives a
 phase difference of 88.0, 90.4 and 88.1 degrees at tt, slow_cold and fast_hot
 (`signoff run signoff/core.toml`).
+
+## Calibration
+
+![Calibration at tt](img/calibration.png)
+
+The supply ramps to 1.8 V in 100 ns, and rst_n is released when it crosses 1.62 V. The SAR
+waits 18 cycles for the bias to settle, then makes four decisions of ten cycles each. In each
+decision the comparator stores the lag state's detector level while az is high, the lead state
+follows with the trial code, and the latch decides whether the lead is louder. `ready` rises
+with the code held and the half slice on, after which sel_lead selects the state. The plot is
+written by `doc/plots.py waveform` from the tt run above. The auto-zero switch opens at least
+40.0 ns before every change of state at the three corners, against the 39 ns that the
+auto-zero needs.
 
 ## Trim DAC
 
@@ -99,22 +159,24 @@ records the three attempts that led here.
 
 ## Supporting blocks
 
-| Figure | tt | slow_cold | fast_hot | Limit | Unit | Bench |
-|---|---|---|---|---|---|---|
-| Bias current to the lag replica | 249.9 | 177.2 | 356.3 | | uA | `bias` |
-| Supply rejection of that current, DC | 35.0 | 31.7 | 36.5 | at least 26 | dB | `bias` |
-| Supply rejection, 10 MHz | 25.9 | 23.0 | 27.5 | at least 20 | dB | `bias` |
-| Reference start-up after 1.62 V | 85 | 252 | 238 | at most 500 | ns | `startup` |
-| Comparator preamp phase margin | 102.2 | 100.6 | 103.6 | at least 60 | deg | `stability` |
-| Detector slope near -15 dBm | 5.17 | 6.57 | 4.47 | at least 3 | mV/dB | `detector` |
-| Cascode bias error at the latch after a 0 to 15 code step | 0.000 | 0.014 | 0.001 | at most 2 | mV | `slice_step` |
-| On amplifier gm at 250 uA of replica current, lag and lead | 51.2, 50.6 | | | at least 50 | mS | `core_op` |
+The reference, trim DAC, detector and comparator are transistor-level schematics. Where their
+bench also places the core, the core is its extraction.
 
-The schematics of the supporting blocks are simulated as they are; only the core is drawn.
+| Figure | tt | slow_cold | fast_hot | Limit | Unit | Source, run |
+|---|---|---|---|---|---|---|
+| Bias current to the lag replica | 249.9 | 177.2 | 356.3 | | uA | extracted, `bias` |
+| Supply rejection of that current, DC | 35.0 | 31.7 | 36.5 | at least 26 | dB | extracted, `bias` |
+| Supply rejection, 10 MHz | 25.9 | 23.0 | 27.5 | at least 20 | dB | extracted, `bias` |
+| Reference start-up after 1.62 V | 85 | 252 | 238 | at most 500 | ns | extracted, `startup` |
+| Comparator preamp phase margin | 102.2 | 100.6 | 103.6 | at least 60 | deg | schematic, `stability` |
+| Detector slope near -15 dBm | 5.17 | 6.57 | 4.47 | at least 3 | mV/dB | extracted, `detector` |
+| Cascode bias error at the latch after a 0 to 15 code step | 0.000 | 0.014 | 0.001 | at most 2 | mV | extracted, `slice_step` |
+| On amplifier gm at 250 uA of replica current, lag and lead | 51.2, 50.6 | | | at least 50 | mS | extracted, `core_op` |
+
 Over five fixed-seed mismatch samples at tt (`signoff sim signoff/gwaps.toml comparator
---corner tt`), the comparator trips at -0.114, -0.162, -0.038, +0.045 and +0.038 mV after
-auto-zero. The supply rejection misses at the crossing ff, 1.62 V, 85 C with R and C
-low (23.6 dB and 17.4 dB, `make crossed`), where the reference's output cascode leaves
+--corner tt`, schematic), the comparator trips at -0.114, -0.162, -0.038, +0.045 and
++0.038 mV after auto-zero. The supply rejection misses at the crossing ff, 1.62 V, 85 C with R
+and C low (23.6 dB and 17.4 dB, `make crossed`), where the reference's output cascode leaves
 saturation.
 
 ## Stretch figures
@@ -131,13 +193,19 @@ to F - 1 (`noise`, tt).
 ## Model
 
 The model predicts the differential phase, both gains and the noise figure against trim code.
-Its parameters come from block simulations of the extracted core at the same corner
-(`model`), with the lead amplifier's on-width taken from the slice finger counts.
+Its parameters come from block simulations of the extracted core at the same corner, with the
+lead amplifier's on-width taken from the slice finger counts of the extraction, the supply
+with its decoupling and package lead as a node of its own, and the output damper's admittance
+from a block run of its own. The model's block runs use codes
+0, 8 and 15, and it is compared with the transistors at all 16 codes (model against
+extracted, `model`).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Largest phase difference from the transistors | 0.282 | 0.198 | 0.406 | at most 3 | deg |
-| Differential phase at code 8 | 88.52 | 90.49 | 88.98 | | deg |
+| Largest phase difference from the transistors, 16 codes | 0.188 | 0.245 | 0.096 | at most 3 | deg |
+| The same over the 13 codes the block runs did not use | 0.188 | 0.245 | 0.096 | at most 3 | deg |
+| Largest lead-minus-lag gain difference, those 13 codes | 0.021 | 0.035 | 0.029 | at most 0.08 | dB |
+| Differential phase at code 8 | 88.95 | 90.87 | 89.46 | 78 to 102 | deg |
 
 ![Trim law](img/trim.png)
 
@@ -147,7 +215,37 @@ trim range at every corner.
 
 ## Calibration logic
 
-The SAR passes its self-checking bench in Icarus with no failure (`logic`). Through the kit's
+The SAR passes its self-checking testbench in Icarus with no failure (RTL, `logic`). The
+testbench checks every output at every cycle against a reference model of the search over all
+16 target codes, and its reset test checks each output for an unknown value. Through the kit's
 stock OpenROAD flow it routes with no violation, with 22.16 ns of setup slack and 0.08 ns of
 hold slack, the worse of the ss -40 C 1.60 V and ff 100 C 1.95 V libraries with a 5% derate
-(`flow`).
+(routed layout, `flow`).
+
+## Application notes
+
+**The calibration tone.** The SAR compares the output level of the two states, so rf_in must
+carry a continuous 2.4 GHz tone of about -15 dBm from the release of rst_n until `ready`
+rises. In an array this is usually the calibration source that is coupled into every element's
+receive path, or an injected test tone of the receiver. The detector's slope was measured
+around -15 dBm (3 mV/dB or more), and a much weaker tone leaves the comparator's offset as a
+larger share of the decision.
+
+**The output load.** The detector senses rf_out, so the stage after GWAPS must present its
+50 ohm load during calibration. An open or reflective output changes the two states' levels
+differently and the held code with them.
+
+**Reset and recalibration.** Calibration starts when rst_n is released and ends with `ready`
+about 2.3 us later (58 clock cycles at 25 MHz, of which the first 18 synchronise the reset and
+let the bias settle). rst_n clears the logic at once, without the clock. To recalibrate, for
+example after a large change of temperature or supply, pull rst_n low with the tone present
+and release it. The held code is lost during reset.
+
+**Stopping the clock.** Once `ready` is high the code is held in flip-flops and the state
+follows sel_lead through logic that needs no clock, so clk may be stopped for the rest of the
+operation, which removes the logic's switching current from the shared supply.
+
+**The shared supply.** The analog blocks and the logic share vdd. Clock edges during
+calibration put current steps on the supply that the bias reference must reject (at least
+26 dB at DC and 20 dB at 10 MHz). Stopping the clock after `ready` removes them in normal
+operation. Give vdd the same low-inductance ground return as the RF ports.

@@ -81,6 +81,15 @@ plate again and LVS fails, which a scratch copy showed. Larger values draw corre
 about 15% more current, which moved the first network solve by 0.5 dB. Every scratch run now
 uses the same start-up file as signoff.
 
+**Stability factor under 1 near 11 GHz.** The first run of the new stability row gave mu of
+0.992 to 0.999 in the lead state between 9.5 and 13.2 GHz, where both ports reflect about 0.9
+and the reverse transmission is -19 dB (`signoff sim signoff/gwaps.toml calibration`). A shunt
+series RC, tried first on the Touchstone files, lifts mu most for the least in-band loss at the
+output. An output damper of four termination strips (92 ohm) and a 0.12 pF MIM from rf_out to
+ground, outside the drawn core like the coils, gives mu of at least 1.022 and costs about
+0.15 dB of S21 in the band. It is placed last in the analog top level, so the mismatch samples
+draw every block as before.
+
 ## Bias reference and trim DAC
 
 **Low DC supply rejection.** The first cut gave 24 dB, because the cascode-bias branches hung
@@ -150,8 +159,8 @@ lvt pair and 4/0.3 cross-coupled devices give about 2.1 mV, which the preamp div
 
 **Detector slope.** A 10 uA follower of 20 um was not deep enough in weak inversion, and its gate
 capacitance ate the tone, so the slope was 3.1 mV/dB. A density of 0.25 uA/um with the body tied
-to the source gives 3.64 mV/dB at tt. The plan's 4.6 mV/dB assumed the full 63 mV on the gate
-and an ideal slope factor.
+to the source gives 3.64 mV/dB at tt. Our first estimate of 4.6 mV/dB assumed the full 63 mV on
+the gate and an ideal slope factor.
 
 **Detector slope with the core's real output.** The detector bench had driven the detector from
 an ideal source set for +1 dB of core gain and biased it from ideal 10 uA sources. With the
@@ -207,21 +216,26 @@ corners.
 
 **Breakpoint grid cost more than it saved.** A 20 ps grid of breakpoints over the search's
 decisions made the transient slower than a uniform 20 ps step, because ngspice restarts at first
-order with a tenth of the spacing after each breakpoint. A 12 GHz tone on a spare capacitor,
-switched on only over those spans, holds the step there instead. At 8 GHz the steps reached
-25 ps.
+order with a tenth of the spacing after each breakpoint. A tone on a spare capacitor, switched
+on only over those spans, holds the step there instead.
 
 **Coarse step biased the search.** With a 40 ps maximum step through the search, the tt run held
 code 5 with 0.452 dB of gain mismatch. Its waveform showed the tone at rf_out 0.2 dB lower in
 the lag state and 0.05 dB higher in the lead state than the S-parameters give, because the
 trapezoidal rule runs the networks at a higher frequency, where the lead path is the louder.
-A grid of 20 ps breakpoints now also covers the 60 ns before each auto-zero opening and each
-latch, and the bench fails if a decision ran at a coarser step.
+The pacing tone now also covers the 60 ns before each auto-zero opening and each latch, and the
+bench fails if a decision ran at a coarser step.
 
 **One sample held the wrong code.** In the CI run, mismatch sample 1 at tt held code 8 with
 0.581 dB of gain mismatch, although its code-8 mismatch was already 0.463 dB. The cause is not
 found yet, and the row stands in `signoff/pending`. `doc/attempts/gain_mismatch.md` has the
 figures of every run and where the next attempt looks.
+
+**One pacing tone stepped too finely.** A single tone's truncation error changes over its
+cycle, so the steps it allows swing by about half. To keep the largest step under 20 ps it had
+to run at 12 GHz (at 8 GHz the steps reached 25 ps), and the fine spans then ran at 11 ps, over
+half of the transient's timepoints (tt run of the calibration bench). Two 7.5 GHz tones in
+quadrature, on two spare capacitors, give an even 16 to 19 ps.
 
 **S-parameters of a dead chip.** The S-parameter deck reused the transient's supply, whose DC
 value is 0 V, so both states read -75 dB. Each deck now gives the supply its own source value.
