@@ -7,6 +7,7 @@ module tb_cal_sar;
     localparam real SETTLE = 0.001;
 
     // reference sequence, in clock edges after reset release
+    localparam int SYNC_EDGES = 2;
     localparam int SEARCH_EDGE = 18;
     localparam int STEP_CYCLES = 10;
     localparam int STEPS = 4;
@@ -90,10 +91,12 @@ module tb_cal_sar;
         int shown = done ? code : code | (8 >> step);
         logic lead = done ? sel_lead : searching && cycle >= LEAD_FIRST;
         logic [14:0] lines = thermometer_lines(shown);
+        logic zeroing = searching ? cycle <= AZ_LAST && (cycle >= AZ_FIRST || step == 0)
+                                  : !done && n > SYNC_EDGES;
 
         expect_bit(when, "lag_on", lag_on, !lead);
         expect_bit(when, "lead_on", lead_on, lead);
-        expect_bit(when, "az", az, searching && cycle >= AZ_FIRST && cycle <= AZ_LAST);
+        expect_bit(when, "az", az, zeroing);
         expect_bit(when, "latch", latch, searching && cycle == LATCH_CYCLE);
         expect_bit(when, "half", half, done);
         expect_bit(when, "ready", ready, done);

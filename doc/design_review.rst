@@ -289,3 +289,13 @@ the row says otherwise, and every bench simulates the extracted core.
      - An output damper of 92 ohm and 0.12 pF from rf_out to ground, outside the drawn core, at
        about 0.15 dB of in-band gain. The model takes its admittance from its own block run.
      - ``calibration`` at every corner, held to at least 1 by ``rf_stability``, and ``model``.
+   * - 37
+     - The first decision of the search read up to about 0.5 dB against the lead, because the
+       first two-cycle auto-zero started from the power-up charge on the comparator's input
+       capacitors. Sample 1 at tt held code 8 with 0.58 dB of mismatch, and the plain tt run
+       held one code high.
+     - high
+     - az is held closed through the SAR's settling wait, at no cost in time, power, area or
+       CPU.
+     - The logic bench's az expectation, and ``calibration`` at every corner and over five
+       samples (gain_mismatch and gain_mismatch_samples).

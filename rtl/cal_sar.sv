@@ -1,8 +1,9 @@
 // Gain calibration of the GWAPS bit by successive approximation.
 // After reset and a settling wait, each step compares the detector level of the lag state with
 // the lead state at a trial code, most significant bit first, and clears the trial bit when the
-// lead state is louder. The code is then held, the half-step cell is switched on and ready is
-// raised. From then on the state follows sel_lead without the clock, so clk may be stopped.
+// lead state is louder. The comparator is auto-zeroed through the wait as well. The code is then
+// held, the half-step cell is switched on and ready is raised. From then on the state follows
+// sel_lead without the clock, so clk may be stopped.
 `timescale 1ns/1ps
 
 module cal_sar (
@@ -103,7 +104,11 @@ module cal_sar (
             latch       <= 1'b0;
         end else begin
             search_lead <= searching_next && cycle_next >= 4'(LEAD_FIRST);
-            az          <= searching_next && cycle_next >= 4'(AZ_FIRST) && cycle_next < 4'(AZ_OPEN);
+            // The first auto-zero runs from the wait on. Its input capacitors come up from
+            // power-up far from the preamp's operating point, and two cycles leave the detector
+            // still recovering from the charge that closing the loop puts on it.
+            az          <= !ready_next && cycle_next < 4'(AZ_OPEN)
+                           && (cycle_next >= 4'(AZ_FIRST) || bit_next == 2'd0);
             latch       <= searching_next && cycle_next == 4'(LATCH_CYCLE);
         end
     end

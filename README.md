@@ -44,15 +44,15 @@ five mismatch samples of CI. The full tables are in `doc/datasheet.md`.
 | Figure | Result | Limit | Source, run | Status |
 |---|---|---|---|---|
 | Phase difference at 2.4 GHz, held code | 88.8 to 90.5 deg | 78 to 102 deg | extracted, calibration | met |
-| Phase step from the transient after calibration | 89.4 to 90.4 deg | 78 to 102 deg | extracted, calibration | met |
-| S21, each state, 2.3 to 2.5 GHz | -0.08 dB worst (lead, fast_hot) | at least -2 dB | extracted, calibration | met |
+| Phase step from the transient after calibration | 89.5 to 90.4 deg | 78 to 102 deg | extracted, calibration | met |
+| S21, each state, 2.3 to 2.5 GHz | -0.05 dB worst (lag, tt) | at least -2 dB | extracted, calibration | met |
 | S11 and S22, both states | -17.3 and -11.9 dB worst | at most -7 dB | extracted, calibration | met |
-| Gain mismatch after calibration | 0.20 dB at tt, 0.23 dB worst corner, 0.58 dB worst of 5 samples | at most 0.5 dB | extracted, calibration | met at the corners, one sample of five missed, pending |
+| Gain mismatch after calibration | 0.009 dB at tt, 0.063 dB worst corner, 0.170 dB worst of 5 samples | at most 0.5 dB | extracted, calibration | met |
 | Calibration time | 2.32 us worst | at most 3 us | extracted, calibration | met |
-| Power, worse state after calibration | 10.75 mW | at most 14 mW at tt | extracted, calibration | met |
-| Stability factor mu, 0.1 to 20 GHz | 1.022 worst (lead, near 11 GHz) | at least 1 | extracted, calibration | met |
+| Power, worse state after calibration | 10.76 mW | at most 14 mW at tt | extracted, calibration | met |
+| Stability factor mu, 0.1 to 20 GHz | 1.020 worst (lead, near 13 GHz, fast_hot) | at least 1 | extracted, calibration | met |
 | Power at trim code 15 | 12.42 mW | at most 14 mW at tt | extracted, trim | met |
-| Trim span, code 8 to 15 and 0 to 8 | 1.527 and 1.710 dB worst (fast_hot) | at least 1.5 dB | extracted, trim | met |
+| Trim span, code 8 to 15 and 0 to 8 | 1.525 and 1.707 dB worst (fast_hot) | at least 1.5 dB | extracted, trim | met |
 | Trim step | 0.238 dB worst (slow_cold), 0.242 dB worst of 10 samples | at most 0.25 dB | extracted, trim | met |
 | Core phase, drawn core alone | 88.0 to 90.4 deg | 78 to 102 deg | extracted, `signoff run signoff/core.toml` | met, DRC and LVS clean |
 | Supply rejection of the bias current | 31.7 dB DC and 23.0 dB at 10 MHz worst | at least 26 and 20 dB | extracted, bias | met |
@@ -65,11 +65,11 @@ five mismatch samples of CI. The full tables are in `doc/datasheet.md`.
 | Noise figure (stretch) | 7.62 dB | at most 6 dB | extracted, noise | not met |
 | Input P1dB (stretch) | -4.4 dBm | at least -10 dBm | extracted, compression | met |
 
-One figure of the specification is not met. One of the five mismatch samples at tt holds a gain
-mismatch of 0.58 dB after calibration, and it stands in `signoff/pending`, the one list of what
-is not met. The noise figure misses its stretch limit, which gates nothing. At the crossed
-corners (`make crossed`, `doc/crossed_corners.md`) two figures miss at ff, 1.62 V, 85 C with R
-and C low, trim_up and the supply rejection, and both stand in `signoff/pending` too.
+Every row of the specification is met at the three corners and over the mismatch samples.
+The noise figure misses its stretch limit, which gates nothing. At the crossed corners
+(`make crossed`, `doc/crossed_corners.md`) two figures miss at ff, 1.62 V, 85 C with R and C
+low, trim_up at 1.488 dB and the supply rejection at 23.6 and 17.4 dB, and both stand in
+`signoff/pending`, the one list of what is not met.
 
 ## Ports
 

@@ -65,7 +65,7 @@ ranges are kept in `doc/crossed_corners.md`.
 The part needs a low-inductance ground, about 45 pH, for example an exposed pad with many
 downbonds. The output current returns through the ground with a phase that differs by 90
 degrees between the states, so ground inductance pulls the phase difference. 45 pH moves it by
-0.83 to 0.92 degrees over the three corners (extracted, `core_sp`, `ground_shift_deg`), and in a
+0.87 to 0.96 degrees over the three corners (extracted, `core_sp`, `ground_shift_deg`), and in a
 scratch run at tt 1 nH moved it by 10 degrees. Every bench places the same package: 0.2 ohm and 1 nH in
 the supply, 45 pH in the ground and 80 pF of MIM decoupling on the die.
 
@@ -79,24 +79,23 @@ transient, and then takes S-parameters with the code that it held (extracted,
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
 | Phase difference, lead minus lag, 2.4 GHz | 88.8 | 90.5 | 89.6 | 78 to 102 | deg |
-| Phase step from the transient | 89.4 | 90.4 | 90.2 | 78 to 102 | deg |
-| rms phase error from 90 deg, 2.3 to 2.5 GHz | 3.12 | 3.38 | 2.42 | | deg |
-| S21 lag, lowest in band | -0.05 | 0.15 | 0.06 | at least -2 | dB |
-| S21 lead, lowest in band | 0.25 | 0.33 | -0.08 | at least -2 | dB |
-| S11, highest in band, both states | -20.3 | -17.3 | -24.0 | at most -7 | dB |
+| Phase step from the transient | 89.5 | 90.4 | 90.1 | 78 to 102 | deg |
+| rms phase error from 90 deg, 2.3 to 2.5 GHz | 3.10 | 3.38 | 2.42 | | deg |
+| S21 lag, lowest in band | -0.05 | 0.15 | 0.07 | at least -2 | dB |
+| S21 lead, lowest in band | 0.04 | 0.33 | 0.14 | at least -2 | dB |
+| S11, highest in band, both states | -20.2 | -17.3 | -24.0 | at most -7 | dB |
 | S22, highest in band, both states | -12.1 | -11.9 | -12.2 | at most -7 | dB |
-| Stability factor mu, least from 0.1 to 20 GHz | 1.023 | 1.022 | 1.022 | at least 1 | |
-| Gain mismatch after calibration | 0.204 | 0.063 | 0.228 | at most 0.5 | dB |
+| Stability factor mu, least from 0.1 to 20 GHz | 1.025 | 1.022 | 1.020 | at least 1 | |
+| Gain mismatch after calibration | 0.009 | 0.063 | 0.016 | at most 0.5 | dB |
 | Gain mismatch at code 8, before calibration | 0.090 | 0.493 | 0.723 | | dB |
-| Held code | 8 | 10 | 3 | | |
+| Held code | 7 | 10 | 4 | | |
 | Calibration time from the supply at 1.62 V | 2.314 | 2.304 | 2.322 | at most 3 | us |
 | Switching time, sel_lead to the phase within 1 deg | 43.8 | 72.9 | 30.8 | | ns |
-| Supply power, worse state | 10.75 | 7.11 | 16.63 | at most 14 at tt | mW |
+| Supply power, worse state | 10.76 | 7.11 | 16.63 | at most 14 at tt | mW |
 
-Over five fixed-seed mismatch samples at tt, the logic held codes 8, 5, 8, 9 and 5, and the
-gain mismatch after calibration was 0.579, 0.295, 0.050, 0.103 and 0.358 dB. The first sample
-misses the 0.5 dB limit and stands in `signoff/pending`, with its attempts in
-`doc/attempts/gain_mismatch.md`. The phase step stayed between 88.8 and 89.8 degrees.
+Over five fixed-seed mismatch samples at tt, the logic held codes 5, 6, 7, 9 and 6, and the
+gain mismatch after calibration was 0.064, 0.068, 0.170, 0.103 and 0.133 dB. The phase step
+stayed between 88.8 and 89.9 degrees, and mu above 1.022.
 
 The rms phase error is the deviation of the phase difference from 90 degrees over 21 points
 across the band, which is the figure to compare between parts of an array. The switching time
@@ -106,7 +105,7 @@ devices' gates, so it is longest at slow_cold.
 
 The stability factor is lowest in the lead state between 10 and 13 GHz, where both ports
 reflect about 0.9 of the wave. An output damper (92 ohm and 0.12 pF from rf_out to ground,
-outside the drawn core) holds it above 1.02 there for about 0.15 dB of gain in the band. These
+outside the drawn core) holds it at 1.02 or more there for about 0.15 dB of gain in the band. These
 frequencies are beyond what the coils' lumped models describe (a fixed series resistance and no
 self-resonance), so the margin there should be checked again with the drawn coils.
 
@@ -129,7 +128,8 @@ phase difference of 88.0, 90.4 and 88.1 degrees at tt, slow_cold and fast_hot
 ![Calibration at tt](img/calibration.png)
 
 The supply ramps to 1.8 V in 100 ns, and rst_n is released when it crosses 1.62 V. The SAR
-waits 18 cycles for the bias to settle, then makes four decisions of ten cycles each. In each
+waits 18 cycles for the bias to settle, with az already closed so that the comparator's first
+auto-zero starts from its own operating point, then makes four decisions of ten cycles each. In each
 decision the comparator stores the lag state's detector level while az is high, the lead state
 follows with the trial code, and the latch decides whether the lead is louder. `ready` rises
 with the code held and the half slice on, after which sel_lead selects the state. The plot is
@@ -146,15 +146,15 @@ adds a fixed share of the width already on. A half slice is off during the searc
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Code 15 minus code 8 | 1.569 | 1.590 | 1.527 | at least 1.5 | dB |
-| Code 8 minus code 0 | 1.732 | 1.732 | 1.710 | at least 1.5 | dB |
-| Largest step between codes | 0.234 | 0.238 | 0.226 | at most 0.25 | dB |
+| Code 15 minus code 8 | 1.567 | 1.588 | 1.525 | at least 1.5 | dB |
+| Code 8 minus code 0 | 1.730 | 1.730 | 1.707 | at least 1.5 | dB |
+| Largest step between codes | 0.233 | 0.238 | 0.225 | at most 0.25 | dB |
 | Supply power at code 15 | 12.42 | 7.75 | 19.90 | at most 14 at tt | mW |
 
 Over ten fixed-seed mismatch samples at tt (`signoff sim signoff/gwaps.toml trim --corner tt`)
-the largest step is 0.231 to 0.242 dB, code 15 minus code 8 is 1.552 to 1.589 dB and code 8
-minus code 0 is 1.706 to 1.740 dB. At the crossing ff, 1.62 V, 85 C with R and C low, code 15
-minus code 8 is 1.491 dB, just under its limit (`make crossed`). `doc/attempts/trim_corners.md`
+the largest step is 0.230 to 0.242 dB, code 15 minus code 8 is 1.550 to 1.586 dB and code 8
+minus code 0 is 1.704 to 1.738 dB. At the crossing ff, 1.62 V, 85 C with R and C low, code 15
+minus code 8 is 1.488 dB, just under its limit (`make crossed`). `doc/attempts/trim_corners.md`
 records the three attempts that led here.
 
 ## Supporting blocks
@@ -169,7 +169,7 @@ bench also places the core, the core is its extraction.
 | Supply rejection, 10 MHz | 25.9 | 23.0 | 27.5 | at least 20 | dB | extracted, `bias` |
 | Reference start-up after 1.62 V | 85 | 252 | 238 | at most 500 | ns | extracted, `startup` |
 | Comparator preamp phase margin | 102.2 | 100.6 | 103.6 | at least 60 | deg | schematic, `stability` |
-| Detector slope near -15 dBm | 5.17 | 6.57 | 4.47 | at least 3 | mV/dB | extracted, `detector` |
+| Detector slope near -15 dBm | 5.00 | 6.32 | 4.35 | at least 3 | mV/dB | extracted, `detector` |
 | Cascode bias error at the latch after a 0 to 15 code step | 0.000 | 0.014 | 0.001 | at most 2 | mV | extracted, `slice_step` |
 | On amplifier gm at 250 uA of replica current, lag and lead | 51.2, 50.6 | | | at least 50 | mS | extracted, `core_op` |
 

@@ -226,10 +226,15 @@ trapezoidal rule runs the networks at a higher frequency, where the lead path is
 The pacing tone now also covers the 60 ns before each auto-zero opening and each latch, and the
 bench fails if a decision ran at a coarser step.
 
-**One sample held the wrong code.** In the CI run, mismatch sample 1 at tt held code 8 with
-0.581 dB of gain mismatch, although its code-8 mismatch was already 0.463 dB. The cause is not
-found yet, and the row stands in `signoff/pending`. `doc/attempts/gain_mismatch.md` has the
-figures of every run and where the next attempt looks.
+**The first decision was biased against the lead.** Mismatch sample 1 at tt held code 8 with
+0.58 dB of gain mismatch, although its lead state was 0.5 dB louder at that trial code. Before
+the first auto-zero the comparator's input capacitors float from power-up, about 0.4 V below
+their auto-zero level. Closing az put that charge back onto the detector's hold capacitors, and
+the preamp's common mode settled with a time constant of about 300 ns, far longer than the
+two-cycle auto-zero. The stored lag level was therefore still moving, and the first decision
+read up to 0.5 dB against the lead (0.3 dB at tt, where it held code 8 instead of 7). az is now
+held closed through the SAR's settling wait, so the first auto-zero starts from its own
+operating point. It costs no clock cycle. `doc/attempts/gain_mismatch.md` has the figures.
 
 **One pacing tone stepped too finely.** A single tone's truncation error changes over its
 cycle, so the steps it allows swing by about half. To keep the largest step under 20 ps it had
