@@ -61,7 +61,7 @@ five mismatch samples of CI. The full tables are in `doc/datasheet.md`.
 | Model against transistors, differential phase, 16 codes | 0.25 deg worst | at most 3 deg | model, model | met |
 | Model against transistors, lead-minus-lag gain, 13 codes not used by its fit | 0.035 dB worst | at most 0.08 dB | model, model | met |
 | Logic testbench failures | 0 | 0 | RTL in Icarus, logic | met |
-| Setup and hold slack, routing violations | 22.16 and 0.08 ns, 0 | at least 0, 0 | routed layout, flow | met |
+| Setup and hold slack, routing violations | 22.02 and 0.095 ns, 0 | at least 0, 0 | routed layout, flow | met |
 | Noise figure (stretch) | 7.62 dB | at most 6 dB | extracted, noise | not met |
 | Input P1dB (stretch) | -4.4 dBm | at least -10 dBm | extracted, compression | met |
 

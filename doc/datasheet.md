@@ -27,7 +27,7 @@ mismatch samples that CI runs.
 
 ![The drawn core](img/core_layout.png)
 
-The drawn core is 56,346 um2 (`signoff run signoff/core.toml`). The coils stay outside it as
+The drawn core is 54,969 um2 (`signoff run signoff/core.toml`). The coils stay outside it as
 lumped parts with a Q of 10 (6.79 nH in the lag pi, 11.29 nH to ground in the lead T, and a
 3.38 nH shunt coil at rf_in), and so do the decoupling and the output damper.
 
@@ -174,8 +174,8 @@ bench also places the core, the core is its extraction.
 | On amplifier gm at 250 uA of replica current, lag and lead | 51.2, 50.6 | | | at least 50 | mS | extracted, `core_op` |
 
 Over five fixed-seed mismatch samples at tt (`signoff sim signoff/gwaps.toml comparator
---corner tt`, schematic), the comparator trips at -0.114, -0.162, -0.038, +0.045 and
-+0.038 mV after auto-zero. The supply rejection misses at the crossing ff, 1.62 V, 85 C with R
+--corner tt`, schematic), the comparator trips at +0.004, -0.204, +0.131, -0.316 and
++0.057 mV after auto-zero. The supply rejection misses at the crossing ff, 1.62 V, 85 C with R
 and C low (23.6 dB and 17.4 dB, `make crossed`), where the reference's output cascode leaves
 saturation.
 
@@ -218,7 +218,7 @@ trim range at every corner.
 The SAR passes its self-checking testbench in Icarus with no failure (RTL, `logic`). The
 testbench checks every output at every cycle against a reference model of the search over all
 16 target codes, and its reset test checks each output for an unknown value. Through the kit's
-stock OpenROAD flow it routes with no violation, with 22.16 ns of setup slack and 0.08 ns of
+stock OpenROAD flow it routes with no violation, with 22.02 ns of setup slack and 0.095 ns of
 hold slack, the worse of the ss -40 C 1.60 V and ff 100 C 1.95 V libraries with a 5% derate
 (routed layout, `flow`).
 
