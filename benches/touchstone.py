@@ -34,13 +34,18 @@ def network(path, corner, state):
                         name=f"gwaps_{corner}_{state}", comments=comment)
 
 
+def wide_path(runs, corner, state):
+    """One corner's wide sweep in the --out folder of the calibration runs."""
+    return Path(runs) / RUN_PATH / corner / f"calibration_sp_wide_{state}.txt"
+
+
 def convert(runs, out, corners=CORNERS):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for corner in corners:
         for state in STATES:
-            source = Path(runs) / RUN_PATH / corner / f"calibration_sp_wide_{state}.txt"
+            source = wide_path(runs, corner, state)
             target = out / f"gwaps_{corner}_{state}.s2p"
             network(source, corner, state).write_touchstone(target, skrf_comment=False,
                                                            form="ri")

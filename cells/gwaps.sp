@@ -19,7 +19,7 @@ rin in_coil vss 5.098
 
 * Output damper
 * A series R and C from rf_out to ground keeps the stability factor above 1 near 11 GHz, where
-* both ports reflect about 0.9 in the lead state. It costs about 0.1 dB of gain in the band.
+* both ports reflect about 0.9 in the lead state. It costs about 0.15 dB of gain in the band.
 .subckt output_damper rf_out vss
 xrdamp0 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46   ; four termination strips, 92 ohm
 xrdamp1 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46

@@ -13,10 +13,9 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import calibration  # noqa: E402
 import measure  # noqa: E402
+from touchstone import CORNERS, STATES, wide_path  # noqa: E402
 
 OUT = Path(__file__).resolve().parent / "img"
-CORNERS = ["tt", "slow_cold", "fast_hot"]
-STATES = ["lag", "lead"]
 COLORS = {"tt": "C0", "slow_cold": "C2", "fast_hot": "C3"}
 STYLES = {"lag": "-", "lead": "--"}
 BAND_GHZ = (2.3, 2.5)
@@ -85,8 +84,7 @@ def trim(runs):
 
 
 def wide(run_dir, corner, state):
-    path = Path(run_dir) / "spec" / "calibration" / corner / f"calibration_sp_wide_{state}.txt"
-    frequency, parameters = measure.read_wrdata(path, 4)
+    frequency, parameters = measure.read_wrdata(wide_path(run_dir, corner, state), 4)
     return frequency / 1e9, parameters
 
 

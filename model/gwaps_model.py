@@ -332,9 +332,10 @@ class Gwaps:
         supply = 0.0
         if self.supply is not None:
             supply = four_kt * (self.supply.decoupling_y(omega).real * between(SUPPLY, GROUND)
-                            + self.supply.package_y(omega).real * abs(to_board[SUPPLY]) ** 2)
+                                + self.supply.package_y(omega).real * abs(to_board[SUPPLY]) ** 2)
         parts = {
-            "termination": four_kt * self.input_admittance(state, code).real * between(INPUT, GROUND),
+            "termination": four_kt * self.input_admittance(state, code).real
+            * between(INPUT, GROUND),
             "device": four_kt * self.gamma * on.gm * between(on_node, GROUND),
             "load_on": four_kt * on.load_g * between(on_node, SUPPLY),
             "load_off": four_kt * off.load_g * between(off_node, SUPPLY),

@@ -115,7 +115,8 @@ def instances(netlist, subcircuit=None):
         else:
             lines.append(line)
     if subcircuit is not None:
-        first = next(k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", subcircuit])
+        first = next(k for k, line in enumerate(lines)
+                     if line.split()[:2] == [".subckt", subcircuit])
         last = next(k for k in range(first, len(lines)) if lines[k].startswith(".ends"))
         lines = lines[first + 1:last]
     return [[field for field in line.split() if "=" not in field][-1]

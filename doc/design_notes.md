@@ -242,5 +242,9 @@ to run at 12 GHz (at 8 GHz the steps reached 25 ps), and the fine spans then ran
 half of the transient's timepoints (tt run of the calibration bench). Two 7.5 GHz tones in
 quadrature, on two spare capacitors, give an even 16 to 19 ps.
 
+**Repeated times in the transient.** The new auto-zero measure refused the tt record, because
+59 points sat closer together than the ten digits that wrdata prints and read as equal times.
+The calibration bench now keeps the first of equal times before it measures anything.
+
 **S-parameters of a dead chip.** The S-parameter deck reused the transient's supply, whose DC
 value is 0 V, so both states read -75 dB. Each deck now gives the supply its own source value.
