@@ -16,19 +16,21 @@ build/rtl/cal_sar_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-# core layout from cells/core.sp
-layout: build/layout/core.gds
+# layouts, one script a block
+BLOCKS := $(patsubst layout/draw_%.py,%,$(wildcard layout/draw_*.py))
 
-build/layout/core.gds: layout/draw_core.py cells/core.sp
-	$(PYTHON) layout/draw_core.py
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/draw_%.py layout/magic_kit.py cells/%.sp
+	$(PYTHON) layout/draw_$*.py
 
 # extraction with merged fingers
-# Every bench simulates this netlist.
-extracted: build/layout/core_merged.spice
+# Every bench simulates these netlists.
+extracted: $(BLOCKS:%=build/layout/%_merged.spice)
 
-build/layout/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
-	signoff extract layout/extract.toml core
-	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+build/layout/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
+	signoff extract layout/extract.toml $* --out build/signoff/extract_$*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # calibration bench at tt
 calibration: rtl extracted

@@ -1,4 +1,4 @@
-* GWAPS bias reference supply rejection into the lag replica
+* GWAPS bias reference supply rejection into both replicas
 .include $ROOT/cells/gwaps.sp
 
 * supply and package
@@ -7,14 +7,15 @@ xpackage supply 0 vdd vss package
 xdecoupling vdd vss decoupling
 
 * reference and its loads
-* The ammeter sits between the reference and the core, so only the current that reaches the
-* lag replica is counted.
-xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
+* The ammeters sit between the reference and the core, so only the current that reaches each
+* replica is counted.
+xbias ib_lag ib_lead vdd vdd ib_det ib_cmp vdd vss bias_ref
 vlag ib_lag lag_load 0
-xcore rf_in rf_out lag_a lag_b lead_m lag_load ib_lead lag_on lead_on vcas
+vlead ib_lead lead_load 0
+xcore rf_in rf_out lag_a lag_b lead_m lag_load lead_load lag_on lead_on vcas
 + cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss core
-xdac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
-+ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf ib_lead vdd vss trim_dac
+xdac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss trim_dac
 xdet rf_out ib_det vdet vref vdd vss detector
 xcmp vdet vref az latch ib_cmp decision vdd vss comparator
 cdecision decision vss 5f
@@ -52,21 +53,31 @@ rlatch latch vss 1k
 .control
 set num_threads=1
 
-* lag replica current
+* replica currents
 op
 let ib_lag_ua = abs(i(vlag)) * 1e6
+let ib_lead_ua = abs(i(vlead)) * 1e6
 let vdd_dc = v(vdd) - v(vss)
 set ib_lag_ua = "$&ib_lag_ua"
+set ib_lead_ua = "$&ib_lead_ua"
 set vdd_dc = "$&vdd_dc"
 echo "ib_lag_ua = $ib_lag_ua"
+echo "ib_lead_ua = $ib_lead_ua"
 
 * rejection, DC and 10 MHz
+* Each current is printed under the row's name, so the worse of the two is judged.
 ac lin 1 1 1
-let psrr_dc = real(20 * log10((mag(v(vdd) - v(vss)) / $vdd_dc) / (mag(i(vlag)) / ($ib_lag_ua * 1e-6))))
-echo "psrr_dc_db = $&psrr_dc"
+let supply_rel = mag(v(vdd) - v(vss)) / $vdd_dc
+let psrr_lag = real(20 * log10(supply_rel / (mag(i(vlag)) / ($ib_lag_ua * 1e-6))))
+let psrr_lead = real(20 * log10(supply_rel / (mag(i(vlead)) / ($ib_lead_ua * 1e-6))))
+echo "psrr_dc_db = $&psrr_lag"
+echo "psrr_dc_db = $&psrr_lead"
 
 ac lin 1 10meg 10meg
-let psrr_10mhz = real(20 * log10((mag(v(vdd) - v(vss)) / $vdd_dc) / (mag(i(vlag)) / ($ib_lag_ua * 1e-6))))
-echo "psrr_10mhz_db = $&psrr_10mhz"
+let supply_rel = mag(v(vdd) - v(vss)) / $vdd_dc
+let psrr_lag = real(20 * log10(supply_rel / (mag(i(vlag)) / ($ib_lag_ua * 1e-6))))
+let psrr_lead = real(20 * log10(supply_rel / (mag(i(vlead)) / ($ib_lead_ua * 1e-6))))
+echo "psrr_10mhz_db = $&psrr_lag"
+echo "psrr_10mhz_db = $&psrr_lead"
 .endc
 .end

@@ -7,11 +7,11 @@ xpackage supply 0 vdd vss package
 xdecoupling vdd vss decoupling
 
 * bias from the reference
-* Its other outputs feed a detector and the first devices of the lag replica and the DAC, so
-* every mirror sits where it does in the chip.
-xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
+* Its other outputs feed a detector and the first devices of both replicas, so every mirror
+* sits where it does in the chip.
+xbias ib_lag ib_lead vdd vdd ib_det ib_cmp vdd vss bias_ref
 xmlagload ib_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
-xmdacload ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xmleadload ib_lead ib_lead vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
 rport rf_out 0 25
 xdet rf_out ib_det detector_vdet detector_vref vdd vss detector
 

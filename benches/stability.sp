@@ -1,10 +1,10 @@
 * Comparator preamp stability in auto-zero
 .param inject_v=1 inject_i=0 port_ac=0
 
-* lag replica and DAC inputs
-.subckt reference_loads ib_lag ib_dac vdd vss
+* lag and lead replica inputs
+.subckt reference_loads ib_lag ib_lead vdd vss
 xmlag ib_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
-xmdac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xmlead ib_lead ib_lead vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
 .ends
 
 * supply and controls
@@ -15,8 +15,8 @@ vaz az 0 {vdd}
 vlatch latch 0 0
 
 * comparator for the operating point
-xbias1 ib_lag1 ib_dac1 ib_det1 ib_cmp1 vdd vss bias_ref
-xloads1 ib_lag1 ib_dac1 vdd vss reference_loads
+xbias1 ib_lag1 ib_lead1 vdd vdd ib_det1 ib_cmp1 vdd vss bias_ref
+xloads1 ib_lag1 ib_lead1 vdd vss reference_loads
 rport1 rf1 0 25   ; the core's output and the 50 ohm port in parallel
 xdet1 rf1 ib_det1 vdet1 vref1 vdd vss detector
 xcmp vdet1 vref1 az latch ib_cmp1 decision vdd vss comparator
@@ -26,8 +26,8 @@ xbufdecision decision vss vss vdd vdd decision_logic sky130_fd_sc_hd__buf_2
 * Middlebrook's double injection at the preamp output (a voltage run, then a
 * current run) gives the loop gain with every real load left in place. Both
 * halves are driven in antiphase, so this is the differential loop.
-xbias2 ib_lag2 ib_dac2 ib_det2 ib_cmp2 vdd vss bias_ref
-xloads2 ib_lag2 ib_dac2 vdd vss reference_loads
+xbias2 ib_lag2 ib_lead2 vdd vdd ib_det2 ib_cmp2 vdd vss bias_ref
+xloads2 ib_lag2 ib_lead2 vdd vss reference_loads
 vport2 rf2_port 0 dc 0 ac {port_ac}
 rport2 rf2_port rf2 25
 xdet2 rf2 ib_det2 vdet2 vref2 vdd vss detector

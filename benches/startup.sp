@@ -10,12 +10,12 @@ xpackage supply 0 vdd vss package
 xdecoupling vdd vss decoupling
 
 * reference and its loads
-xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
+xbias ib_lag ib_lead vdd vdd ib_det ib_cmp vdd vss bias_ref
 vlag ib_lag lag_load 0
 xcore rf_in rf_out lag_a lag_b lead_m lag_load ib_lead lag_on lead_on vcas
 + cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss core
-xdac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
-+ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf ib_lead vdd vss trim_dac
+xdac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss trim_dac
 xdet rf_out ib_det vdet vref vdd vss detector
 xcmp vdet vref az latch ib_cmp decision vdd vss comparator
 cdecision decision vss 5f

@@ -1,5 +1,5 @@
 * GWAPS bias reference
-.subckt bias_ref ib_lag ib_dac ib_det ib_cmp vdd vss
+.subckt bias_ref ib_lag ib_lead ib_lag_b ib_lead_b ib_det ib_cmp vdd vss
 
 * beta multiplier
 xmn1 n1_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32                ; l = 2 for matching, 1 uA/um
@@ -39,12 +39,16 @@ xms4 pcas start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xrfilter pgate pgate_out vss sky130_fd_pr__res_high_po w=1 l=40                                                  ; 13 kohm
 xmpl lag_mid pgate_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=2 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5           ; 6.25 x xmp1, 250 uA
 xmplc ib_lag pcas lag_mid vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5      ; narrow, so little drain junction from vdd to ib_lag
+xmpe lead_mid pgate_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=2 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5          ; lead replica, a copy of the lag output
+xmpec ib_lead pcas lead_mid vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
+xmplb lag_b_mid pgate_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=2 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5       ; outputs of the 180-degree bit
+xmplbc ib_lag_b pcas lag_b_mid vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
+xmpeb lead_b_mid pgate_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=2 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
+xmpebc ib_lead_b pcas lead_b_mid vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
 xmpd det_mid pgate_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58                    ; 10 uA
 xmpdc ib_det pcas det_mid vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmpc cmp_mid pgate_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16               ; 20 uA
 xmpcc ib_cmp pcas cmp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmnd dac_mid ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16                 ; 25 uA
-xmndc ib_dac ncas dac_mid vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=2 ad=3.625 as=3.625 pd=26.16 ps=26.16
 
 * bias line filters
 * The pfet lines are held to vdd and ncas to vss, so supply ripple at 10 MHz reaches the
@@ -72,5 +76,7 @@ cw_n4_drain n4_drain vss 1f
 cw_lag_mid lag_mid vss 10f
 cw_det_mid det_mid vss 1f
 cw_cmp_mid cmp_mid vss 1f
-cw_dac_mid dac_mid vss 1f
+cw_lead_mid lead_mid vss 10f
+cw_lag_b_mid lag_b_mid vss 10f
+cw_lead_b_mid lead_b_mid vss 10f
 .ends bias_ref

@@ -61,9 +61,9 @@ xdecoupling vdd vss decoupling
 * blocks
 xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas
 + cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss core
-xbias ib_lag ib_dac ib_det ib_cmp vdd vss bias_ref
-xdac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
-+ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf ib_lead vdd vss trim_dac
+xbias ib_lag ib_lead vdd vdd ib_det ib_cmp vdd vss bias_ref
+xdac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss trim_dac
 xdet rf_out ib_det vdet vref vdd vss detector
 xcmp vdet vref az latch ib_cmp decision vdd vss comparator
 
@@ -74,7 +74,6 @@ cw_lead_m lead_m vss 10f
 cw_rf_out rf_out vss 15f
 cw_ib_lag ib_lag vss 20f
 cw_ib_lead ib_lead vss 20f
-cw_ib_dac ib_dac vss 20f
 cw_ib_det ib_det vss 20f
 cw_ib_cmp ib_cmp vss 20f
 cw_vdet vdet vss 10f

@@ -1,12 +1,6 @@
 * GWAPS trim DAC
-.subckt trim_dac ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
-+ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf ib_lead vdd vss
-
-* lead replica current
-* The lead replica runs at the lag replica's fixed current, because the trim switches slices of
-* the lead amplifier at one current density.
-xmdiode ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58   ; 1 um per uA at l = 4, 1.0 V at slow_cold
-xmbase ib_lead ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=4 nf=25 ad=36.25 as=36.25 pd=255.8 ps=255.8   ; 250 uA, as ib_lag
+.subckt trim_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss
 
 * slice switches
 * Each slice's cascode gate swings between vcas and ground. The second inverter runs from vcas,
@@ -125,5 +119,4 @@ cw_t14_n t14_n vss 2f
 cw_cg14 cg14 vss 5f
 cw_half_n half_n vss 2f
 cw_cghalf cghalf vss 5f
-cw_ib_lead ib_lead vss 10f
 .ends trim_dac

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/img/core_layout.png from build/layout/core.gds."""
+"""Draws doc/img/BLOCK_layout.png from build/layout/BLOCK.gds, for the block named (core by default)."""
 
 import sys
 from pathlib import Path
@@ -7,8 +7,6 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "core.gds"
-PNG = ROOT / "doc" / "img" / "core_layout.png"
 
 # layer colours, bottom to top
 COLOURS = {
@@ -24,12 +22,15 @@ COLOURS = {
 
 
 def main():
-    if not GDS.exists():
-        sys.exit(f"{GDS} is missing; run make layout first")
+    block = sys.argv[1] if len(sys.argv) > 1 else "core"
+    gds = ROOT / "build" / "layout" / f"{block}.gds"
+    png = ROOT / "doc" / "img" / f"{block}_layout.png"
+    if not gds.exists():
+        sys.exit(f"{gds} is missing; run make layout first")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(str(GDS), 0)
+    view.load_layout(str(gds), 0)
     view.max_hier()
     properties = view.begin_layers()
     while not properties.at_end():
@@ -43,9 +44,9 @@ def main():
         view.set_layer_properties(properties, layer)
         properties.next()
     view.zoom_fit()
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), 1000, 1000)
-    print(f"wrote {PNG.relative_to(ROOT)}")
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), 1000, 1000)
+    print(f"wrote {png.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
