@@ -189,29 +189,84 @@ wrdata {data} {" ".join(TRAN_VECTORS)}
 """
 
 
-def sp_deck(header, netlist, vdd, data_prefix, code, half_on, wide_prefix=None):
-    """S-parameters of both states at one code, with the logic replaced by static levels, over
-    the band and, given wide_prefix, from 0.1 to 20 GHz."""
-    levels = {name: 0.0 for name in LOGIC_OUT}
-    for k in range(code):
-        levels[f"t{k}"] = vdd
-    levels["half"] = vdd if half_on else 0.0
-    levels["ready"] = vdd
-    for name in INVERTED:
-        levels[name] = vdd - levels[name]
+# Cascode-gate inductance
+# The extraction has no inductance. The bypass capacitor reaches the vcas pin (where the trim
+# DAC joins) over a 32 um riser of 3 um metal 4, about 20 pH, and the pin reaches the two
+# amplifiers' cascode gates over up to 64 um of 0.8 um metal 4 bar and the arrays' own gate
+# straps, about 80 pH. The stability runs put both in, because the gate inductance lowers the
+# lead state's stability factor.
+RISER_L = 20e-12
+GATE_L = 80e-12
+DRAINS = ("lag_a", "drain_lead")
+
+
+def with_cascode_gate_inductance(netlist, riser=RISER_L, gates=GATE_L):
+    """The netlist text with the cascode-gate path's inductance in subcircuit core.
+
+    The bypass is the one MIM capacitor from vcas to vss, and the amplifiers' cascodes are the
+    two transistors gated by vcas with lag_a or drain_lead as drain or source.
+    """
+    lines = netlist.splitlines()
+    inside, bypass, cascodes = False, [], []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", "core"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) >= 4 and words[1:4] == ["vcas", "vss", "sky130_fd_pr__cap_mim_m3_1"]:
+            bypass.append(index)
+        elif inside and len(words) >= 6 and "fet" in words[5] and words[2] == "vcas" \
+                and {words[1], words[3]} & set(DRAINS):
+            cascodes.append(index)
+    if len(bypass) != 1:
+        raise measure.MeasureError(f"found {len(bypass)} cascode-gate bypass capacitors in core, not 1")
+    if len(cascodes) != len(DRAINS):
+        raise measure.MeasureError(f"found {len(cascodes)} amplifier cascodes in core, not {len(DRAINS)}")
+    for index, node in [(bypass[0], 1)] + [(index, 2) for index in cascodes]:
+        words = lines[index].split()
+        words[node] = "vcas_bypass" if node == 1 else "vcas_gates"
+        lines[index] = " ".join(words)
+    lines.insert(bypass[0] + 1, f"lcascode_riser vcas vcas_bypass {riser:.4g}")
+    lines.insert(bypass[0] + 2, f"lcascode_gates vcas vcas_gates {gates:.4g}")
+    return "\n".join(lines) + "\n"
+
+
+def sp_deck(header, netlist, vdd, points):
+    """S-parameters of both states at several codes in one run, with the logic replaced by
+    static levels, so that every point sees the same mismatch draw.
+
+    points holds (code, half_on, band_file, wide_file) with file names ending before _STATE.txt;
+    each point is swept over the band, and from 0.1 to 20 GHz where wide_file is given.
+    """
+    def levels(code, half_on, state):
+        values = {name: 0.0 for name in LOGIC_OUT}
+        for k in range(code):
+            values[f"t{k}"] = vdd
+        values["half"] = vdd if half_on else 0.0
+        values["ready"] = vdd
+        values[f"{state}_on"] = vdd
+        for name in INVERTED:
+            values[name] = vdd - values[name]
+        return values
+
     sources = "\n".join(
         f"vd_{name} {logic_net(name)} 0 {{{name}_level}}" for name in LOGIC_OUT)
-    params = " ".join(f"{name}_level={levels[name]}" for name in LOGIC_OUT)
+    first = levels(*points[0][:2], "lag")
+    params = " ".join(f"{name}_level={first[name]}" for name in LOGIC_OUT)
     runs = []
-    for state in ("lag", "lead"):
-        on, off = ("lag_on", "lead_on") if state == "lag" else ("lead_on", "lag_on")
-        wide = "" if wide_prefix is None else (
-            f"sp {WIDE_SWEEP}\nwrdata {wide_prefix}_{state}.txt s_1_1 s_2_1 s_1_2 s_2_2\n")
-        runs.append(f"alterparam {on}_level={vdd}\nalterparam {off}_level=0\nreset\n"
-                    f"sp lin 21 2.3g 2.5g\n"
-                    f"wrdata {data_prefix}_{state}.txt s_1_1 s_2_1 s_1_2 s_2_2\n"
-                    f"{wide}op\nprint v(xanalog.ib_lead)\n")
-    return f"""* GWAPS S-parameters at code {code}
+    for code, half_on, band_file, wide_file in points:
+        for state in ("lag", "lead"):
+            runs += [f"alterparam {name}_level={value}"
+                     for name, value in levels(code, half_on, state).items()]
+            runs += ["reset", "sp lin 21 2.3g 2.5g",
+                     f"wrdata {band_file}_{state}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
+            if wide_file is not None:
+                runs += [f"sp {WIDE_SWEEP}",
+                         f"wrdata {wide_file}_{state}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
+            runs += ["op", "let lead_bias = v(xanalog.ib_lead)",
+                     f'echo "lead_bias_{Path(band_file).name}_{state} = $&lead_bias"']
+    return f"""* GWAPS S-parameters at codes {", ".join(str(point[0]) for point in points)}
 .include {header}
 .include {netlist}
 .param {params}
@@ -224,10 +279,27 @@ vsel sel_lead 0 0
 {sources}
 .control
 set num_threads=1
-{"".join(runs)}
+{chr(10).join(runs)}
 .endc
 .end
 """
+
+
+def sp_points(work, held):
+    """Points of the extracted netlist: the held code with its wide sweep, its neighbours, and
+    code 8 without the half slice as before calibration."""
+    codes = [code for code in (held - 1, held, held + 1) if 0 <= code <= 15]
+    points = [(code, True, work / ("calibration_sp_held" if code == held else f"calibration_sp_code{code}"),
+               work / "calibration_sp_wide" if code == held else None) for code in codes]
+    return points + [(8, False, work / "calibration_sp_uncalibrated", None)]
+
+
+def stability_points(work, held):
+    """Points of the netlist with the cascode-gate inductance: the held code and codes 0, 8 and
+    15, each with its wide sweep."""
+    return [(code, True, work / f"calibration_sp_inductive_code{code}",
+             work / f"calibration_sp_inductive_wide_code{code}")
+            for code in sorted({held, 0, 8, 15})]
 
 
 def run_ngspice(deck_path, log_path):
@@ -325,23 +397,18 @@ def main():
     print(f"switch_time_ns = {switch * 1e9:.3f}")
     lead_bias_tran = measure.window_mean(t, ib_lead, *LEAD_WINDOW)
 
-    # S-parameters, held code and code 8 before calibration
-    results = {}
-    wide_prefix = work / "calibration_sp_wide"
-    for label, sp_code, half_on in (("held", code, True), ("uncalibrated", 8, False)):
-        deck = work / f"calibration_sp_{label}.sp"
-        prefix = work / f"calibration_sp_{label}"
-        deck.write_text(sp_deck(header, netlist, vdd, prefix, sp_code, half_on,
-                                wide_prefix if label == "held" else None))
-        text = run_ngspice(deck, work / f"calibration_sp_{label}.log")
-        results[label] = {state: sparams(f"{prefix}_{state}.txt") for state in ("lag", "lead")}
-        if label == "held":
-            lead_bias_sp = [float(line.split("=")[1]) for line in text.splitlines()
-                            if line.strip().startswith("v(xanalog.ib_lead) =")]
-            if len(lead_bias_sp) != 2:
-                raise measure.MeasureError("lead bias was not printed in both states")
+    # S-parameters, held code, its neighbours and code 8 before calibration
+    points = sp_points(work, code)
+    deck = work / "calibration_sp.sp"
+    deck.write_text(sp_deck(header, netlist, vdd, points))
+    text = run_ngspice(deck, work / "calibration_sp.log")
+    band = {}
+    for sp_code, half_on, band_file, _ in points:
+        label = sp_code if half_on else "uncalibrated"
+        band[label] = {state: sparams(f"{band_file}_{state}.txt") for state in ("lag", "lead")}
+    lead_bias_sp = parse_meas(text, "lead_bias_calibration_sp_held_lead")
 
-    held = results["held"]
+    held = band[code]
     s21 = {state: measure.at_frequency(held[state][0], held[state][2], TONE_HZ)
            for state in held}
     print(f"phase_diff_deg = {measure.phase_step_deg(s21['lead'], s21['lag']):.3f}")
@@ -351,20 +418,39 @@ def main():
     print(f"s22_max_db = {measure.band_worst([held[s][3] for s in held], max):.3f}")
     difference = np.degrees(np.angle(held["lead"][2] / held["lag"][2]))
     print(f"phase_rms_error_deg = {measure.rms_phase_error_deg(difference):.3f}")
-    wide = [measure.read_wrdata(f"{wide_prefix}_{state}.txt", 4)[1]
-            for state in ("lag", "lead")]
-    mu = [float(np.min(measure.stability_mu(*parameters))) for parameters in wide]
-    print(f"mu_min = {measure.worst_of(mu, min):.3f}")
-    print(f"gain_mismatch_cal_db = {abs(float(measure.db(s21['lead']) - measure.db(s21['lag']))):.3f}")
-    before = results["uncalibrated"]
-    s21_uncalibrated = {state: measure.at_frequency(before[state][0], before[state][2], TONE_HZ)
-                        for state in before}
-    mismatch = measure.db(s21_uncalibrated["lead"]) - measure.db(s21_uncalibrated["lag"])
-    print(f"gain_mismatch_uncal_db = {abs(float(mismatch)):.3f}")
+
+    # stability, both states: the held code as extracted, and the held code and codes 0, 8 and
+    # 15 with the cascode gates' inductance
+    inductive = stability_points(work, code)
+    inductive_netlist = work / "cells_cascode_inductance.spice"
+    inductive_netlist.write_text(with_cascode_gate_inductance(Path(netlist).read_text()))
+    inductive_deck = work / "calibration_sp_inductive.sp"
+    inductive_deck.write_text(sp_deck(header, inductive_netlist, vdd, inductive))
+    run_ngspice(inductive_deck, work / "calibration_sp_inductive.log")
+    mu = {}
+    for _, _, _, wide_file in points + inductive:
+        if wide_file is not None:
+            for state in ("lag", "lead"):
+                parameters = measure.read_wrdata(f"{wide_file}_{state}.txt", 4)[1]
+                mu[wide_file.name, state] = float(np.min(measure.stability_mu(*parameters)))
+    for (name, state), value in sorted(mu.items()):
+        print(f"  mu {name} {state}: {value:.4f}")
+    print(f"mu_min = {measure.worst_of(mu.values(), min):.4f}")
+
+    # gain mismatch at the held code, and whether a neighbouring code would have been better
+    mismatch = {}
+    for label, states in band.items():
+        gains = {state: measure.at_frequency(states[state][0], states[state][2], TONE_HZ)
+                 for state in states}
+        mismatch[label] = float(measure.db(gains["lead"]) - measure.db(gains["lag"]))
+    print(f"gain_mismatch_cal_db = {abs(mismatch[code]):.3f}")
+    print(f"gain_mismatch_uncal_db = {abs(mismatch['uncalibrated']):.3f}")
+    neighbours = {label: value for label, value in mismatch.items() if label != "uncalibrated"}
+    print(f"held_code_excess_db = {measure.held_code_excess_db(neighbours, code):.3f}")
 
     # Both decks list the random devices in the same order; the lead replica's operating point
     # shows that they drew alike.
-    print(f"draw_difference_mv = {abs(lead_bias_tran - lead_bias_sp[1]) * 1e3:.3f}")
+    print(f"draw_difference_mv = {abs(lead_bias_tran - lead_bias_sp) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

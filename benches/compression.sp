@@ -114,14 +114,11 @@ foreach lag_on_level 1 0
   end
 end
 
-* lower of both states
+* both states under the row's name, so signoff judges the lower
 if $?p1db_lag
   if $?p1db_lead
-    let ip1db_min_dbm = $p1db_lag
-    if $p1db_lead < $p1db_lag
-      let ip1db_min_dbm = $p1db_lead
-    end
-    echo "ip1db_min_dbm = $&ip1db_min_dbm"
+    echo "ip1db_min_dbm = $p1db_lag"
+    echo "ip1db_min_dbm = $p1db_lead"
   end
 end
 .endc

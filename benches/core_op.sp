@@ -4,12 +4,19 @@
 .param lag_level=0 lead_level=0 ib_step=0
 
 * supply and replica currents
-* The replica currents come from their own source, so i(vsup) holds only the core's draw.
+* The reference and the trim DAC run from their own supply, so i(vsup) holds only the core's
+* draw. Each replica gets the reference's own current at the corner, and the gm step is a
+* small current beside it.
 vsup supply 0 {vdd}
 xpackage supply 0 vdd vss package
 vbias vbias 0 {vdd}
-ilag vbias ib_lag {250u + ib_step}
-ilead vbias ib_lead {250u + ib_step}
+xbias ib_lag ib_lead vbias vbias ib_det ib_cmp vbias vss bias_ref
+ilagstep vbias ib_lag {ib_step}
+ileadstep vbias ib_lead {ib_step}
+
+* the reference's other loads
+xmdetload ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41 ps=62
+xmcmpload ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21 ps=42
 
 * state controls
 vlag lag_src 0 {lag_level * vdd}
@@ -22,23 +29,26 @@ rin rf_in 0 50
 rout rf_out 0 50
 xcoils lag_a lag_b lead_m vss coils
 
-* cascode gates at code 8
-rcg0 vcas cg0 2k   ; a DAC switch's resistance
-rcg1 vcas cg1 2k
-rcg2 vcas cg2 2k
-rcg3 vcas cg3 2k
-rcg4 vcas cg4 2k
-rcg5 vcas cg5 2k
-rcg6 vcas cg6 2k
-rcg7 vcas cg7 2k
-rcg8 cg8 vss 2k
-rcg9 cg9 vss 2k
-rcg10 cg10 vss 2k
-rcg11 cg11 vss 2k
-rcg12 cg12 vss 2k
-rcg13 cg13 vss 2k
-rcg14 cg14 vss 2k
-rcghalf cghalf vss 2k
+* trim DAC at code 8, before calibration
+vhigh high 0 {vdd}
+rt0 high t0 1k
+rt1 high t1 1k
+rt2 high t2 1k
+rt3 high t3 1k
+rt4 high t4 1k
+rt5 high t5 1k
+rt6 high t6 1k
+rt7 high t7 1k
+rt8 t8 0 1k
+rt9 t9 0 1k
+rt10 t10 0 1k
+rt11 t11 0 1k
+rt12 t12 0 1k
+rt13 t13 0 1k
+rt14 t14 0 1k
+rhalf half 0 1k
+xdac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 half vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vbias vss trim_dac
 
 * core under test
 xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas

@@ -74,17 +74,11 @@ let power_lead_mw = -i(vsup) * v(supply) * 1e3
 set power_lead_mw = "$&power_lead_mw"
 sp lin 3 2.3g 2.5g
 let s21_lead_min_db = vecmin(db(s_2_1))
-let s11_max_db = vecmax(db(s_1_1))
-let s22_max_db = vecmax(db(s_2_2))
-if $s11_lag > s11_max_db
-  let s11_max_db = $s11_lag
-end
-if $s22_lag > s22_max_db
-  let s22_max_db = $s22_lag
-end
+let s11_lead = vecmax(db(s_1_1))
+let s22_lead = vecmax(db(s_2_2))
 set s21_lead_min_db = "$&s21_lead_min_db"
-set s11_max_db = "$&s11_max_db"
-set s22_max_db = "$&s22_max_db"
+set s11_lead = "$&s11_lead"
+set s22_lead = "$&s22_lead"
 
 * phase of lead over lag
 let ratio = s_2_1[1] / ($lag_re + j($lag_im))
@@ -112,8 +106,11 @@ let ground_shift_deg = abs(ph(ratio) * 180 / pi - $phase_diff_deg)
 
 echo "s21_lag_min_db = $s21_lag_min_db"
 echo "s21_lead_min_db = $s21_lead_min_db"
-echo "s11_max_db = $s11_max_db"
-echo "s22_max_db = $s22_max_db"
+* both states under each row's name, so signoff judges the worse
+echo "s11_max_db = $s11_lag"
+echo "s11_max_db = $s11_lead"
+echo "s22_max_db = $s22_lag"
+echo "s22_max_db = $s22_lead"
 echo "phase_diff_deg = $phase_diff_deg"
 echo "ground_shift_deg = $&ground_shift_deg"
 echo "balance_db = $balance_db"

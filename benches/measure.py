@@ -291,6 +291,24 @@ def band_worst(sweeps, worst):
     return worst_of([worst_of(db(sweep), worst) for sweep in sweeps], worst)
 
 
+def held_code_excess_db(mismatch_db, held):
+    """How much closer to balance the better neighbour of the held code is, in dB.
+
+    mismatch_db maps codes to lead-minus-lag gain. The figure is |mismatch| at the held code less
+    the smallest |mismatch| of codes held - 1 and held + 1 that were measured, so it is negative
+    when the held code is the best of the three.
+    """
+    if held not in mismatch_db:
+        raise MeasureError(f"no gain mismatch at the held code {held}")
+    neighbours = [mismatch_db[code] for code in (held - 1, held + 1) if code in mismatch_db]
+    if not neighbours:
+        raise MeasureError(f"no neighbour of code {held} was measured")
+    values = [mismatch_db[held]] + neighbours
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"a gain mismatch is not finite: {values}")
+    return abs(mismatch_db[held]) - min(abs(value) for value in neighbours)
+
+
 def stability_mu(s11, s21, s12, s22):
     """Edwards-Sinsky stability factor mu at each point; above 1 is unconditionally stable."""
     s11, s21, s12, s22 = (np.asarray(value, complex) for value in (s11, s21, s12, s22))

@@ -51,8 +51,8 @@ option sparse
 
 * noise figure per state
 * The coils' output noise power over the source's gives their share of F - 1. The spectrum of
-* each run is the current plot right after it.
-let nf_max_db = -1000
+* each run is the current plot right after it. Both states print under the row's name, and
+* signoff judges the worse.
 foreach lag_on 1 0
   alterparam lag_level=$lag_on
   if $lag_on = 1
@@ -69,11 +69,8 @@ foreach lag_on 1 0
   let coils = onoise_r.xchip.xcoils.rlag^2 + onoise_r.xchip.xcoils.rlead^2 + onoise_r.xchip.xinput_coil.rin^2
   let coils = coils / source
   echo "nf_{$state}_db = $&nf_db"
+  echo "nf_max_db = $&nf_db"
   echo "f_coils_{$state} = $&coils"
-  if nf_db > const.nf_max_db
-    let const.nf_max_db = nf_db
-  end
 end
-echo "nf_max_db = $&const.nf_max_db"
 .endc
 .end

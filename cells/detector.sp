@@ -12,7 +12,7 @@ xcbias ib_det vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16                          
 * and its current are four times the smallest that gives the slope, because the follower's
 * output noise sets most of the comparator's error.
 xcin rf_out gate_det sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                    ; 0.8 pF, in series with the small gate
-xrdet gate_det ib_det vss sky130_fd_pr__res_high_po w=1 l=20                                 ; 7 kohm, 6 ns with the coupling cap
+xrdet gate_det ib_det vss sky130_fd_pr__res_high_po_0p69 l=13.48                               ; 7 kohm, 6 ns with the coupling cap
 xmdet vdd gate_det vdet vdet sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41 ps=62  ; 10 uA, gate small against the coupling cap
 xmsinkdet vdet mid vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xcdet vdet vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                          ; 2 pF hold, about 8 ns with the follower
@@ -25,13 +25,8 @@ xmpmirror pbias mid vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 p
 xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmsourceref vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xcinref rf_out gate_ref sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrref gate_ref vss vss sky130_fd_pr__res_high_po w=1 l=20                                    ; gate at 0 V, so vref sits one Vsg up
+xrref gate_ref vss vss sky130_fd_pr__res_high_po_0p69 l=13.48                                  ; gate at 0 V, so vref sits one Vsg up
 xmref vss gate_ref vref vref sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41 ps=62  ; body on its source, own n-well
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* wire loads
-cw_mid mid vss 5f
-cw_pbias pbias vss 3f
-cw_gate_det gate_det vss 2f
-cw_gate_ref gate_ref vss 2f
 .ends

@@ -18,14 +18,20 @@ rin in_coil vss 5.098
 .ends input_coil
 
 * Output damper
-* A series R and C from rf_out to ground keeps the stability factor above 1 near 11 GHz, where
-* both ports reflect about 0.9 in the lead state. It costs about 0.15 dB of gain in the band.
+* A series R and C from rf_out to ground keeps the stability factor above 1 near 13 GHz, where
+* both ports reflect about 0.9 in the lead state and more so as the trim code adds slices. R is
+* near the capacitor's reactance there, which damps hardest for the least loading in the band.
+* It costs about 0.3 dB of gain at 2.4 GHz.
 .subckt output_damper rf_out vss
-xrdamp0 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46   ; four termination strips, 92 ohm
+xrdamp0 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46   ; eight termination strips, 55 ohm
 xrdamp1 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46
 xrdamp2 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46
 xrdamp3 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46
-xcdamp damp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.12 pF, 540 ohm at 2.4 GHz
+xrdamp4 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46
+xrdamp5 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46
+xrdamp6 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46
+xrdamp7 rf_out damp vss sky130_fd_pr__res_high_po_5p73 l=6.46
+xcdamp damp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; 0.29 pF, 42 ohm at 13 GHz and 230 ohm at 2.4 GHz
 .ends output_damper
 
 * Supply decoupling

@@ -86,37 +86,4 @@ xminvnhalf half_n half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xmcgphalf cghalf half_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcgnhalf cghalf half_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cw_t0_n t0_n vss 2f
-cw_cg0 cg0 vss 5f
-cw_t1_n t1_n vss 2f
-cw_cg1 cg1 vss 5f
-cw_t2_n t2_n vss 2f
-cw_cg2 cg2 vss 5f
-cw_t3_n t3_n vss 2f
-cw_cg3 cg3 vss 5f
-cw_t4_n t4_n vss 2f
-cw_cg4 cg4 vss 5f
-cw_t5_n t5_n vss 2f
-cw_cg5 cg5 vss 5f
-cw_t6_n t6_n vss 2f
-cw_cg6 cg6 vss 5f
-cw_t7_n t7_n vss 2f
-cw_cg7 cg7 vss 5f
-cw_t8_n t8_n vss 2f
-cw_cg8 cg8 vss 5f
-cw_t9_n t9_n vss 2f
-cw_cg9 cg9 vss 5f
-cw_t10_n t10_n vss 2f
-cw_cg10 cg10 vss 5f
-cw_t11_n t11_n vss 2f
-cw_cg11 cg11 vss 5f
-cw_t12_n t12_n vss 2f
-cw_cg12 cg12 vss 5f
-cw_t13_n t13_n vss 2f
-cw_cg13 cg13 vss 5f
-cw_t14_n t14_n vss 2f
-cw_cg14 cg14 vss 5f
-cw_half_n half_n vss 2f
-cw_cghalf cghalf vss 5f
 .ends trim_dac

@@ -62,10 +62,25 @@ def load_config(path=CONFIG):
     return corners, rows
 
 
-def load_values(path):
-    """Values by row name and corner name, from signoff's values.csv."""
+def margin(row, value):
+    """Distance of a value inside the row's limits, negative outside; None for a reported row."""
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins) if margins else None
+
+
+def load_values(path, rows):
+    """Values by row name and corner name, from signoff's values.csv.
+
+    A bench may print several values of one row at a corner (both states, say), and the one
+    closest to or furthest past the row's limits is kept, as signoff judges it.
+    """
     if not path.exists():
         raise TableError(f"{path} is missing; run {COMMAND} first")
+    by_name = {row["name"]: row for row in rows}
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -76,7 +91,12 @@ def load_values(path):
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise TableError(f"{path}: {record['row']} at {record['where']} is not a number") from None
-            values[(record["row"], record["where"])] = value
+            key = (record["row"], record["where"])
+            row = by_name.get(record["row"], {})
+            if key in values and margin(row, value) is not None \
+                    and margin(row, value) >= margin(row, values[key]):
+                continue
+            values[key] = value
     return values
 
 
@@ -142,7 +162,7 @@ def render(corners, rows, values, status, verdict):
 
 def main(run=RUN, doc=DOC):
     corners, rows = load_config()
-    values = load_values(run / "spec" / "values.csv")
+    values = load_values(run / "spec" / "values.csv", rows)
     status = load_status(run / "spec" / "table.md", rows)
     verdict = load_verdict(run / "report.json")
     doc.write_text(render(corners, rows, values, status, verdict))

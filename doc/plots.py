@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import calibration  # noqa: E402
 import measure  # noqa: E402
-from touchstone import CORNERS, STATES, wide_path  # noqa: E402
+from touchstone import CORNERS, RUN_PATH, STATES, wide_path  # noqa: E402
 
 OUT = Path(__file__).resolve().parent / "img"
 COLORS = {"tt": "C0", "slow_cold": "C2", "fast_hot": "C3"}
@@ -28,7 +28,7 @@ USAGE = """usage:
   plots.py sparameters FOLDER LABEL   S-parameters with the held code, 2.3 to 2.5 GHz
   plots.py trim CORNER=FOLDER ...     trim law of the model, from FOLDER/model_against_code.csv
   plots.py s21 RUN_DIR                S21 from 1 to 4 GHz at tt, slow_cold and fast_hot
-  plots.py stability RUN_DIR          mu from 0.1 to 20 GHz at the same corners
+  plots.py stability RUN_DIR          least mu over the swept codes, 0.1 to 20 GHz, same corners
   plots.py waveform FOLDER            the calibration transient, from FOLDER/calibration_tran.txt
 RUN_DIR is the --out folder of `signoff sim signoff/gwaps.toml calibration`, and FOLDER one
 corner's run folder in it, RUN_DIR/spec/calibration/CORNER (for trim, a run of the model bench)."""
@@ -58,7 +58,8 @@ def sparameters(folder, label):
     phase.axhspan(78, 102, color="0.9")
     phase.set_ylabel("lead - lag (deg)")
     phase.set_xlabel("frequency (GHz)")
-    figure.suptitle(f"S-parameters with the held code, {label}", fontsize=9)
+    figure.suptitle(f"S-parameters with the held code, extracted, calibration run, {label}",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "sparameters.png", dpi=90)
 
@@ -78,7 +79,7 @@ def trim(runs):
     phase.axhspan(78, 102, color="0.9")
     phase.set_ylabel("lead - lag phase (deg)")
     phase.set_xlabel("trim code, half step on")
-    figure.suptitle("Trim law at 2.4 GHz, model", fontsize=9)
+    figure.suptitle("Trim law at 2.4 GHz, model from the model bench at each corner", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "trim.png", dpi=90)
 
@@ -114,24 +115,44 @@ def s21(run_dir):
     gain.legend(fontsize=7, ncol=2)
     phase.set_ylabel("S21 phase (deg)")
     phase.set_xlabel("frequency (GHz)")
-    figure.suptitle("S21 with the held code", fontsize=9)
+    figure.suptitle("S21 with the held code, extracted, calibration runs", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "s21_wide.png", dpi=90)
     plt.close(figure)
+
+
+def least_mu(folder, state):
+    """Stability factor at each frequency, least over the held code as extracted and every code
+    swept with the cascode-gate inductance."""
+    paths = [Path(folder) / f"calibration_sp_wide_{state}.txt"]
+    paths += sorted(Path(folder).glob(f"calibration_sp_inductive_wide_code*_{state}.txt"))
+    frequency, parameters = measure.read_wrdata(paths[0], 4)
+    if len(paths) < 2:
+        raise measure.MeasureError(f"{folder}: no sweeps with the cascode-gate inductance")
+    least = measure.stability_mu(*parameters)
+    for path in paths[1:]:
+        other, parameters = measure.read_wrdata(path, 4)
+        if other.shape != frequency.shape or not np.allclose(other, frequency):
+            raise measure.MeasureError(f"{path}: not the frequencies of {paths[0].name}")
+        least = np.minimum(least, measure.stability_mu(*parameters))
+    return frequency / 1e9, least
 
 
 def stability(run_dir):
     figure, axes = plt.subplots(figsize=(5, 3.5))
     for corner in CORNERS:
         for state in STATES:
-            f, parameters = wide(run_dir, corner, state)
-            axes.loglog(f, measure.stability_mu(*parameters), color=COLORS[corner],
-                        linestyle=STYLES[state], linewidth=1, label=f"{state}, {corner}")
+            f, mu = least_mu(Path(run_dir) / RUN_PATH / corner, state)
+            axes.semilogx(f, mu, color=COLORS[corner], linestyle=STYLES[state], linewidth=1,
+                          label=f"{state}, {corner}")
     axes.axhline(1, color="grey", linewidth=0.8)
-    axes.set_ylabel("mu")
+    axes.set_ylim(0.95, 1.3)
+    axes.set_xlim(0.1, 20)
+    axes.set_ylabel("mu, least over codes")
     axes.set_xlabel("frequency (GHz)")
     axes.legend(fontsize=7, ncol=2)
-    figure.suptitle("Stability factor with the held code", fontsize=9)
+    figure.suptitle("Stability factor at codes 0, 8, 15 and the held code, extracted, "
+                    "calibration runs", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "stability.png", dpi=90)
     plt.close(figure)
@@ -177,7 +198,8 @@ def waveform(folder):
         if len(traces) > 1:
             axes.legend(fontsize=7, loc="upper left")
     rows[-1].set_xlabel("time (us)")
-    figure.suptitle("Calibration at tt", fontsize=9)
+    figure.suptitle("Calibration transient at tt, extracted blocks and the SAR in d_cosim",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "calibration.png", dpi=90)
     plt.close(figure)

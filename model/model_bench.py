@@ -32,6 +32,9 @@ FIT_POINTS = 9
 FIT_START, FIT_STOP = 2.0e9, 2.8e9
 OMEGA = 2 * math.pi * model.F0
 
+# Band edges, where the model is compared with the transistors beyond the frequency of its fit
+BAND_EDGES = (2.3e9, 2.5e9)
+
 # Core ports in the order of the rows of every Y column, then the detector's input.
 PORTS = ("rf_in", "lag_a", "lag_b", "lead_m", "rf_out")
 ROWS = PORTS + ("detector",)
@@ -46,7 +49,7 @@ LEAD_GATE = "gate_lead"
 LEAD_BASE = "mid_lead"
 LEAD_HALF = "mid_leadh"
 
-BIAS_NAMES = ("ib_lag", "ib_dac", "ib_lead", "ib_det", "ib_cmp")
+BIAS_NAMES = ("ib_lag", "ib_lead", "ib_det", "ib_cmp")
 
 
 class BenchError(RuntimeError):
@@ -208,9 +211,8 @@ def core_instance(vdd, ground):
             f"{vdd} {ground} core")
 
 
-def dac_instance(output, vdd):
-    return (f"xdac ib_dac {' '.join(THERMOMETER)} half vcas {' '.join(CASCODE_GATES)} {output} "
-            f"{vdd} 0 trim_dac")
+def dac_instance(vdd):
+    return f"xdac {' '.join(THERMOMETER)} half vcas {' '.join(CASCODE_GATES)} {vdd} 0 trim_dac"
 
 
 def bias_deck(header, netlist, supply, top):
@@ -225,10 +227,9 @@ def bias_deck(header, netlist, supply, top):
 vsup vdd 0 {{supply}}
 {controls()}
 
-xbias ib_lag_out dac_sink ib_det_out ib_cmp_out vdd 0 bias_ref
-{dac_instance("ib_lead_out", "vdd")}
+xbias ib_lag_out ib_lead_out vdd vdd ib_det_out ib_cmp_out vdd 0 bias_ref
+{dac_instance("vdd")}
 vmeter_lag ib_lag_out ib_lag 0
-vmeter_dac ib_dac dac_sink 0
 vmeter_lead ib_lead_out ib_lead 0
 vmeter_det ib_det_out ib_det 0
 vmeter_cmp ib_cmp_out ib_cmp 0
@@ -267,22 +268,20 @@ def core_deck(header, netlist, supply, currents):
     Every RF port is an AC short through its own source, so each run gives one column of the
     port admittance matrix. The drain and lag_b reach theirs through 1 mF, which leaves the DC
     levels of the circuit alone, and 1 H joins them at DC as the coil does. The trim DAC sets
-    the slices' cascode gates and mirrors the lead replica's current from ib_dac, so the lead
-    amplifier's current step is made there. The top's decoupling sits alone beside them, driven
-    in every AC run, and is written once.
+    the slices' cascode gates. The top's decoupling sits alone beside them, driven in every AC
+    run, and is written once.
     """
-    def select(lag_level, code, port=None, step_lag=0.0, step_dac=0.0, c_port="1m"):
+    def select(lag_level, code, port=None, step_lag=0.0, step_lead=0.0, c_port="1m"):
         settings = [f"lag_level={lag_level}", f"code={code}", f"step_lag={step_lag:.6e}",
-                    f"step_dac={step_dac:.6e}", f"c_port={c_port}"]
+                    f"step_lead={step_lead:.6e}", f"c_port={c_port}"]
         settings += [f"ac_{p}={int(p == port)}" for p in PORTS]
         return [f"alterparam {setting}" for setting in settings] + ["reset"]
 
     lines = []
     for point, lag_level, code, amplifier in core_points():
-        feed = "lag" if amplifier == "lag" else "dac"
-        step = STEP * currents[f"ib_{feed}"]
+        step = STEP * currents[f"ib_{amplifier}"]
         for sign, label in ((1, "up"), (-1, "down")):
-            lines += select(lag_level, code, **{f"step_{feed}": sign * step})
+            lines += select(lag_level, code, **{f"step_{amplifier}": sign * step})
             lines += ["op", "let drawn = -i(vsup)",
                       f'echo "{point}_supply_{label} = $&drawn"',
                       f'echo "{point}_gate_{label} = $&v(ib_{amplifier})"']
@@ -304,9 +303,9 @@ def core_deck(header, netlist, supply, currents):
 .include {netlist}
 .include {TOP}
 .param supply={supply} code=8 lag_level=1
-.param i_lag={currents['ib_lag']:.6e} i_dac={currents['ib_dac']:.6e}
+.param i_lag={currents['ib_lag']:.6e} i_lead={currents['ib_lead']:.6e}
 .param i_det={currents['ib_det']:.6e} i_cmp={currents['ib_cmp']:.6e}
-.param step_lag=0 step_dac=0 c_port=1m
+.param step_lag=0 step_lead=0 c_port=1m
 .param ac_rf_in=0 ac_lag_a=0 ac_lag_b=0 ac_lead_m=0 ac_rf_out=0
 
 * The DAC, detector and comparator have their own supplies, so i(vsup) is the core's alone.
@@ -314,7 +313,7 @@ vsup vdd 0 {{supply}}
 vfeed feed 0 {{supply}}
 vsup_detector vdd_detector 0 {{supply}}
 ilag feed ib_lag {{i_lag + step_lag}}
-idac ib_dac 0 {{i_dac + step_dac}}
+ilead feed ib_lead {{i_lead + step_lead}}
 idet feed ib_det {{i_det}}
 icmp feed ib_cmp {{i_cmp}}
 {controls()}
@@ -331,7 +330,7 @@ lfeed lag_a lag_b 1
 vpd det_in 0 dc 0 ac {{ac_rf_out}}
 
 {core_instance("vdd", "0")}
-{dac_instance("ib_lead", "feed")}
+{dac_instance("feed")}
 xdet det_in ib_det vdet vref vdd_detector 0 detector
 xcmp vdet vref az latch ib_cmp decision vdd_detector 0 comparator
 
@@ -351,7 +350,7 @@ option sparse
 
 
 def transistor_deck(header, netlist, supply):
-    """S21 of the whole top at F0 at every code, both states, the half step on.
+    """S21 of the whole top at the band edges and F0 at every code, both states, the half step on.
 
     The whole top's operating point fails dynamic gmin stepping at every code, and true gmin
     stepping then takes three times as long as source stepping alone, which lands on the same
@@ -361,7 +360,7 @@ def transistor_deck(header, netlist, supply):
     for code in ALL_CODES:
         for state, level in (("lag", 1), ("lead", 0)):
             runs += [f"alterparam code={code}", f"alterparam lag_level={level}", "reset",
-                     f"sp lin 1 {model.F0:.6g} {model.F0:.6g}",
+                     f"sp lin 3 {BAND_EDGES[0]:.6g} {BAND_EDGES[1]:.6g}",
                      f"wrdata transistor_{state}{code}.txt s_2_1"]
     return f"""* GWAPS transistor S-parameters for the model comparison
 .include {header}
@@ -380,6 +379,42 @@ xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision
 .option gminsteps=0
 .control
 set num_threads=1
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def transistor_noise_deck(header, netlist, supply, temperature):
+    """Noise figure of the whole top at F0 and code 8 in both states, as the noise bench finds it.
+
+    The source resistor sits at 290 K through dtemp, whatever the corner's temperature. KLU
+    breaks .noise, so the default sparse solver is kept.
+    """
+    runs = []
+    for state, level in (("lag", 1), ("lead", 0)):
+        runs += [f"alterparam lag_level={level}", "reset",
+                 f"noise v(rf_out) vsource lin 1 {model.F0:.6g} {model.F0:.6g} 1",
+                 "let nf = 10 * log10(onoise_spectrum^2 / onoise_rsource^2)",
+                 f'echo "transistor_nf_{state}_db = $&nf"']
+    return f"""* GWAPS transistor noise figure for the model comparison
+.include {header}
+.include {netlist}
+.include {TOP}
+.param supply={supply} code=8 lag_level=1
+
+vsup board_supply 0 {{supply}}
+xpackage board_supply 0 vdd vss package
+{controls()}
+vsource tone 0 dc 0 ac 1
+rsource tone rf_in 50 dtemp={model.T_SOURCE - temperature:.4f}
+rload rf_out 0 50 noisy=0
+
+xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision vdd vss gwaps_analog
+
+.control
+set num_threads=1
+option sparse
 {chr(10).join(runs)}
 .endc
 .end
@@ -571,12 +606,12 @@ def gain_error_db(predicted, simulated):
     return measure.worst_of([abs(p - s) for p, s in zip(predicted, simulated)], max)
 
 
-def transistor_s21(work):
+def transistor_s21(work, frequency=model.F0):
     s21 = {}
     for code in ALL_CODES:
         for state in ("lag", "lead"):
-            frequency, (values,) = measure.read_wrdata(work / f"transistor_{state}{code}.txt", 1)
-            s21[state, code] = complex(measure.at_frequency(frequency, values, model.F0))
+            points, (values,) = measure.read_wrdata(work / f"transistor_{state}{code}.txt", 1)
+            s21[state, code] = complex(measure.at_frequency(points, values, frequency))
     return s21
 
 
@@ -604,6 +639,8 @@ def main():
                                      "model_transistors")
         currents = bias_currents(bias_run.result())
         core_log = run_ngspice(core_deck(header, netlist, supply, currents), work, "model_core")
+        noise_log = run_ngspice(transistor_noise_deck(header, netlist, supply, temperature), work,
+                                "model_transistor_noise")
         transistor_run.result()
 
     values = read_values(core_log, core_value_names())
@@ -637,8 +674,12 @@ def main():
         figures[f"transistor_gain_lead_code{code}_db"] = simulated[code][2]
     figures["model_gain_lag_db"] = predicted[8][1]
     figures["transistor_gain_lag_db"] = simulated[8][1]
-    figures["model_nf_db"] = measure.worst_of(
-        [gwaps.noise_figure_db(state, 8, temperature) for state in ("lag", "lead")], max)
+    model_nf = {state: gwaps.noise_figure_db(state, 8, temperature) for state in ("lag", "lead")}
+    transistor_nf = read_values(noise_log, [f"transistor_nf_{state}_db" for state in model_nf])
+    figures["model_nf_db"] = measure.worst_of(model_nf.values(), max)
+    figures["transistor_nf_db"] = measure.worst_of(transistor_nf.values(), max)
+    figures["nf_error_db"] = gain_error_db(
+        list(model_nf.values()), [transistor_nf[f"transistor_nf_{state}_db"] for state in model_nf])
     figures["model_gamma"] = gwaps.gamma
     figures["model_gm_lag_ms"] = gwaps.lag_on.gm * 1e3
     figures["model_gm_lead_code8_ms"] = gwaps.lead.law(fingers[8]) * 1e3
@@ -653,6 +694,21 @@ def main():
     figures["held_out_lead_error_db"] = gain_error_db(*compare(HELD_OUT, 2))
     figures["held_out_gain_error_db"] = gain_error_db(*difference(HELD_OUT))
     figures["gain_error_db"] = gain_error_db(*difference(ALL_CODES))
+
+    # differential phase at the band edges, held-out codes
+    for frequency in BAND_EDGES:
+        edge = transistor_s21(work, frequency)
+        label = f"{frequency / 1e9:.1f}".replace(".", "p")
+        model_phase = [gwaps.differential_phase_deg(code, frequency) for code in HELD_OUT]
+        transistor_phase = [measure.phase_step_deg(edge["lead", code], edge["lag", code])
+                            for code in HELD_OUT]
+        figures[f"model_phase_{label}ghz_code8_deg"] = gwaps.differential_phase_deg(8, frequency)
+        figures[f"transistor_phase_{label}ghz_code8_deg"] = measure.phase_step_deg(
+            edge["lead", 8], edge["lag", 8])
+        figures[f"band_phase_error_{label}ghz_deg"] = phase_error_deg(model_phase,
+                                                                      transistor_phase)
+    figures["band_phase_error_deg"] = max(figures[f"band_phase_error_{label}ghz_deg"]
+                                          for label in ("2p3", "2p5"))
 
     with open(work / "model_against_code.csv", "w") as table:
         table.write("code,fingers,phase_deg,gain_lag_db,gain_lead_db,nf_lead_db,"

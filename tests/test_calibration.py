@@ -37,16 +37,56 @@ def test_parse_meas_garbled():
         calibration.parse_meas("t0_end = 1.8e+0x", "t0_end")
 
 
+def point_levels(deck, band_file, state):
+    """The alterparam levels set before a point's band sweep, by name."""
+    lines = deck.splitlines()
+    end = lines.index(f"wrdata {band_file}_{state}.txt s_1_1 s_2_1 s_1_2 s_2_2")
+    start = max(k for k in range(end) if lines[k].startswith("wrdata") or k == 0)
+    return dict(line.split()[1].split("=") for line in lines[start:end]
+                if line.startswith("alterparam"))
+
+
 def test_sp_deck_sets_the_code_and_half_cell():
     # The logic drives the trim lines inverted, through inv_1 cells, so code 5 is t0 to t4 at 0 V.
-    deck = calibration.sp_deck("header.spice", "cells.spice", 1.8, "out", 5, True)
-    assert "t4_level=0.0" in deck and "t5_level=1.8" in deck
-    assert "half_level=0.0" in deck
+    deck = calibration.sp_deck("header.spice", "cells.spice", 1.8,
+                               [(5, True, "five", None), (8, False, "eight", "eight_wide")])
+    levels = point_levels(deck, "five", "lead")
+    assert levels["t4_level"] == "0.0" and levels["t5_level"] == "1.8"
+    assert levels["half_level"] == "0.0"
+    assert levels["lead_on_level"] == "1.8" and levels["lag_on_level"] == "0.0"
     assert "vd_t4 d_t4_n 0 {t4_level}" in deck and "vd_half d_half_n 0 {half_level}" in deck
     assert "vd_az d_az 0 {az_level}" in deck
-    deck = calibration.sp_deck("header.spice", "cells.spice", 1.8, "out", 8, False)
-    assert "t7_level=0.0" in deck and "t8_level=1.8" in deck
-    assert "half_level=1.8" in deck and "ready_level=1.8" in deck
+    levels = point_levels(deck, "eight", "lag")
+    assert levels["t7_level"] == "0.0" and levels["t8_level"] == "1.8"
+    assert levels["half_level"] == "1.8" and levels["ready_level"] == "1.8"
+    assert levels["lag_on_level"] == "1.8" and levels["lead_on_level"] == "0.0"
+
+
+def test_sp_deck_sweeps_wide_only_where_asked():
+    deck = calibration.sp_deck("header.spice", "cells.spice", 1.8,
+                               [(5, True, "five", None), (8, False, "eight", "eight_wide")])
+    assert deck.count(f"sp {calibration.WIDE_SWEEP}") == 2
+    assert "wrdata eight_wide_lead.txt s_1_1 s_2_1 s_1_2 s_2_2" in deck
+    assert "five_wide" not in deck
+    assert deck.count("sp lin 21 2.3g 2.5g") == 4
+
+
+def test_sp_points_cover_the_held_code_and_its_neighbours(tmp_path):
+    points = calibration.sp_points(tmp_path, 9)
+    assert [(code, half) for code, half, _, _ in points] == [
+        (8, True), (9, True), (10, True), (8, False)]
+    wide = [(code, wide_file) for code, _, _, wide_file in points if wide_file is not None]
+    assert wide == [(9, tmp_path / "calibration_sp_wide")]
+    assert points[1][2] == tmp_path / "calibration_sp_held"
+    assert [code for code, half, _, _ in calibration.sp_points(tmp_path, 15) if half] == [14, 15]
+    assert [code for code, half, _, _ in calibration.sp_points(tmp_path, 0) if half] == [0, 1]
+
+
+def test_stability_points_are_the_held_code_and_both_ends_and_midscale(tmp_path):
+    points = calibration.stability_points(tmp_path, 9)
+    assert [code for code, _, _, _ in points] == [0, 8, 9, 15]
+    assert all(half and wide is not None for _, half, _, wide in points)
+    assert [code for code, _, _, _ in calibration.stability_points(tmp_path, 15)] == [0, 8, 15]
 
 
 def test_logic_nets_match_the_driver_cells():
@@ -137,7 +177,7 @@ def test_the_sp_deck_places_the_blocks_in_the_top_level_order():
     top = (Path(__file__).resolve().parent.parent / "cells" / "gwaps.sp").read_text()
     order = instances(top, "gwaps")
     assert order == ["gwaps_analog", "cal_sar_io"]
-    sp = calibration.sp_deck("header.spice", "cells.spice", 1.8, "out", 8, False)
+    sp = calibration.sp_deck("header.spice", "cells.spice", 1.8, [(8, False, "out", None)])
     assert instances(sp) == ["package"] + order
     assert "xpackage vsrc 0 vdd vss package" in sp
 
@@ -164,3 +204,39 @@ def test_decision_times_follow_the_sar():
     assert times[0] == pytest.approx(1000e-9)
     assert times[1] == pytest.approx(1160e-9)
     assert times[2] - times[0] == pytest.approx(400e-9)
+
+
+NETLIST = """.subckt core rf_in lag_a vcas vss
+X1 mid_lead vcas drain_lead vss sky130_fd_pr__nfet_01v8 w=142.8 l=0.15 nf=170
+X17 lag_a vcas mid_lag vss sky130_fd_pr__nfet_01v8 w=179.76 l=0.15 nf=214
+X45 rep_lead vcas ib_lead vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=11
+X164 vcas vss sky130_fd_pr__cap_mim_m3_1 l=40 w=40
+X165 vcas rf_in sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+.ends
+.subckt other vcas vss
+X1 vcas vss sky130_fd_pr__cap_mim_m3_1 l=40 w=40
+.ends
+"""
+
+
+def test_cascode_gate_inductance_sits_between_the_gates_and_their_bypass():
+    text = calibration.with_cascode_gate_inductance(NETLIST, 2e-11, 8e-11)
+    lines = text.splitlines()
+    assert "X1 mid_lead vcas_gates drain_lead vss" in lines[1]
+    assert "X17 lag_a vcas_gates mid_lag vss" in lines[2]
+    assert "X45 rep_lead vcas ib_lead vss" in lines[3]
+    assert lines[4] == "X164 vcas_bypass vss sky130_fd_pr__cap_mim_m3_1 l=40 w=40"
+    assert lines[5] == "lcascode_riser vcas vcas_bypass 2e-11"
+    assert lines[6] == "lcascode_gates vcas vcas_gates 8e-11"
+    assert "X165 vcas rf_in" in text and "X1 vcas vss" in text
+
+
+@pytest.mark.parametrize("netlist", [NETLIST.replace("X164 vcas vss", "X164 vcas vdd"),
+                                     NETLIST.replace("X165 vcas rf_in", "X165 vcas vss"),
+                                     NETLIST.replace("X17 lag_a vcas", "X17 lag_b vcas"),
+                                     NETLIST.replace("X45 rep_lead vcas ib_lead",
+                                                     "X45 rep_lead vcas lag_a"),
+                                     NETLIST.replace(".subckt core", ".subckt core_copy")])
+def test_cascode_gate_bypass_or_cascodes_missing_or_twice(netlist):
+    with pytest.raises(measure.MeasureError):
+        calibration.with_cascode_gate_inductance(netlist)

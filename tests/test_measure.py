@@ -335,3 +335,26 @@ def test_log_failures():
     assert measure.log_failures((cases / "ngspice_clean.log").read_text()) == []
     assert measure.log_failures("doAnalyses: TRAN:  Timestep too small\n"
                                 "tran simulation(s) aborted\n") != []
+
+
+# held code against its neighbours
+
+def test_held_code_excess_is_negative_when_the_held_code_is_best():
+    assert measure.held_code_excess_db({7: -0.30, 8: 0.05, 9: 0.28}, 8) == pytest.approx(-0.23)
+
+
+def test_held_code_excess_takes_the_better_neighbour_in_either_order():
+    assert measure.held_code_excess_db({7: -0.02, 8: 0.20, 9: 0.45}, 8) == pytest.approx(0.18)
+    assert measure.held_code_excess_db({7: 0.45, 8: 0.20, 9: -0.02}, 8) == pytest.approx(0.18)
+
+
+def test_held_code_excess_at_the_ends_of_the_range():
+    assert measure.held_code_excess_db({14: 0.1, 15: -0.3}, 15) == pytest.approx(0.2)
+    assert measure.held_code_excess_db({0: -0.4, 1: -0.1}, 0) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("mismatch", [{7: 0.1, 9: 0.2}, {8: 0.1}, {8: 0.1, 10: 0.2},
+                                      {7: float("nan"), 8: 0.1, 9: 0.2}])
+def test_held_code_excess_missing_or_garbled(mismatch):
+    with pytest.raises(measure.MeasureError):
+        measure.held_code_excess_db(mismatch, 8)

@@ -149,17 +149,36 @@ def test_supply_against_ngspice():
     assert abs(chip.gain_db("lag", 8) - spice["lag_db"]) > 0.3
 
 
-def test_a_stiff_supply_is_no_supply():
+def supply_pull(decoupling):
+    """Relative change of S21 and change of noise figure in both states against a grounded vdd."""
     chip, grounded = ideal_chip(ground_l=45e-12), ideal_chip(ground_l=45e-12)
-    chip.supply = model.Supply(1.0, 0.0, 1.0, 0.0)
-    for state in ("lag", "lead"):
-        assert chip.s21(state, 8) == pytest.approx(grounded.s21(state, 8), rel=1e-6)
-        assert chip.noise_figure_db(state, 8, model.T_SOURCE) \
-            == pytest.approx(grounded.noise_figure_db(state, 8, model.T_SOURCE), abs=1e-6)
+    chip.supply = model.Supply(decoupling, 0.0, 1.0, 0.0)
+    return [(abs(chip.s21(state, 8) / grounded.s21(state, 8) - 1),
+             abs(chip.noise_figure_db(state, 8, model.T_SOURCE)
+                 - grounded.noise_figure_db(state, 8, model.T_SOURCE)))
+            for state in ("lag", "lead")]
+
+
+def test_a_stiff_supply_is_no_supply():
+    # 1 mF beside loads of 0.01 to 0.02 S is a condition number of about 4e9, so rounding stays
+    # near 1e-9 on any LAPACK build. A 1 F decoupling reached 1.4e-6 on some hosts.
+    for s21_change, nf_change in supply_pull(1e-3):
+        assert s21_change < 1e-6
+        assert nf_change < 1e-6
+
+
+def test_the_supply_pull_falls_as_the_decoupling_grows():
+    # The decoupling's reactance is in series with the supply's path, so the pull goes as 1/C.
+    loose, stiff = supply_pull(1e-9), supply_pull(1e-6)
+    for (s21_loose, nf_loose), (s21_stiff, nf_stiff) in zip(loose, stiff):
+        assert s21_loose == pytest.approx(7.4e-4, rel=0.05)
+        assert s21_loose / s21_stiff == pytest.approx(1000, rel=0.02)
+        assert nf_loose / nf_stiff == pytest.approx(1000, rel=0.02)
 
 
 def test_a_vanishing_ground_inductance_is_no_inductance():
-    chip, grounded = ideal_chip(ground_l=1e-18), ideal_chip()
+    # 0.1 fH is 1.5 uohm at 2.4 GHz, which keeps the ground node's condition number near 1e7.
+    chip, grounded = ideal_chip(ground_l=1e-16), ideal_chip()
     for state in ("lag", "lead"):
         assert chip.s21(state, 8) == pytest.approx(grounded.s21(state, 8), rel=1e-6)
         assert chip.noise_figure_db(state, 8, model.T_SOURCE) \
@@ -299,7 +318,6 @@ def test_read_values_missing_or_garbled(text):
 
 BIAS_LOG = """Circuit: * GWAPS bias currents
 ib_lag = 2.497e-04
-ib_dac = 2.512e-05
 ib_lead = 2.503e-04
 ib_det = 1.002e-05
 ib_cmp = 2.004e-05
@@ -309,12 +327,12 @@ ib_cmp = 2.004e-05
 def test_bias_currents():
     currents = bench.bias_currents(BIAS_LOG)
     assert currents["ib_lead"] == pytest.approx(250.3e-6)
-    assert currents["ib_dac"] == pytest.approx(25.12e-6)
+    assert currents["ib_lag"] == pytest.approx(249.7e-6)
 
 
 def test_bias_currents_missing_or_reversed():
     with pytest.raises(bench.BenchError):
-        bench.bias_currents(BIAS_LOG.replace("ib_dac = 2.512e-05\n", ""))
+        bench.bias_currents(BIAS_LOG.replace("ib_det = 1.002e-05\n", ""))
     with pytest.raises(bench.BenchError):
         bench.bias_currents(BIAS_LOG.replace("ib_lead = 2.503e-04", "ib_lead = -2.503e-04"))
 
@@ -380,7 +398,7 @@ def test_decks_place_the_core_and_dac_with_every_port(deck):
     for instance, cell in (("xcore", "core"), ("xdac", "trim_dac")):
         nodes = instance_nodes(deck, instance)
         assert len(nodes) == len(subcircuit_ports(CELLS / f"{cell}.sp", cell))
-    assert instance_nodes(deck, "xcore")[9:26] == instance_nodes(deck, "xdac")[17:34]
+    assert instance_nodes(deck, "xcore")[9:26] == instance_nodes(deck, "xdac")[16:33]
 
 
 def test_transistor_deck_places_the_package():
@@ -394,8 +412,19 @@ def test_transistor_deck_runs_every_code_in_both_states():
     files = re.findall(r"^wrdata (\S+) s_2_1$", deck, re.MULTILINE)
     assert sorted(files) == sorted(f"transistor_{state}{code}.txt" for code in range(16)
                                    for state in ("lag", "lead"))
-    assert deck.count("sp lin 1 2.4e+09 2.4e+09") == 32
+    assert deck.count("sp lin 3 2.3e+09 2.5e+09") == 32
     assert bench.HELD_OUT == (1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12, 13, 14)
+
+
+@pytest.mark.parametrize("celsius, dtemp", [(27.0, "-10.1500"), (-40.0, "56.8500")])
+def test_noise_deck_holds_the_source_at_290_k_in_both_states(celsius, dtemp):
+    deck = bench.transistor_noise_deck("header.spice", "cells.spice", 1.8, celsius + 273.15)
+    assert f"rsource tone rf_in 50 dtemp={dtemp}" in deck
+    assert "rload rf_out 0 50 noisy=0" in deck
+    assert re.findall(r"alterparam lag_level=(\d)", deck) == ["1", "0"]
+    assert 'echo "transistor_nf_lag_db = $&nf"' in deck
+    assert 'echo "transistor_nf_lead_db = $&nf"' in deck
+    assert "option sparse" in deck and "klu" not in deck
 
 
 def test_core_deck_measures_the_decoupling_once():

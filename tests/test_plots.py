@@ -23,11 +23,11 @@ def out(tmp_path, monkeypatch):
     return folder
 
 
-def write_wide(folder, shift_deg):
+def write_wide(folder, shift_deg, reverse=0.01):
     f = np.logspace(8, math.log10(20e9), 116)
     s21 = 0.9 * np.exp(-2j * math.pi * f * 0.2e-9 + 1j * math.radians(shift_deg))
     s11 = np.full_like(s21, 0.1 + 0.05j)
-    s12 = 0.01 * s21
+    s12 = reverse * s21
     columns = []
     for values in (s11, s21, s12, s11):
         columns += [f, values.real, values.imag]
@@ -40,6 +40,10 @@ def runs(root):
         folder.mkdir(parents=True)
         write_wide(folder / "calibration_sp_wide_lag.txt", -45)
         write_wide(folder / "calibration_sp_wide_lead.txt", 45)
+        for code in (0, 15):
+            for state, shift in (("lag", -45), ("lead", 45)):
+                write_wide(folder / f"calibration_sp_inductive_wide_code{code}_{state}.txt", shift,
+                           reverse=0.01 * (1 + code / 15))
     return root
 
 
@@ -62,6 +66,24 @@ def test_s21_and_stability(tmp_path, out):
     plots.stability(run_dir)
     assert (out / "s21_wide.png").stat().st_size > 10000
     assert (out / "stability.png").stat().st_size > 10000
+
+
+def test_least_mu_takes_the_worst_code_at_each_frequency(tmp_path):
+    folder = runs(tmp_path / "runs") / "spec" / "calibration" / "tt"
+    f, least = plots.least_mu(folder, "lead")
+    frequency, parameters = plots.measure.read_wrdata(
+        folder / "calibration_sp_inductive_wide_code15_lead.txt", 4)
+    assert least == pytest.approx(plots.measure.stability_mu(*parameters))
+    frequency, parameters = plots.measure.read_wrdata(folder / "calibration_sp_wide_lead.txt", 4)
+    assert np.all(least < plots.measure.stability_mu(*parameters))
+
+
+def test_least_mu_needs_the_inductive_sweeps(tmp_path):
+    folder = tmp_path / "corner"
+    folder.mkdir()
+    write_wide(folder / "calibration_sp_wide_lead.txt", 45)
+    with pytest.raises(plots.measure.MeasureError):
+        plots.least_mu(folder, "lead")
 
 
 def test_waveform_small(tmp_path, out):
