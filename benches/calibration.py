@@ -16,6 +16,7 @@ VVP = ROOT / "build" / "rtl" / "cal_sar_cosim.vvp"
 TOP = ROOT / "cells" / "gwaps.sp"
 
 TONE_HZ = 2.4e9
+BAND_EDGES_HZ = (2.3e9, 2.5e9)
 TONE_DBM = -15.0
 SUPPLY_MIN = 1.62
 RAMP_S = 100e-9
@@ -418,6 +419,25 @@ def main():
     print(f"s22_max_db = {measure.band_worst([held[s][3] for s in held], max):.3f}")
     difference = np.degrees(np.angle(held["lead"][2] / held["lag"][2]))
     print(f"phase_rms_error_deg = {measure.rms_phase_error_deg(difference):.3f}")
+
+    # for the integrator: band edges, group delay and reverse isolation with the held code
+    for frequency in BAND_EDGES_HZ:
+        label = f"{frequency / 1e9:.1f}".replace(".", "p")
+        edge = {state: measure.at_frequency(held[state][0], held[state][2], frequency)
+                for state in held}
+        print(f"phase_diff_{label}ghz_deg = {measure.phase_step_deg(edge['lead'], edge['lag']):.3f}")
+    for frequency in (BAND_EDGES_HZ[0], TONE_HZ, BAND_EDGES_HZ[1]):
+        label = f"{frequency / 1e9:.1f}".replace(".", "p")
+        edge = {state: measure.at_frequency(held[state][0], held[state][2], frequency)
+                for state in held}
+        balance = float(measure.db(edge["lead"]) - measure.db(edge["lag"]))
+        print(f"balance_{label}ghz_db = {balance:.3f}")
+    for state in held:
+        delay = measure.group_delay(held[state][0], held[state][2], TONE_HZ)
+        print(f"group_delay_{state}_ps = {delay * 1e12:.1f}")
+    s12 = [measure.read_wrdata(f"{work / 'calibration_sp_held'}_{state}.txt", 4)[1][2]
+           for state in held]
+    print(f"s12_max_db = {measure.band_worst(s12, max):.2f}")
 
     # stability, both states: the held code as extracted, and the held code and codes 0, 8 and
     # 15 with the cascode gates' inductance

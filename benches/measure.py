@@ -284,6 +284,25 @@ def at_frequency(frequency, values, target):
     return values[index]
 
 
+def group_delay(frequency, values, target):
+    """Group delay -d(phase)/d(omega) of a complex sweep at `target`, from its two neighbours.
+
+    `target` must be an inner point of the sweep, and the phase may not turn by half a cycle
+    between neighbours.
+    """
+    frequency = np.asarray(frequency, float)
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > 1e-6 * target or not 0 < index < frequency.size - 1:
+        raise MeasureError(f"{target} Hz is not an inner point of the sweep")
+    below, above = values[index - 1], values[index + 1]
+    if below == 0 or above == 0:
+        raise MeasureError("a zero has no phase")
+    turn = float(np.angle(above / below))
+    if abs(turn) > 0.5 * math.pi:
+        raise MeasureError(f"the phase turns by {math.degrees(turn):.0f} deg between points")
+    return -turn / (2 * math.pi * (frequency[index + 1] - frequency[index - 1]))
+
+
 def band_worst(sweeps, worst):
     """Worst of several sweeps in dB: `worst` is min or max."""
     if not sweeps:

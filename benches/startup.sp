@@ -64,9 +64,7 @@ let i_on = abs(i(vlag))
 set i_on = "$&i_on"
 
 * both supply ramps
-setplot const
-let start_worst = 0
-let error_worst = 0
+* Each ramp prints under the rows' names, and signoff judges the worse.
 foreach ramp 0.2e-6 20e-6
   alterparam tramp = $ramp
   reset
@@ -98,18 +96,9 @@ foreach ramp 0.2e-6 20e-6
     end
   end
   let final_error = abs(i_end - $i_on) / $i_on * 100
-  echo "ramp $ramp s: start $&start_ns ns, final current $&i_end A, $&final_error % from the started state"
-  if start_ns > const.start_worst
-    let const.start_worst = start_ns
-  end
-  if final_error > const.error_worst
-    let const.error_worst = final_error
-  end
+  echo "ramp $ramp s: final current $&i_end A"
+  echo "ref_start_ns = $&start_ns"
+  echo "ref_final_error_pct = $&final_error"
 end
-
-* worst of both ramps
-setplot const
-echo "ref_start_ns = $&start_worst"
-echo "ref_final_error_pct = $&error_worst"
 .endc
 .end

@@ -41,7 +41,7 @@ xrd_lead4 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
 xrd_lead5 vdd drain_lead vss sky130_fd_pr__res_high_po_5p73 l=9.22
 
 * lead trim slices
-* Finger counts come from an integer search over the corners. Each slice grows by about 3% of
+* Finger counts come from an integer search over the corners. Each slice grows by about 2.8% of
 * the width already on, which is 0.21 to 0.25 dB.
 xm_lead0 mid_lead0 gate_lead vss vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 nf=9 ad=1.218 as=1.218 pd=2.9 ps=4.58
 xmc_lead0 drain_lead cg0 mid_lead0 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=5 ad=0.7308 as=0.7308 pd=1.74 ps=3.42
@@ -102,7 +102,8 @@ xmrc_lead ib_lead vcas rep_lead vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 nf=11 
 
 * cascode gate bias
 * Two lvt diodes in weak inversion follow the threshold, which cancels the fall of their
-* current at low supply, so the input devices keep 0.41 V across them at every corner.
+* current at low supply, so the input devices keep about 0.4 V across them at the three
+* corners. Slices at the top code and the hot crossings with low passives take it lower.
 xrcas vdd vcas vss sky130_fd_pr__res_high_po_2p85 l=54.93   ; 6.4 kohm, about 70 uA, so vcas recovers in a few ns
 xmcas vcas vcas cas_x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; its density sets the input devices' Vds
 xmcas2 cas_x cas_x vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -7,7 +7,7 @@
 * so it needs no level shift, and its pfet is lvt with its well on vcas to turn on with 0.9 V.
 xminvp0 t0_n t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; minimum inverter
 xminvn0 t0_n t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmcgp0 cg0 t0_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 2 kohm, 0.4 ns into the gate's 0.2 pF
+xmcgp0 cg0 t0_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 2 kohm, 0.1 ns into the slice's 60 fF of gate and MIM
 xmcgn0 cg0 t0_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xminvp1 t1_n t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -358,3 +358,26 @@ def test_held_code_excess_at_the_ends_of_the_range():
 def test_held_code_excess_missing_or_garbled(mismatch):
     with pytest.raises(measure.MeasureError):
         measure.held_code_excess_db(mismatch, 8)
+
+
+# group delay
+
+def test_group_delay_of_a_pure_delay():
+    f = np.linspace(2.3e9, 2.5e9, 21)
+    assert measure.group_delay(f, np.exp(-2j * math.pi * f * 247e-12), 2.4e9) \
+        == pytest.approx(247e-12, rel=1e-6)
+    assert measure.group_delay(f, np.exp(+2j * math.pi * f * 116e-12), 2.4e9) \
+        == pytest.approx(-116e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("target", [2.3e9, 2.5e9, 2.45e9 + 1e6])
+def test_group_delay_needs_an_inner_point(target):
+    f = np.linspace(2.3e9, 2.5e9, 21)
+    with pytest.raises(measure.MeasureError):
+        measure.group_delay(f, np.exp(-2j * math.pi * f * 1e-10), target)
+
+
+def test_group_delay_refuses_a_sweep_too_coarse_for_its_phase():
+    f = np.linspace(2.3e9, 2.5e9, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.group_delay(f, np.exp(-2j * math.pi * f * 1.5e-9), 2.4e9)
