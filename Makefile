@@ -32,6 +32,14 @@ build/layout/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
 	signoff extract layout/extract.toml $* --out build/signoff/extract_$*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
+# The reference's schematic keeps its estimated wire loads while the whole circuit still
+# simulates it, so LVS compares a copy without them.
+build/layout/bias_ref_merged.spice: build/layout/bias_ref_lvs.sp
+
+build/layout/bias_ref_lvs.sp: cells/bias_ref.sp
+	mkdir -p build/layout
+	grep -v '^cw_' $< > $@
+
 # calibration bench at tt
 calibration: rtl extracted
 	signoff sim signoff/gwaps.toml calibration --corner tt --samples 0

@@ -441,12 +441,15 @@ def main():
 
     # stability, both states: the held code as extracted, and the held code and codes 0, 8 and
     # 15 with the cascode gates' inductance
-    inductive = stability_points(work, code)
-    inductive_netlist = work / "cells_cascode_inductance.spice"
-    inductive_netlist.write_text(with_cascode_gate_inductance(Path(netlist).read_text()))
-    inductive_deck = work / "calibration_sp_inductive.sp"
-    inductive_deck.write_text(sp_deck(header, inductive_netlist, vdd, inductive))
-    run_ngspice(inductive_deck, work / "calibration_sp_inductive.log")
+    # A mismatch sample skips the inductive runs, because no sample row judges stability and
+    # they would add about a minute of CPU to each of the five samples.
+    inductive = [] if os.environ.get("SIGNOFF_SEED") else stability_points(work, code)
+    if inductive:
+        inductive_netlist = work / "cells_cascode_inductance.spice"
+        inductive_netlist.write_text(with_cascode_gate_inductance(Path(netlist).read_text()))
+        inductive_deck = work / "calibration_sp_inductive.sp"
+        inductive_deck.write_text(sp_deck(header, inductive_netlist, vdd, inductive))
+        run_ngspice(inductive_deck, work / "calibration_sp_inductive.log")
     mu = {}
     for _, _, _, wide_file in points + inductive:
         if wide_file is not None:

@@ -1,5 +1,19 @@
 * Comparator trip point after auto-zero
-.param level=0.57 delta=0 previous=-3m
+.param delta=0 previous=-3m
+
+* Detector swing at a change of state, from the whole chip at tt (lag to lead, code 8, -15 dBm):
+* vdet - vref falls by 20 mV within 25 ns and is back within 0.1 mV after 120 ns. Each copy is
+* placed in series with one detector output from its start time on.
+.subckt excursion_det plus minus start=0
+vshape plus minus pwl(0 0 5n -3.8m 10n -8.6m 15n -11.3m 20n -12.7m 25n -12.6m 30n -11.1m
++ 35n -8.9m 40n -6.6m 45n -4.8m 50n -3.4m 55n -2.3m 60n -1.6m 70n -0.8m 80n -0.4m 100n -0.2m
++ 120n -0.2m 140n -0.1m 159n 0) td={start}
+.ends
+.subckt excursion_ref plus minus start=0
+vshape plus minus pwl(0 0 5n 5.6m 10n 5.9m 15n 6.4m 20n 7.1m 25n 7.2m 30n 6.6m 35n 5.5m
++ 40n 4.3m 45n 3.2m 50n 2.4m 55n 1.7m 60n 1.1m 70n 0.5m 80n 0.2m 100n -0.1m 120n -0.1m
++ 140n -0.05m 159n 0) td={start}
+.ends
 
 * supply and package
 vsup supply 0 {vdd}
@@ -7,30 +21,41 @@ xpackage supply 0 vdd vss package
 xdecoupling vdd vss decoupling
 
 * bias from the reference
-* Its other outputs feed a detector and the first devices of both replicas, so every mirror
+* Its other outputs feed the detector and the first devices of both replicas, so every mirror
 * sits where it does in the chip.
 xbias ib_lag ib_lead vdd vdd ib_det ib_cmp vdd vss bias_ref
 xmlagload ib_lag ib_lag vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
 xmleadload ib_lead ib_lead vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=24 ad=2.9232 as=3.1668 pd=6.96 ps=9.22
+
+* detector
+* The detector sees the core's output and the port as 25 ohm, with no tone, and its outputs
+* give the levels, its output resistance and its hold caps.
 rport rf_out 0 25
-xdet rf_out ib_det detector_vdet detector_vref vdd vss detector
+xdet rf_out ib_det det_vdet det_vref vdd vss detector
 
 * comparator phases
-* Two SAR steps in 40 ns cycles. The first starts in auto-zero and leaves the preamp swung and
-* decision at 0, so the second (the trial) shows any memory. The trial has the lag level from
-* 280 ns, auto-zero from 400 to 480 ns, the lead level from 520 ns and the latch from 640 to 680 ns.
+* Two SAR steps of rtl/cal_sar.sv at 25 MHz, 40 ns a cycle. The first starts in auto-zero, which
+* opens at 80 ns (cycle 5), takes the lead level at 120 ns (cycle 6) and latches from 240 to
+* 280 ns (cycle 9). It leaves the preamp swung and decision at 0, so the second step, the
+* trial, shows any memory. The trial has the lag level from 280 ns (cycle 0), auto-zero from
+* 400 to 480 ns (cycles 3 and 4), the lead level from 520 ns (cycle 6) and the latch from 640
+* to 680 ns (cycle 9).
 vazin azin 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0)
 vlatchin latchin 0 pwl(0 0 240n 0 240.1n {vdd} 280n {vdd} 280.1n 0 640n 0 640.1n {vdd} 680n {vdd} 680.1n 0)
 xbufaz azin vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 xbuflatch latchin vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 
-* detector-like sources
-vdetsrc detsrc 0 pwl(0 {level} 120n {level} 120.5n {level+previous} 280n {level+previous} 280.5n {level} 520n {level} 520.5n {level+delta})
-rdet detsrc vdet 3.9k   ; 1/gm of a detector follower
-cdet vdet vss 2p   ; its hold cap
-vrefsrc refsrc 0 {level}
-rref refsrc vref 3.9k
-cref vref vss 2p
+* levels of the search
+* Each detector output passes the swing at every change of state (120, 280 and 520 ns), and
+* vdet also the level steps: the first step's lead level is 3 mV quieter than its lag level,
+* and the trial's is delta louder.
+xdetswing1 detswing1 det_vdet excursion_det start=120n
+xdetswing2 detswing2 detswing1 excursion_det start=280n
+xdetswing3 detswing3 detswing2 excursion_det start=520n
+vdetstep vdet detswing3 pwl(0 0 120n 0 120.5n {previous} 280n {previous} 280.5n 0 520n 0 520.5n {delta})
+xrefswing1 refswing1 det_vref excursion_ref start=120n
+xrefswing2 refswing2 refswing1 excursion_ref start=280n
+xrefswing3 vref refswing2 excursion_ref start=520n
 
 * comparator and logic load
 xcmp vdet vref az latch ib_cmp decision vdd vss comparator
@@ -65,7 +90,6 @@ foreach trial 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   alterparam delta = $delta
   reset
 
-  * A 0.5 ns step limit gives the same trip point as 0.1 ns (tt, sample 2) in a third of the time.
   tran 0.1n 700n 0 0.5n
   let half = 0.5*v(vdd)[0]
   meas tran decided find v(decision) at=695n

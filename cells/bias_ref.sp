@@ -65,8 +65,9 @@ xcpout pout vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20                            
 xcncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                                   ; 0.8 pF
 
 * wire loads
-* pgate, pgate_out, pcas and pout run over a vdd shield, so their wire load is to vdd. The same
-* 20 fF to vss costs several dB of rejection at 10 MHz.
+* These estimates put the wiring of pgate, pgate_out, pcas and pout on vdd. The drawn block's
+* extraction puts about a fifth of it on vss, which costs several dB of rejection at 10 MHz,
+* so the whole circuit keeps these estimates only until that is mended.
 cw_pgate pgate vdd 20f
 cw_pgate_out pgate_out vdd 20f
 cw_pcas pcas vdd 20f

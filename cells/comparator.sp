@@ -4,11 +4,6 @@
 * preamp and latch
 xpreamp vdet vref az ib_cmp outp outn outn outp vdd vss comparator_preamp
 xlatch outp outn latch decision vdd vss comparator_latch
-
-* wire loads
-cw_outp outp vss 8f
-cw_outn outn vss 8f
-cw_decision decision vss 15f   ; about 100 um to the logic's input buffer
 .ends
 
 * preamp with offset storage
@@ -29,14 +24,25 @@ xmbleedn pbias ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=
 xmbleedd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.4
 
 * offset storage
-xcinp vdet gp sky130_fd_pr__cap_mim_m3_1 w=32 l=32     ; 2 pF, 85% of vdet reaches the gate past its Miller cap, and kT/C stays small
-xcinn vref gn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Each 2 pF is two units, interleaved with the other side's in the layout. The bottom plates
+* sit on the detector's side, whose own 2 pF hold cap takes their substrate capacitance.
+xcinp0 gp vdet sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57   ; two give 2.07 pF as one 32 um square, 85% of vdet reaches the gate past its Miller cap, and kT/C stays small
+xcinp1 gp vdet sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
+xcinn0 gn vref sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
+xcinn1 gn vref sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
 
 * input pair and loads
 xminp outn gp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41 ps=62  ; weak inversion for gm/Id, lvt for headroom at slow_cold
 xminn outp gn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41 ps=62
-xrloadn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=165  ; about 160 kohm, 0.8 V drop at 5 uA
-xrloadp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=165
+* Each load is four strips in series, common-centroid with the other side's in the layout.
+xrloadn0 vdd loadn1 vss sky130_fd_pr__res_high_po_0p35 l=40.5   ; 165 kohm in all, 0.8 V drop at 5 uA
+xrloadn1 loadn1 loadn2 vss sky130_fd_pr__res_high_po_0p35 l=40.5
+xrloadn2 loadn2 loadn3 vss sky130_fd_pr__res_high_po_0p35 l=40.5
+xrloadn3 loadn3 outn vss sky130_fd_pr__res_high_po_0p35 l=40.5
+xrloadp0 vdd loadp1 vss sky130_fd_pr__res_high_po_0p35 l=40.5
+xrloadp1 loadp1 loadp2 vss sky130_fd_pr__res_high_po_0p35 l=40.5
+xrloadp2 loadp2 loadp3 vss sky130_fd_pr__res_high_po_0p35 l=40.5
+xrloadp3 loadp3 outp vss sky130_fd_pr__res_high_po_0p35 l=40.5
 
 * pfet current sources
 * Each source carries half of its side's current, so the load can be twice as large for the
@@ -51,14 +57,6 @@ xmswpn gp az_d loopp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 xmswpp gp az_b loopp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xmswnn gn az_d loopn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xmswnp gn az_b loopn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6
-
-* wire loads
-cw_az_b az_b vss 3f
-cw_az_d az_d vss 3f
-cw_tail tail vss 4f
-cw_pbias pbias vss 4f
-cw_gp gp vss 3f
-cw_gn gn vss 3f
 .ends
 
 * StrongARM latch and set-reset latch
@@ -107,21 +105,4 @@ xmo2n decision decisionb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xmo2p decision decisionb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.2 ps=5.2
 xmdbn dummyb heldb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9  ; loads heldb like held
 xmdbp dummyb heldb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2
-
-* wire loads
-cw_foot foot vss 3f
-cw_dn dn vss 2f
-cw_dp dp vss 2f
-cw_setn setn vss 4f
-cw_resetn resetn vss 4f
-cw_setb setb vss 1f
-cw_seta seta vss 2f
-cw_resetb resetb vss 1f
-cw_reseta reseta vss 2f
-cw_held held vss 3f
-cw_heldb heldb vss 3f
-cw_sa sa vss 1f
-cw_sb sb vss 1f
-cw_decisionb decisionb vss 2f
-cw_dummyb dummyb vss 1f
 .ends

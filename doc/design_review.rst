@@ -299,3 +299,81 @@ the row says otherwise, and every bench simulates the extracted core.
        CPU.
      - The logic bench's az expectation, and ``calibration`` at every corner and over five
        samples (gain_mismatch and gain_mismatch_samples).
+   * - 38
+     - The lead replica's current came from the reference through an uncascoded pfet mirror
+       in the trim DAC, whose Vsd followed vdd, so its supply rejection was 25.7 dB at DC
+       and 18.2 dB at 10 MHz at tt, and the bias bench measured only the lag replica's
+       current.
+     - high
+     - Both replicas are fed from cascoded outputs of the reference, and the trim DAC keeps
+       only its slice switches. The bias bench prints the rejection of both currents under
+       each row, so the worse is judged.
+     - ``bias`` at every corner (psrr_dc and psrr_10mhz), and ``make crossed`` at the five
+       crossings.
+   * - 39
+     - At ff, 1.62 V, 85 C with R and C low the weak diodes that set ncas and pcas ran in
+       strong inversion, the output stack had 0.77 V for 0.70 V of saturation voltages, and
+       the rejection fell to 23.6 and 17.4 dB.
+     - high
+     - The output cascodes have a bias of their own (pout) at twice xmp1c's density, the
+       mirrors run at l = 1.5 um, and the diodes were resized, which was checked at
+       slow_cold too. The start-up filter and kick were adjusted for the larger mirrors.
+     - ``make crossed`` (bias and startup at the five crossings), and ``bias`` and
+       ``startup`` at every corner.
+   * - 40
+     - The stability factor was computed at the held code only. In the lead state at
+       fast_hot it fell with the code to 0.989 at code 15 near 13 GHz, and the extraction
+       leaves out the cascode gates' inductance.
+     - high
+     - mu is judged in both states at codes 0, 8 and 15 and at the held code, with about 20
+       pH from the bypass to the vcas pin and 80 pH on to the amplifiers' cascode gates,
+       estimated from the drawn riser and bar. The output damper is 55 ohm and 0.29 pF,
+       sized for code 15 at fast_hot.
+     - ``calibration`` at every corner, held to at least 1 by ``rf_stability``, and
+       ``tests/test_calibration.py`` for where the inductance is put.
+   * - 41
+     - The transistors' phase moves by under a degree over all codes at 2.4 GHz, so a model
+       that ignored the code would pass the held-out phase row.
+     - medium
+     - The model is also compared at 2.3 and 2.5 GHz at the held-out codes, and on noise
+       figure against the transistors' own .noise run.
+     - ``model`` at every corner (``model_phase_band_held_out`` and ``model_noise_figure``).
+   * - 42
+     - The model fault lead_cap_digit failed its row only at fast_hot, by 0.85 degrees.
+     - medium
+     - A second fault, lag_coil_copied, gives the lag coil the lead coil's value and moves
+       ``model_phase`` by 27 to 31 degrees at every corner.
+     - ``signoff run signoff/gwaps.toml`` (faults).
+   * - 43
+     - Nothing tied the held code to the RF levels, so a systematic decision error of up to
+       about 0.35 dB would have passed gain_mismatch.
+     - medium
+     - The calibration bench takes the S-parameters at the held code's neighbours in the
+       same mismatch draw and prints how much closer to balance the better neighbour is.
+     - ``calibration`` at every corner and over five samples (``held_code_best`` and
+       ``held_code_best_samples``), and ``tests/test_measure.py``.
+   * - 44
+     - A model test put 1 F of decoupling beside loads of 0.01 S, a condition number of
+       about 3.6e12, and failed by 1.4e-6 against 1e-6 on another host's LAPACK build.
+     - medium
+     - 1 mF of decoupling, and a test that the supply's pull falls as 1/C. The ground
+       inductance test moved from 1e-18 to 1e-16 H for the same reason.
+     - ``tests/test_model.py``.
+   * - 45
+     - Benches ran on typed-in conditions: ``core_op`` fed 250 uA at every corner where the
+       reference gives 177 to 354 uA, the comparator bench's sources missed the detector's
+       excursion at each change of state, and ``slice_settling`` named the wrong settling
+       time.
+     - medium
+     - ``core_op`` takes its replica currents from the reference and its cascode gates from
+       the trim DAC. The comparator bench follows the detector's real levels.
+       ``slice_settling`` says that the trim lines change 360 ns before the latch.
+     - ``core_op``, ``comparator`` and ``slice_step``.
+   * - 46
+     - Worst-case picks inside the startup, trim, core_sp, noise and compression decks had
+       no test in either order.
+     - low
+     - The decks no longer pick. Each case is printed under its row's name, and signoff
+       judges every value it reads. The crossed-corner table keeps the worst value of a row
+       per corner, with tests in both orders.
+     - Those benches at every corner, and ``tests/test_crossed_table.py``.

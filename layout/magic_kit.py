@@ -50,7 +50,9 @@ def read_subckt(path, name):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0].lower() == "x":
-            model = next(i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            # A line with no kit model places a subcircuit, whose name ends its nets.
+            kit = [i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+            model = kit[0] if kit else max(i for i, word in enumerate(words) if "=" not in word)
             params = {}
             for word in words[model + 1:]:
                 key, value = word.split("=")
@@ -276,3 +278,26 @@ def substrate_strip(drawing, x0, y0, x1, y1, windows=()):
         drawing.rect("locali", middle - 170, y0 + 100, middle + 170, y1 - 100)
         drawing.rect("metal1", middle - 230, y0 + 100, middle + 230, y1 - 100)
         drawing.rect("viali", middle - 85, y0 + 300, middle + 85, y1 - 300)
+
+
+# hierarchy
+
+def read_flat(path, name, prefix="", nets=None):
+    """Ports and kit devices of a subcircuit with its subcircuit instances expanded in place.
+
+    A device or inner net of instance x1 is named x1_NAME, as in signoff's flat extraction."""
+    ports, devices = read_subckt(path, name)
+    nets = dict(zip(ports, ports)) if nets is None else nets
+    rename = lambda net: nets.get(net, prefix + net)
+    flat = {}
+    for device in devices.values():
+        mapped = [rename(net) for net in device.nets]
+        if device.model.startswith("sky130_fd_pr__"):
+            flat[prefix + device.name] = Device(prefix + device.name, mapped, device.model, device.params)
+            continue
+        inner, _ = read_subckt(path, device.model)
+        assert len(inner) == len(mapped), f"{device.name} has {len(mapped)} nets for {len(inner)} ports"
+        _, expanded = read_flat(path, device.model, f"{prefix}{device.name}_", dict(zip(inner, mapped)))
+        flat.update(expanded)
+    return ports, flat
+

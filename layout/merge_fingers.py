@@ -10,6 +10,18 @@ class NetlistError(Exception):
     pass
 
 
+# Magic writes a large perimeter with a unit suffix (ps=3.74818k).
+SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    lowered = text.lower()
+    for suffix in sorted(SCALE, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * SCALE[suffix]
+    return float(lowered)
+
+
 def parse_params(fields):
     params = OrderedDict()
     for field in fields:
@@ -17,7 +29,7 @@ def parse_params(fields):
             raise NetlistError(f"expected name=value, found {field!r}")
         name, value = field.split("=", 1)
         try:
-            params[name.lower()] = float(value)
+            params[name.lower()] = number(value)
         except ValueError:
             raise NetlistError(f"parameter {name} is not a number: {value!r}")
     return params

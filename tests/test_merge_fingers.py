@@ -63,3 +63,16 @@ def test_missing_or_empty_input_fails(tmp_path):
     missing = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"),
                               str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
     assert missing.returncode != 0
+
+
+@pytest.mark.parametrize("text, value", [("ps=3.74818k", 3748.18), ("w=0.84", 0.84),
+                                         ("ad=2.5u", 2.5e-6), ("l=1meg", 1e6)])
+def test_parameters_with_unit_suffixes(text, value):
+    name = text.split("=")[0]
+    assert merge_fingers.parse_params([text])[name] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["ps=3.7x", "ps=k", "ps=", "ps"])
+def test_garbled_parameters_fail(text):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.parse_params([text])

@@ -9,27 +9,28 @@ slices at one current density. After reset, a successive-approximation loop swit
 until both states have the same gain, holds the code and raises `ready`.
 
 ```
-                      +--------------------------- core (drawn) ---------------------------+
- rf_in ----+----------|-+-> lag amplifier --> low-pass pi, -45 deg (6.8 nH coil) ---+      |
- 50 ohm    |          | |                                                           +------|--+--> rf_out, 50 ohm
-     3.4 nH coil      | +-> lead amplifier --> high-pass T, +45 deg (11.3 nH coil) -+      |  |
-     to vss           | 73 ohm termination, bias switches, 15 slices and a half slice      |  +-- damper to vss
-                      |                                                                    |  |   (92 ohm, 0.12 pF)
-                      +------^-------------^------------^--------------^-------------------+  |
-                      ib_lag |    lag_on,  |   ib_lead, |   cg0..cg14, |                      |
-                             |    lead_on  |   vcas     |   cghalf     |                      v
-                    +--------+---+         |     +------+--------------+---+            +----------+
-                    |  bias_ref  |---------|---->|        trim_dac         |            | detector |<-- ib_det
-                    +------------+ ib_dac  |     +------------^------------+            +----+-----+
-                     ib_det and ib_cmp to  |                  | t0..t14, half                 | vdet, vref
-                     the detector and the  |                  |                          +----v-------+
-                     comparator            |                  |                          | comparator |<-- ib_cmp
-                                           |                  |                          +--+------^--+
-                                  +--------+------------------+--------+        decision   |      | az, latch
-                                  |  cal_sar (d_cosim) and driver cells |<------------------+      |
-                                  |                                    |-------------------------+
-                                  +-----^-------------^------------v---+
-                                       clk      rst_n, sel_lead   ready
+                      +---------------------------- core (drawn) ----------------------------+
+ rf_in ----+----------|-+-> lag amplifier --> low-pass pi, -45 deg --- lag_a    lag_b ---+   |
+ 50 ohm    |          | |                                                |        |      +---|--+--> rf_out
+           |          | +-> lead amplifier -> high-pass T, +45 deg --- lead_m ---------+---+   |  |   50 ohm
+       input coil     | 73 ohm termination, replicas, cascode bias, bias switches,      |     |  |
+       3.4 nH to vss  | 15 slices and a half slice                   |        |         |     |  +-- damper to vss
+                      +--^--------^-----------^-------------^--------|--------|---------|-----+  |   (55 ohm, 0.29 pF)
+                 ib_lag  | ib_lead|   lag_on, |  cg0..cg14, |   vcas |    lag coil   lead coil   |
+                         |        |   lead_on |  cghalf     |        v    6.8 nH    11.3 nH     |
+                    +----+--------+---+       |        +----+--------+---+         to vss       v
+                    |    bias_ref     |       |        |    trim_dac     |                +----------+
+                    |    (drawn)      |       |        |    (drawn)      |                | detector |
+                    +--+---------+----+       |        +--------^--------+                | (drawn)  |
+                 ib_det|   ib_cmp|            |                 | t0..t14, half           +----+-----+
+                       v         v            |                 |                    vdet, vref |
+                  detector   comparator       |                 |                    +----------v---+
+                                              |                 |                    |  comparator  |
+                                     +--------+-----------------+--------+  decision | (drawn)      |
+                                     |  cal_sar (d_cosim) and driver cells|<---------+              |
+                                     |                                    |--------->|   az, latch  |
+                                     +-----^--------------^-----------v---+          +--------------+
+                                          clk      rst_n, sel_lead   ready
 ```
 
 ## Results

@@ -45,27 +45,26 @@ one device with nf fingers and summed junctions. The merged netlist gives the sa
 phase differs by 90 degrees between the states. A scratch run of the tt S-parameters at code 8
 with the package's ground at 1 fH, 45 pH and 1 nH gave 89.0, 88.2 and 78.9 degrees, while the
 gain balance moved by only 0.06 dB. The datasheet asks for about 45 pH, every RF bench places
-it, and `core_sp` prints the pull as `ground_shift_deg` (0.81 to 0.90 degrees over the three
-corners, `signoff sim signoff/gwaps.toml core_sp --corner CORNER --samples 0`).
+it, and `core_sp` prints the pull as `ground_shift_deg`, which the datasheet gives.
 
 **Input match lost on the extracted core.** The first extraction gave S11 of -6.8 dB at tt and
 -6.3 dB at slow_cold at code 8, against -7. The gates' wiring puts 128 and 155 fF on ground and
 rf_in another 111 fF, on top of the gates themselves. A shunt coil of 3.38 nH (Q = 10) at rf_in,
 outside the core like the others, now tunes them out, and the termination went from 55 to
-73 ohm to absorb the coil's loss. S11 is -17.3 to -24.0 dB over the three corners (`core_sp`).
-The coil is common to both states and moved the phase difference by under a degree.
+73 ohm to absorb the coil's loss. The coil is common to both states and moved the phase
+difference by under a degree.
 
 **Networks solved over eight corners on the extracted core.** The drawn core's wiring pulled the
 lag state's phase down by about 9 degrees and the lead's up by about 6, and cost the lead state
 1.4 to 1.8 dB. The seven network values, the input coil and the termination were solved
 together by a scratch least-squares script (not kept) from the 4-port Y-parameters of the
 extracted core without its networks at code 8, over the three corners and the five crossings.
-It predicted 88.2 to 91.8 degrees over all eight, and `core_sp` on the extracted core gives
-88.9, 90.8 and 89.5 degrees at tt, slow_cold and fast_hot.
+It predicted 88.2 to 91.8 degrees over all eight, which `core_sp` on the extracted core
+confirmed at the three corners.
 
 **Core bench without decoupling.** The first `core_rf` left vdd behind the package's 1 nH with no
 decoupling, so both drain loads sat on 15 ohm of reactance and the phase read 75.7 degrees at
-fast_hot. It now places the top level's `decoupling` subcircuit and gives 88.0 to 90.3 degrees.
+fast_hot. It now places the top level's `decoupling` subcircuit.
 
 **Lead drain strap off its capacitor.** When c2_lead grew to 61.5 um, the layout script put
 c1_lead beyond the end of the lead's drain bar, the strap landed on nothing and LVS found
@@ -74,8 +73,8 @@ It still cannot draw c1_lead below about 30 um: at 24.58 and 14.58 um the strap 
 plate again and LVS fails, which a scratch copy showed. Larger values draw correctly.
 
 **Transconductance below 50 mS.** The 0.84 um fingers left the amplifiers at 48.7 and 48.1 mS at
-250 uA of replica current (`core_op`, tt). The replicas went from 24 to 22 fingers, which gives
-51.3 and 50.7 mS.
+250 uA of replica current (`core_op`, tt). The replicas went from 24 to 22 fingers, which lifts
+both above 50 mS.
 
 **Scratch runs disagreed with signoff.** Runs without `ngbehavior=hsa` give the kit's MOSFETs
 about 15% more current, which moved the first network solve by 0.5 dB. Every scratch run now
@@ -85,22 +84,40 @@ uses the same start-up file as signoff.
 0.992 to 0.999 in the lead state between 9.5 and 13.2 GHz, where both ports reflect about 0.9
 and the reverse transmission is -19 dB (`signoff sim signoff/gwaps.toml calibration`). A shunt
 series RC, tried first on the Touchstone files, lifts mu most for the least in-band loss at the
-output. An output damper of four termination strips (92 ohm) and a 0.12 pF MIM from rf_out to
-ground, outside the drawn core like the coils, gives mu of at least 1.022 and costs about
-0.15 dB of S21 in the band. It is placed last in the analog top level, so the mismatch samples
-draw every block as before.
+output. An output damper of four termination strips (110 ohm) and a 7 x 7 um MIM (0.10 pF)
+from rf_out to ground, outside the drawn core like the coils, lifted mu above 1 at the held
+code for about 0.15 dB of S21 in the band. It is placed last in the analog top level, so the
+mismatch samples draw every block as before.
+
+**Stability factor fell with the trim code.** The damper was sized at the held code only. In the
+lead state at fast_hot mu fell as the code added slices, to 0.989 at code 15 near 13.2 GHz
+(scratch runs of the calibration bench's S-parameter deck at codes 0, 8 and 15), because each
+slice adds gm and with it reverse transmission. A 10 x 10 um MIM in the old damper reached 1.009
+there, and nothing was left for the cascode gates' inductance. The damper is now eight
+termination strips (55 ohm) and a 12 x 12 um MIM (0.29 pF). A resistance near the capacitor's
+reactance at 13 GHz gives the most damping there for the least loading in the band, and it
+costs about 0.28 dB of S21 at 2.4 GHz against the old damper.
+
+**Cascode-gate inductance rang with the trim DAC.** The extraction has no inductance. With
+100 pH lumped in series with the cascode bypass, the lead state at code 0 read mu of 0.80 at
+20 GHz at tt, but only once the trim DAC was drawn (calibration bench at tt). Its vcas wiring
+and pfet wells then sat on the gates' side of that inductance and rang with it. In the layout
+the trim DAC joins vcas at the core's pin, which the bypass reaches over a 32 um riser of about
+20 pH, and the amplifiers' cascode gates hang about 80 pH further along the bar. The
+calibration bench now places the two parts there, and scratch runs of its deck gave mu above
+1.02 at every corner and code with the new damper.
 
 ## Bias reference and trim DAC
 
 **Low DC supply rejection.** The first cut gave 24 dB, because the cascode-bias branches hung
 off uncascoded mirrors and the beta multiplier's nfets ran at 66 mV of Vds. Each bias branch is
-now cascoded by the other line and the ncas diode is sized for 0.21 V across xmn1 at slow_cold,
-which gives 32 to 37 dB.
+now cascoded by the other line and the ncas diode is sized for 0.21 V across xmn1 at
+slow_cold, which cleared 26 dB with several dB to spare.
 
 **Low rejection at 10 MHz.** 8 to 15 dB at first, because 20 fF of ground-referenced wire on
 pgate injected charge comparable to a 10 uA branch current. pgate and pcas are now routed over a
-vdd shield, with MIM on pcas and ncas, 40 uA branches and a 13 kohm filter to the output gates,
-which gives 23 to 28 dB.
+vdd shield, with MIM on pcas and ncas, 40 uA branches and a filter to the output gates, which
+cleared 20 dB.
 
 **Model error at ss.** A pfet_01v8 of w = 0.42 and l = 20 as the start-up pull-up hit a negative
 Pclm in the ss bin. It is now a pfet_01v8_lvt of l = 8.
@@ -112,7 +129,7 @@ the old connection back.
 
 **Start-up overshoot.** A strong kick and large line capacitors overshot to 2.5 mA and took
 490 ns to settle. A kick device of w = 1 and l = 1, smaller capacitors and the output filter
-bring the worst case to 253 ns.
+brought it to about half that.
 
 **Mismatch of ib_lag.** pfet_01v8_lvt mirrors of 20 um2 gave a sigma of 6%. With L = 2 for both
 polarities and 40 uA branches it is 2.0% over 30 seeds.
@@ -135,11 +152,38 @@ ngspice with "could not find a valid modelname", because that device has no bin 
 l = 0.35. The switch is now 4/0.35.
 
 **Mismatch ate the step margin.** With steps of 3% of the width already on, ten samples at tt
-reached 0.253 dB against 0.25. A step's sigma is about 0.0065 dB. The fast_hot gain slope was
-7% below slow_cold's because the input devices had only 0.22 V across them there, so the steps
-could not shrink. Narrowing the vcas diodes from 20 um to 4 um raised vcas by 0.13 to 0.23 V,
-gave the input devices 0.41 V at every corner and brought the two slopes within 3%, so the up
-steps now take 2.8% and the worst sample reads 0.239 dB.
+reached 0.253 dB against 0.25. The fast_hot gain slope was 7% below slow_cold's because the
+input devices had only 0.22 V across them there, so the steps could not shrink. Narrowing the
+vcas diodes from 20 um to 4 um raised vcas by 0.13 to 0.23 V, gave the input devices about
+0.4 V at the three corners and brought the two slopes within 3%, so the up steps could take
+2.8% and the worst sample fell under 0.25 dB. The diodes later went back to 16 um with a
+stiffer feed (below, "Slices drained the cascode bias").
+
+**Lead replica fed through a plain mirror.** The lead replica's 250 uA came from a 25 uA output
+of the reference, mirrored up by an uncascoded pfet pair in the trim DAC whose Vsd followed vdd.
+Its rejection was 25.7 dB at DC and 18.2 dB at 10 MHz at tt, and the bias bench measured only
+the lag replica's current. Both replicas are now fed from cascoded outputs of the reference, the
+trim DAC keeps only its slice switches, and the bias bench prints both currents' rejection under
+each row.
+
+**Output stack out of saturation at ff, 1.62 V, 85 C with low passives.** The weak diodes that
+set ncas and pcas ran in strong inversion there, so the output stack had 0.77 V for 0.70 V of
+saturation voltages and the rejection fell to 23.6 dB at DC and 17.4 dB at 10 MHz (`make
+crossed`). The output cascodes now have a bias of their own (pout, at twice xmp1c's density),
+the mirrors run at l = 1.5 um and 0.5 uA/um, and the diodes were resized. The four large
+mirrors on pgate_out slowed the start-up, so the output filter went from 13 to 5.2 kohm and a
+kick device opens pout as well.
+
+**Cascode-gate settling timed against the wrong level.** The trim DAC's own row first timed each
+slice's cascode gate to within 2 mV of its final value, which took 41 ns at tt and 64 ns at
+slow_cold, because the sixteen 50 fF slice capacitors pull vcas down by about 0.33 V and the
+cascode bias recovers over several time constants. That recovery belongs to the core's bias,
+which `slice_settling` judges at the latch. The DAC's row now times each gate against vcas
+itself (`signoff sim signoff/trim_dac.toml trim_dac_block`).
+
+**Generic resistors cannot be drawn.** Magic has generators only for the kit's fixed widths, so
+the detector's 7 kohm gate resistors became res_high_po_0p69 of l = 13.48 um (6.87 against
+6.88 kohm at tt), and the reference's set resistor a res_high_po_2p85 of the same size.
 
 ## Detector and comparator
 
@@ -169,8 +213,7 @@ whole chip, the reference's real currents and -15 dBm at rf_in, the slope was 2.
 fast_hot (not kept) showed that no length, width or lvt variant of one follower with about
 50 mV on its gate reaches 3 mV/dB. The quiet reference follower was therefore replaced by a
 pfet follower that also takes the tone, whose shift has the opposite sign, so vdet - vref moves
-by both. The detector now gives 5.17, 6.57 and 4.47 mV/dB at tt, slow_cold and fast_hot (`detector`), its load
-on rf_out is 77 fF and 3.8 kohm (`stability`, tt), and it draws 40 uA.
+by both, which clears 3 mV/dB at every corner for 40 uA of supply current.
 
 **Detector and sampling noise.** A scratch `.noise` estimate (not a project bench) put the
 follower and sink noise on a 0.5 pF hold at about 0.7 mV at 3 sigma. The follower, its
@@ -200,6 +243,23 @@ which took 21 s. The model now needs the bias at code 8 only, from one operating
 circuit temperature, so `temp=16.85` put the noise bench's source at 317 K and read the noise
 figure 0.39 dB low. The bench now sets `dtemp=-10.15`, which gives 290 K at 27 C.
 
+**Checks that could not fail.** The transistors' phase difference moves by under a degree over
+all 16 codes at 2.4 GHz, so a model that ignored the code would have passed the held-out phase
+row. The model is now also compared at 2.3 and 2.5 GHz at the held-out codes, where the phase
+difference moves by about 9 degrees across the band, and on the noise figure of the
+transistors' own `.noise` run.
+
+**A model fault caught at one corner.** `lead_cap_digit` moved the model's phase to 78.9 degrees
+at tt and 82.5 at slow_cold and failed only at fast_hot. `lag_coil_copied` gives the lag coil
+the lead coil's 11.287 nH, as a line copied and renamed would, and moves `model_phase` to 116.7
+to 122.0 degrees at the three corners (a patched scratch copy, `signoff sim signoff/gwaps.toml
+model`).
+
+**A test that depended on the host.** `test_a_stiff_supply_is_no_supply` put 1 F of decoupling,
+1.5e10 S at 2.4 GHz, beside loads of 0.01 S. The solve's condition number was about 3.6e12, and
+on an AMD EPYC host the result differed by 1.4e-6 against a tolerance of 1e-6. The test now uses
+1 mF, and a second test checks that the supply's pull falls as 1/C between 1 nF and 1 uF.
+
 ## Calibration bench
 
 **The SAR ran at twice the clock rate.** With an adc_bridge of two thresholds, the clock's 1 ns
@@ -211,8 +271,7 @@ time as with 0.1 ns edges.
 charge from vcas, which fell by 0.43 V and was still 47 mV low at tt and 137 mV low at slow_cold
 120 ns later, when the SAR latches (scratch run of a 0 to 8 step on the extracted core). vcas is
 now fed at about 70 uA through 6.4 kohm with 16 um diodes, and the slice gate capacitors went
-from 0.2 pF to 50 fF. `slice_step` gives at most 0.014 mV of error at the latch over the three
-corners.
+from 0.2 pF to 50 fF, which leaves microvolts of error at the latch (`slice_step`).
 
 **Breakpoint grid cost more than it saved.** A 20 ps grid of breakpoints over the search's
 decisions made the transient slower than a uniform 20 ps step, because ngspice restarts at first
@@ -248,3 +307,9 @@ The calibration bench now keeps the first of equal times before it measures anyt
 
 **S-parameters of a dead chip.** The S-parameter deck reused the transient's supply, whose DC
 value is 0 V, so both states read -75 dB. Each deck now gives the supply its own source value.
+
+**Nothing tied the held code to the RF levels.** The bench saved no detector or comparator node,
+so a systematic decision error of up to about 0.35 dB would have passed `gain_mismatch`. The
+bench now takes the S-parameters at the held code's neighbours as well, in the same mismatch
+draw, and `held_code_best` fails when a neighbour is closer to balance by more than the
+comparator's 0.23 dB budget.
