@@ -37,11 +37,11 @@ DECISION_LEAD_S = 60e-9
 PACE_HZ = 7.5e9
 
 # The search's decisions, in clock edges of the SAR (rtl/cal_sar.sv): it starts at edge 20,
-# ten cycles a step for four steps, auto-zero opens at cycle 5 and the latch fires at cycle 9.
+# ten cycles a step for four steps, auto-zero opens at cycle 4 and the latch fires at cycle 9.
 SEARCH_START_EDGE = 20
 STEP_CYCLES = 10
 STEPS = 4
-AZ_OPEN_CYCLE = 5
+AZ_OPEN_CYCLE = 4
 LATCH_CYCLE = 9
 
 # After ready the state is lag; sel_lead then moves it to lead. Each window holds 96 cycles of

@@ -35,27 +35,27 @@ xdet rf_out ib_det det_vdet det_vref vdd vss detector
 
 * comparator phases
 * Two SAR steps of rtl/cal_sar.sv at 25 MHz, 40 ns a cycle. The first starts in auto-zero, which
-* opens at 80 ns (cycle 5), takes the lead level at 120 ns (cycle 6) and latches from 240 to
+* opens at 40 ns (cycle 4), takes the lead level at 80 ns (cycle 5) and latches from 240 to
 * 280 ns (cycle 9). It leaves the preamp swung and decision at 0, so the second step, the
 * trial, shows any memory. The trial has the lag level from 280 ns (cycle 0), auto-zero from
-* 400 to 480 ns (cycles 3 and 4), the lead level from 520 ns (cycle 6) and the latch from 640
+* 360 to 440 ns (cycles 2 and 3), the lead level from 480 ns (cycle 5) and the latch from 640
 * to 680 ns (cycle 9).
-vazin azin 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0)
+vazin azin 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 360n 0 360.1n {vdd} 440n {vdd} 440.1n 0)
 vlatchin latchin 0 pwl(0 0 240n 0 240.1n {vdd} 280n {vdd} 280.1n 0 640n 0 640.1n {vdd} 680n {vdd} 680.1n 0)
 xbufaz azin vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 xbuflatch latchin vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 
 * levels of the search
-* Each detector output passes the swing at every change of state (120, 280 and 520 ns), and
+* Each detector output passes the swing at every change of state (80, 280 and 480 ns), and
 * vdet also the level steps: the first step's lead level is 3 mV quieter than its lag level,
 * and the trial's is delta louder.
-xdetswing1 detswing1 det_vdet excursion_det start=120n
+xdetswing1 detswing1 det_vdet excursion_det start=80n
 xdetswing2 detswing2 detswing1 excursion_det start=280n
-xdetswing3 detswing3 detswing2 excursion_det start=520n
-vdetstep vdet detswing3 pwl(0 0 120n 0 120.5n {previous} 280n {previous} 280.5n 0 520n 0 520.5n {delta})
-xrefswing1 refswing1 det_vref excursion_ref start=120n
+xdetswing3 detswing3 detswing2 excursion_det start=480n
+vdetstep vdet detswing3 pwl(0 0 80n 0 80.5n {previous} 280n {previous} 280.5n 0 480n 0 480.5n {delta})
+xrefswing1 refswing1 det_vref excursion_ref start=80n
 xrefswing2 refswing2 refswing1 excursion_ref start=280n
-xrefswing3 vref refswing2 excursion_ref start=520n
+xrefswing3 vref refswing2 excursion_ref start=480n
 
 * comparator and logic load
 xcmp vdet vref az latch ib_cmp decision vdd vss comparator

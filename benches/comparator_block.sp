@@ -27,10 +27,10 @@ cbias ib_cmp vss 31f
 
 * comparator phases
 * Two SAR steps of rtl/cal_sar.sv at 25 MHz. The first starts in auto-zero, takes the lead level
-* at 120 ns and latches from 240 to 280 ns, which leaves the preamp swung and decision at 0,
+* at 80 ns and latches from 240 to 280 ns, which leaves the preamp swung and decision at 0,
 * so that the second (the trial) shows any memory. The trial has the lag level from 280 ns,
-* auto-zero from 400 to 480 ns, the lead level from 520 ns and the latch from 640 to 680 ns.
-vazin azin 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0)
+* auto-zero from 360 to 440 ns, the lead level from 480 ns and the latch from 640 to 680 ns.
+vazin azin 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 360n 0 360.1n {vdd} 440n {vdd} 440.1n 0)
 vlatchin latchin 0 pwl(0 0 240n 0 240.1n {vdd} 280n {vdd} 280.1n 0 640n 0 640.1n {vdd} 680n {vdd} 680.1n 0)
 xbufaz azin vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 xbuflatch latchin vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
@@ -39,17 +39,17 @@ xbuflatch latchin vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 * Each level passes the detector's swing at every change of state, then the follower's output
 * resistance (3.9 kohm, as res_high_po) and its 2 pF hold cap. The lead level of the first step
 * is 3 mV quieter, and the trial's is delta louder.
-vdetlevel detlevel 0 pwl(0 {det_level} 120n {det_level} 120.5n {det_level+previous}
-+ 280n {det_level+previous} 280.5n {det_level} 520n {det_level} 520.5n {det_level+delta})
-xdetswing1 detswing1 detlevel excursion_det start=120n
+vdetlevel detlevel 0 pwl(0 {det_level} 80n {det_level} 80.5n {det_level+previous}
++ 280n {det_level+previous} 280.5n {det_level} 480n {det_level} 480.5n {det_level+delta})
+xdetswing1 detswing1 detlevel excursion_det start=80n
 xdetswing2 detswing2 detswing1 excursion_det start=280n
-xdetswing3 detsrc detswing2 excursion_det start=520n
+xdetswing3 detsrc detswing2 excursion_det start=480n
 xrdet detsrc vdet vss sky130_fd_pr__res_high_po_1p41 l=15.7
 xcdet vdet vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 vreflevel reflevel 0 {ref_level}
-xrefswing1 refswing1 reflevel excursion_ref start=120n
+xrefswing1 refswing1 reflevel excursion_ref start=80n
 xrefswing2 refswing2 refswing1 excursion_ref start=280n
-xrefswing3 refsrc refswing2 excursion_ref start=520n
+xrefswing3 refsrc refswing2 excursion_ref start=480n
 xrref refsrc vref vss sky130_fd_pr__res_high_po_1p41 l=15.7
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

@@ -43,8 +43,8 @@ xtop rf_in rf_out lag_on lead_on t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t
 set num_threads=1
 tran 50p 300n 0 200p
 
-* The SAR latches three cycles (120 ns) after it enters the lead state. Its trim lines change
-* six cycles before that, so a step in the lead state with 120 ns to settle is the harder case.
+* The SAR latches four cycles (160 ns) after it enters the lead state, and its trim lines change
+* five cycles before that, so a step in the lead state with 120 ns to settle is the harder case.
 meas tran vcas_dip find v(xtop.vcas) at=25n
 meas tran vcas_latch find v(xtop.vcas) at=140n
 meas tran vcas_final find v(xtop.vcas) at=300n

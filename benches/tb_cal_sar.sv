@@ -14,9 +14,9 @@ module tb_cal_sar;
     localparam int READY_EDGE = SEARCH_EDGE + STEPS * STEP_CYCLES;
 
     // phase of one step, by cycle
-    localparam int AZ_FIRST = 3;
-    localparam int AZ_LAST = 4;
-    localparam int LEAD_FIRST = 6;
+    localparam int AZ_FIRST = 2;
+    localparam int AZ_LAST = 3;
+    localparam int LEAD_FIRST = 5;
     localparam int LATCH_CYCLE = 9;
 
     logic        clk = 1'b0;

@@ -38,10 +38,12 @@ RESULTS = """
 ## Results
 
 The table below is written by `crossed/table.py` from the last run of `{command}`, which runs
-`signoff run crossed/crossed.toml -j 2` and then the script. The core is simulated from its
-extraction and the other blocks from their schematics. The status is signoff's verdict on the
-worst value of each row, in its own words, and a bench that gave no figure at a corner is shown
-as "none", which signoff counts as a failure.
+`signoff run crossed/crossed.toml -j 2` and then the script. The core, the trim DAC, the
+detector and the comparator are simulated from their extractions and the reference from its
+schematic, as in `signoff/gwaps.toml`. The status is signoff's verdict on the
+worst value of each row, in its own words, which says "on the schematic" while any block is a
+schematic. A bench that gave no figure at a corner is shown as "none", which signoff counts as a
+failure.
 
 """
 

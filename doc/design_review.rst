@@ -377,3 +377,37 @@ the row says otherwise, and every bench simulates the extracted core.
        judges every value it reads. The crossed-corner table keeps the worst value of a row
        per corner, with tests in both orders.
      - Those benches at every corner, and ``tests/test_crossed_table.py``.
+   * - 47
+     - The first drawn comparator's tracks were ordered by name, and the latch's kickback
+       turned their imbalance into +1.72 mV of offset at tt against 0.7 mV at 3 sigma.
+     - high
+     - The layout is mirrored about its axis, each pair of nets shares a split track, and
+       crossing pairs sit between shields.
+     - ``signoff run signoff/comparator.toml`` (``comparator_block_trip`` over five
+       samples), and ``comparator`` in the whole circuit.
+   * - 48
+     - The stability bench placed the preamp and the latch as subcircuits of their own,
+       which the drawn comparator's flat extraction does not have, so the bench could not
+       run on the drawn block.
+     - medium
+     - The bench cuts the auto-zero loop in a copy of the netlist between the switches and
+       the preamp outputs, in the extraction and in the schematic alike.
+     - ``stability`` at every corner, and ``tests/test_stability.py``.
+   * - 49
+     - With the drawn reference's extraction in the whole circuit the 10 MHz supply
+       rejection is 19.1 dB at tt and 16.3 dB at slow_cold, because a fifth of each bias
+       line's wiring capacitance lands on vss.
+     - high
+     - None yet. The whole circuit keeps the reference's schematic, and the integration
+       stands in ``signoff/pending``.
+     - Scratch copies of ``signoff/gwaps.toml`` with the layout key,
+       ``doc/attempts/psrr_extracted_reference.md``.
+   * - 50
+     - With 100 pH lumped in series with the cascode bypass, the drawn trim DAC's vcas
+       wiring and wells sat on the gates' side and rang with it, and mu fell to 0.80 at 20
+       GHz at code 0.
+     - medium
+     - The bench places the inductance as drawn, about 20 pH from the bypass to the vcas pin
+       where the trim DAC joins and 80 pH on to the amplifiers' cascode gates.
+     - ``calibration`` at every corner (``rf_stability``), and
+       ``tests/test_calibration.py``.

@@ -20,8 +20,7 @@ export GWAPS_ODB="$base" GWAPS_SDC="$results/6_final.sdc" GWAPS_SPEF="$results/6
 kit_lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
 # each corner alone, slow cold and fast hot
-setup=""
-hold=""
+# Both corners print under the rows' names, and signoff judges the worse.
 for corner in ss_n40C_1v60 ff_100C_1v95; do
     GWAPS_LIB="$kit_lib/sky130_fd_sc_hd__$corner.lib" \
         openroad -exit -no_init "$root/flow/slack.tcl" > "slack_$corner.log" 2>&1 \
@@ -30,11 +29,9 @@ for corner in ss_n40C_1v60 ff_100C_1v95; do
     corner_hold=$(grep -E '^hold_slack_ns = ' "slack_$corner.log" | awk '{print $3}')
     [ -n "$corner_setup" ] && [ -n "$corner_hold" ] || { echo "no slack at $corner" >&2; exit 1; }
     echo "$corner: setup $corner_setup ns, hold $corner_hold ns" >&2
-    setup=$(printf '%s\n%s\n' "$setup" "$corner_setup" | grep . | sort -g | head -n 1)
-    hold=$(printf '%s\n%s\n' "$hold" "$corner_hold" | grep . | sort -g | head -n 1)
+    echo "setup_slack_ns = $corner_setup"
+    echo "hold_slack_ns = $corner_hold"
 done
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
 
 route_log="$logs/5_2_route.log"
 [ -f "$route_log" ] || { echo "no routing log" >&2; exit 1; }

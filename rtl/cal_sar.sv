@@ -23,9 +23,12 @@ module cal_sar (
     localparam int WAIT_CYCLES = 16;
 
     // phase of one step, by cycle
-    localparam int AZ_FIRST    = 3;
-    localparam int AZ_OPEN     = 5;
-    localparam int LEAD_FIRST  = 6;
+    // Auto-zero opens four cycles after the change to lag and the latch fires four cycles after
+    // the change to lead, so the detector's swing at a change of state has decayed alike in
+    // both levels.
+    localparam int AZ_FIRST    = 2;
+    localparam int AZ_OPEN     = 4;
+    localparam int LEAD_FIRST  = 5;
     localparam int LATCH_CYCLE = 9;
 
     logic [1:0] rst_sync;

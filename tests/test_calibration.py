@@ -200,8 +200,8 @@ def test_directed_edges_pick_one_direction():
 def test_decision_times_follow_the_sar():
     times = calibration.decision_times()
     assert len(times) == 2 * calibration.STEPS
-    # the first auto-zero opens at edge 25 and the first latch fires four cycles later
-    assert times[0] == pytest.approx(1000e-9)
+    # the first auto-zero opens at edge 24 and the first latch fires five cycles later
+    assert times[0] == pytest.approx(960e-9)
     assert times[1] == pytest.approx(1160e-9)
     assert times[2] - times[0] == pytest.approx(400e-9)
 

@@ -25,28 +25,30 @@ run at these corners. No mismatch samples are drawn here either.
 ## Results
 
 The table below is written by `crossed/table.py` from the last run of `make crossed`, which runs
-`signoff run crossed/crossed.toml -j 2` and then the script. The core is simulated from its
-extraction and the other blocks from their schematics. The status is signoff's verdict on the
-worst value of each row, in its own words, and a bench that gave no figure at a corner is shown
-as "none", which signoff counts as a failure.
+`signoff run crossed/crossed.toml -j 2` and then the script. The core, the trim DAC, the
+detector and the comparator are simulated from their extractions and the reference from its
+schematic, as in `signoff/gwaps.toml`. The status is signoff's verdict on the
+worst value of each row, in its own words, which says "on the schematic" while any block is a
+schematic. A bench that gave no figure at a corner is shown as "none", which signoff counts as a
+failure.
 
 | Row | Figure | Limit | Unit | ss_1v62_85c_rchigh | ff_1v62_85c_rclow | ff_1v98_m40c_rclow | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_difference | core_sp.phase_diff_deg | 78 to 102 | deg | 90.0 | 89.8 | 90.8 | 91.1 | 89.1 | met on the schematic |
-| s21_lag | core_sp.s21_lag_min_db | at least -2 | dB | 0.124 | -0.334 | -0.453 | -0.724 | 0.956 | met on the schematic |
-| s21_lead | core_sp.s21_lead_min_db | at least -2 | dB | -0.49 | 0.558 | 0.795 | 0.308 | 0.535 | met on the schematic |
+| phase_difference | core_sp.phase_diff_deg | 78 to 102 | deg | 90.0 | 89.8 | 90.7 | 91.1 | 89.1 | met on the schematic |
+| s21_lag | core_sp.s21_lag_min_db | at least -2 | dB | -0.367 | -0.69 | -0.769 | -1.03 | 0.413 | met on the schematic |
+| s21_lead | core_sp.s21_lead_min_db | at least -2 | dB | -0.913 | 0.229 | 0.479 | 0.0734 | -0.00973 | met on the schematic |
 | s11 | core_sp.s11_max_db | at most -7 | dB | -16.4 | -23.9 | -25.2 | -25.3 | -16.2 | met on the schematic |
-| s22 | core_sp.s22_max_db | at most -7 | dB | -12.0 | -12.2 | -12.1 | -12.0 | -12.1 | met on the schematic |
-| ground_pull | core_sp.ground_shift_deg | at most 2 | deg | 0.944 | 0.875 | 0.88 | 0.913 | 0.922 | met on the schematic |
-| trim_up | trim.trim_up_db | at least 1.5 | dB | 1.56 | 1.49 | 1.56 | 1.58 | 1.56 | missed on the schematic |
-| trim_down | trim.trim_down_db | at least 1.5 | dB | 1.72 | 1.68 | 1.74 | 1.73 | 1.73 | met on the schematic |
-| trim_step | trim.trim_step_max_db | at most 0.25 | dB | 0.233 | 0.22 | 0.231 | 0.235 | 0.231 | met on the schematic |
-| psrr_dc | bias.psrr_dc_db | at least 26 | dB | 31.9 | 23.6 | 33.3 | 32.2 | 36.0 | missed on the schematic |
-| psrr_10mhz | bias.psrr_10mhz_db | at least 20 | dB | 22.8 | 17.4 | 24.8 | 21.7 | 27.3 | missed on the schematic |
-| reference_startup | startup.ref_start_ns | at most 500 | ns | 274.3 | 241.4 | 85.1 | 164.6 | 286.5 | met on the schematic |
-| reference_final | startup.ref_final_error_pct | at most 5 | % | 0.000558 | 0.0013 | 9.78e-05 | 0.000221 | 0.000482 | met on the schematic |
-| detector_slope | detector.det_slope_mv_per_db | at least 3 | mV/dB | 4.67 | 3.87 | 4.89 | 4.96 | 5.59 | met on the schematic |
-| comparator_trip | comparator.cmp_trip_mv | -0.7 to 0.7 | mV | 0.00122 | 0.00122 | -0.00122 | -0.00122 | 0.011 | met on the schematic |
-| preamp_stability | stability.preamp_pm_deg | at least 60 | deg | 102.1 | 103.7 | 102.1 | 98.0 | 104.4 | met on the schematic |
+| s22 | core_sp.s22_max_db | at most -7 | dB | -9.95 | -10.1 | -10.1 | -10.0 | -9.99 | met on the schematic |
+| ground_pull | core_sp.ground_shift_deg | at most 2 | deg | 1.01 | 0.952 | 0.958 | 0.991 | 0.981 | met on the schematic |
+| trim_up | trim.trim_up_db | at least 1.5 | dB | 1.56 | 1.49 | 1.56 | 1.57 | 1.56 | missed on the schematic |
+| trim_down | trim.trim_down_db | at least 1.5 | dB | 1.72 | 1.68 | 1.74 | 1.72 | 1.73 | met on the schematic |
+| trim_step | trim.trim_step_max_db | at most 0.25 | dB | 0.232 | 0.22 | 0.231 | 0.235 | 0.231 | met on the schematic |
+| psrr_dc | bias.psrr_dc_db | at least 26 | dB | 31.5 | 30.9 | 29.0 | 29.5 | 31.4 | met on the schematic |
+| psrr_10mhz | bias.psrr_10mhz_db | at least 20 | dB | 25.5 | 26.2 | 24.4 | 24.2 | 26.0 | met on the schematic |
+| reference_startup | startup.ref_start_ns | at most 500 | ns | 325.9 | 384.8 | 266.6 | 323.3 | 273.9 | met on the schematic |
+| reference_final | startup.ref_final_error_pct | at most 5 | % | 0.000379 | 0.000159 | 0.000308 | 0.000339 | 0.000349 | met on the schematic |
+| detector_slope | detector.det_slope_mv_per_db | at least 3 | mV/dB | 4.16 | 3.51 | 4.48 | 4.54 | 4.94 | met on the schematic |
+| comparator_trip | comparator.cmp_trip_mv | -0.7 to 0.7 | mV | 0.389 | 0.0867 | 0.104 | 0.104 | 0.304 | met on the schematic |
+| preamp_stability | stability.preamp_pm_deg | at least 60 | deg | 98.3 | 101.7 | 99.7 | 94.6 | 102.9 | met on the schematic |
 
 The run ended with FAIL.

@@ -185,6 +185,19 @@ itself (`signoff sim signoff/trim_dac.toml trim_dac_block`).
 the detector's 7 kohm gate resistors became res_high_po_0p69 of l = 13.48 um (6.87 against
 6.88 kohm at tt), and the reference's set resistor a res_high_po_2p85 of the same size.
 
+**Bias lines on the substrate.** The reference's extraction puts about a fifth of each wire's
+capacitance on vss, even over the n-well at vdd, so the schematic's estimate of bias lines held
+to vdd does not hold. With the drawn reference in the whole circuit, the 10 MHz rejection fell
+to 19.1 dB at tt and 16.3 dB at slow_cold. The whole circuit keeps the schematic for now, and
+`doc/attempts/psrr_extracted_reference.md` has the three attempts.
+
+**Merge refused a unit suffix.** Magic wrote `ps=3.74818k` for a dummy whose diffusion joined the
+vdd net's taps, and `layout/merge_fingers.py` stopped on it. It now reads SPICE unit suffixes.
+
+**Track order changed from run to run.** An early reference script ordered its output tracks
+from a set, so their capacitance moved between runs. The order is now fixed, and two runs
+with different hash seeds give the same GDS.
+
 ## Detector and comparator
 
 **Preamp gain too low.** 80 kohm loads gave a gain of 14 at tt and 12 at fast_hot, because the
@@ -221,6 +234,36 @@ capacitors and its current were scaled up by 4 and the comparator's input capaci
 2 pF. The same scratch estimate then gives 0.52 mV at 3 sigma above 1 MHz, since auto-zero
 removes the slower part. Transient runs are noiseless, so this part of the comparator error is
 not in any simulated figure.
+
+**Latch kickback turned wiring imbalance into offset.** The first drawing of the comparator
+ordered its tracks by name in one channel, and the extracted trip point read +1.72 mV at tt
+against 0.15 mV on the schematic. The latch edge pulls outp and outn down by about 0.4 V
+together, so each fF of imbalance between them is about 0.2 mV at the input. The layout is now
+mirrored about its axis, rows and channels alike, each pair of nets shares one track split at
+the axis, and pairs that cross sit between vss and vdd shield tracks.
+
+**Output wiring slowed the recovery from the detector's swing.** With tracks across the whole
+width each preamp output carried 79 fF, and the trip point read 0.57 mV at tt. Ending the load
+chains on top, placing the columns beside their rows and running tracks only to their own
+columns brought the outputs to about 40 fF and the trip point to 0.27 mV (`signoff sim
+signoff/comparator.toml comparator_block --corner tt`).
+
+**Load chains shorted in the layout.** Joints drawn through the supply ends of the series load
+resistors shorted two inner nodes of the chains. LVS caught it, and the pinned ends are now
+kept out of the joints.
+
+**Comparator bench on typed-in levels.** The trip-point bench drove the comparator from sources
+at 0.57 V with no swing at the changes of state. It now takes the levels from a detector on the
+reference and adds the detector's swing at each change of state, as a scratch whole-chip run at
+tt showed it (vdet - vref falls by 20 mV within 25 ns and is back within 0.1 mV after 100 ns).
+The same scratch run at slow_cold swung by 24 to 27 mV and left 0.9 mV at the latch, which the
+bench does not copy, so its slow_cold figure is optimistic. The calibration transient sees the
+real swing at every corner.
+
+**The stability bench needed the comparator's inner cells.** It placed the preamp and the latch
+as subcircuits of their own, which the drawn comparator's flat extraction does not have. The
+bench now cuts the auto-zero loop in a copy of the netlist, between the four switches and the
+preamp outputs, and injects there as before.
 
 ## Model
 
@@ -313,3 +356,12 @@ so a systematic decision error of up to about 0.35 dB would have passed `gain_mi
 bench now takes the S-parameters at the held code's neighbours as well, in the same mismatch
 draw, and `held_code_best` fails when a neighbour is closer to balance by more than the
 comparator's 0.23 dB budget.
+
+**The detector's swing biased the search at slow_cold.** With the drawn comparator the slow_cold
+run held code 11 with the lead 0.31 dB louder, where code 10 was within 0.08 dB, and
+`held_code_best` failed by 0.001 dB (`signoff run signoff/gwaps.toml`). The detector swings by
+24 to 27 mV at each change of state at slow_cold and had 0.9 mV left when the latch fired,
+three cycles after the change to lead, while the lag level was stored five cycles after its
+own change. Auto-zero now opens four cycles after the change to lag and the latch fires four
+cycles after the change to lead, in the same ten cycles a step, so both levels carry the same
+remainder of the swing.
