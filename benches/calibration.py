@@ -286,12 +286,14 @@ set num_threads=1
 """
 
 
-def sp_points(work, held):
-    """Points of the extracted netlist: the held code with its wide sweep, its neighbours, and
-    code 8 without the half slice as before calibration."""
+def sp_points(work, held, wide=True):
+    """Points of the extracted netlist: the held code, with its wide sweep where asked, its
+    neighbours, and code 8 without the half slice as before calibration."""
     codes = [code for code in (held - 1, held, held + 1) if 0 <= code <= 15]
-    points = [(code, True, work / ("calibration_sp_held" if code == held else f"calibration_sp_code{code}"),
-               work / "calibration_sp_wide" if code == held else None) for code in codes]
+    points = [(code, True,
+               work / ("calibration_sp_held" if code == held else f"calibration_sp_code{code}"),
+               work / "calibration_sp_wide" if code == held and wide else None)
+              for code in codes]
     return points + [(8, False, work / "calibration_sp_uncalibrated", None)]
 
 
@@ -399,7 +401,10 @@ def main():
     lead_bias_tran = measure.window_mean(t, ib_lead, *LEAD_WINDOW)
 
     # S-parameters, held code, its neighbours and code 8 before calibration
-    points = sp_points(work, code)
+    # A mismatch sample skips the wide sweeps and the inductive runs, because no sample row
+    # judges stability and they would add over a minute of CPU to each of the five samples.
+    sampling = bool(os.environ.get("SIGNOFF_SEED"))
+    points = sp_points(work, code, wide=not sampling)
     deck = work / "calibration_sp.sp"
     deck.write_text(sp_deck(header, netlist, vdd, points))
     text = run_ngspice(deck, work / "calibration_sp.log")
@@ -441,24 +446,22 @@ def main():
 
     # stability, both states: the held code as extracted, and the held code and codes 0, 8 and
     # 15 with the cascode gates' inductance
-    # A mismatch sample skips the inductive runs, because no sample row judges stability and
-    # they would add about a minute of CPU to each of the five samples.
-    inductive = [] if os.environ.get("SIGNOFF_SEED") else stability_points(work, code)
-    if inductive:
+    if not sampling:
+        inductive = stability_points(work, code)
         inductive_netlist = work / "cells_cascode_inductance.spice"
         inductive_netlist.write_text(with_cascode_gate_inductance(Path(netlist).read_text()))
         inductive_deck = work / "calibration_sp_inductive.sp"
         inductive_deck.write_text(sp_deck(header, inductive_netlist, vdd, inductive))
         run_ngspice(inductive_deck, work / "calibration_sp_inductive.log")
-    mu = {}
-    for _, _, _, wide_file in points + inductive:
-        if wide_file is not None:
-            for state in ("lag", "lead"):
-                parameters = measure.read_wrdata(f"{wide_file}_{state}.txt", 4)[1]
-                mu[wide_file.name, state] = float(np.min(measure.stability_mu(*parameters)))
-    for (name, state), value in sorted(mu.items()):
-        print(f"  mu {name} {state}: {value:.4f}")
-    print(f"mu_min = {measure.worst_of(mu.values(), min):.4f}")
+        mu = {}
+        for _, _, _, wide_file in points + inductive:
+            if wide_file is not None:
+                for state in ("lag", "lead"):
+                    parameters = measure.read_wrdata(f"{wide_file}_{state}.txt", 4)[1]
+                    mu[wide_file.name, state] = float(np.min(measure.stability_mu(*parameters)))
+        for (name, state), value in sorted(mu.items()):
+            print(f"  mu {name} {state}: {value:.4f}")
+        print(f"mu_min = {measure.worst_of(mu.values(), min):.4f}")
 
     # gain mismatch at the held code, and whether a neighbouring code would have been better
     mismatch = {}

@@ -411,3 +411,13 @@ the row says otherwise, and every bench simulates the extracted core.
        where the trim DAC joins and 80 pH on to the amplifiers' cascode gates.
      - ``calibration`` at every corner (``rf_stability``), and
        ``tests/test_calibration.py``.
+   * - 51
+     - With the drawn comparator the slow_cold search held code 11 with the lead 0.31 dB
+       louder, where code 10 was within 0.08 dB, because the latch fired three cycles after
+       the change to lead while the lag level was stored five cycles after its own change,
+       and the detector's larger swing at slow_cold had not died away.
+     - medium
+     - Auto-zero opens four cycles after the change to lag and the latch fires four cycles
+       after the change to lead, within the same ten cycles a step.
+     - ``calibration`` at every corner and over five samples (``held_code_best``), the logic
+       bench, and ``comparator``.

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Draws the bias reference of cells/bias_ref.sp with Magic and the kit's device generators."""
 
-import sys
 from collections import defaultdict
 
-from magic_kit import BUILD, ROOT, Device, Drawing, Mos, cap_variant, probe, read_subckt, res_variant, run_magic
+from magic_kit import (BUILD, ROOT, Device, Drawing, Mos, cap_variant, probe, read_subckt,
+                       res_variant, write_gds)
 
 SCHEMATIC = ROOT / "cells" / "bias_ref.sp"
 
@@ -543,17 +543,7 @@ class BiasRef:
 def main():
     ports, devices = read_subckt(SCHEMATIC, "bias_ref")
     block = BiasRef(ports, devices)
-    drawing = block.draw()
-    labelled = [net for net, *_ in drawing.labels]
-    assert sorted(labelled) == sorted(ports), f"ports labelled {sorted(labelled)}, expected {sorted(ports)}"
-    gds = BUILD / "bias_ref.gds"
-    if gds.exists():
-        gds.unlink()
-    run_magic(drawing.script("bias_ref", ports, block.geometry, gds), BUILD / "magic_bias_ref")
-    if not gds.exists():
-        sys.exit(f"no {gds} was written, see {BUILD / 'magic_bias_ref' / 'magic.log'}")
-    print(f"wrote {gds.relative_to(ROOT)}")
-
+    write_gds("bias_ref", ports, block.draw(), block.geometry, BUILD / "magic_bias_ref")
 
 if __name__ == "__main__":
     main()

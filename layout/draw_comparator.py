@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Draws the auto-zeroed comparator of cells/comparator.sp with Magic and the kit's device generators."""
 
-import sys
 from collections import defaultdict
 
-from magic_kit import BUILD, ROOT, Drawing, Mos, fmt, probe, read_flat, run_magic
+from magic_kit import BUILD, ROOT, Drawing, Mos, fmt, probe, read_flat, write_gds
 
 SCHEMATIC = ROOT / "cells" / "comparator.sp"
 WORK = BUILD / "comparator"
@@ -539,17 +538,7 @@ class Comparator:
 def main():
     ports, devices = read_flat(SCHEMATIC, "comparator")
     comparator = Comparator(devices, ports)
-    drawing = comparator.draw()
-    labelled = [net for net, *_ in drawing.labels]
-    assert sorted(labelled) == sorted(ports), f"ports labelled {sorted(labelled)}, expected {sorted(ports)}"
-    gds = BUILD / "comparator.gds"
-    if gds.exists():
-        gds.unlink()
-    run_magic(drawing.script("comparator", ports, comparator.geometry, gds), WORK / "magic")
-    if not gds.exists():
-        sys.exit(f"no {gds} was written, see {WORK / 'magic' / 'magic.log'}")
-    print(f"wrote {gds.relative_to(ROOT)}")
-
+    write_gds("comparator", ports, comparator.draw(), comparator.geometry, WORK / "magic")
 
 if __name__ == "__main__":
     main()

@@ -2,11 +2,10 @@
 """Draws the GWAPS core of cells/core.sp with Magic and the kit's device generators."""
 
 import math
-import sys
 from collections import defaultdict
 
 from magic_kit import (BUILD, ROOT, Drawing, Frame, Mos, cap_variant, mos_variant, probe,
-                       read_subckt, res_variant, run_magic, snap, substrate_strip, switch_variant)
+                       read_subckt, res_variant, snap, substrate_strip, switch_variant, write_gds)
 
 SCHEMATIC = ROOT / "cells" / "core.sp"
 
@@ -883,17 +882,7 @@ class Core:
 def main():
     ports, devices = read_subckt(SCHEMATIC, "core")
     core = Core(devices)
-    drawing = core.draw()
-    labelled = [net for net, *_ in drawing.labels]
-    assert sorted(labelled) == sorted(ports), f"ports labelled {sorted(labelled)}, expected {sorted(ports)}"
-    gds = BUILD / "core.gds"
-    if gds.exists():
-        gds.unlink()
-    run_magic(drawing.script("core", ports, core.geometry, gds), BUILD / "magic")
-    if not gds.exists():
-        sys.exit(f"no {gds} was written, see {BUILD / 'magic' / 'magic.log'}")
-    print(f"wrote {gds.relative_to(ROOT)}")
-
+    write_gds("core", ports, core.draw(), core.geometry, BUILD / "magic")
 
 if __name__ == "__main__":
     main()

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Draws the detector of cells/detector.sp with Magic and the kit's device generators."""
 
-import sys
 
-from magic_kit import BUILD, ROOT, Drawing, cap_variant, probe, read_subckt, res_variant, run_magic, snap
+from magic_kit import (BUILD, ROOT, Drawing, cap_variant, probe, read_subckt, res_variant, snap,
+                       write_gds)
 
 SCHEMATIC = ROOT / "cells" / "detector.sp"
 
@@ -323,19 +323,8 @@ class Detector:
 def main():
     ports, devices = read_subckt(SCHEMATIC, "detector")
     detector = Detector(devices)
-    drawing = detector.draw()
-    labelled = [net for net, *_ in drawing.labels]
-    assert sorted(labelled) == sorted(ports), f"ports labelled {sorted(labelled)}, expected {sorted(ports)}"
-    gds = BUILD / "detector.gds"
-    if gds.exists():
-        gds.unlink()
-    script = drawing.script("detector", ports, detector.geometry, gds).splitlines()
-    at = next(i for i, line in enumerate(script) if line.startswith("gds write"))
-    script[at:at] = detector.script_extra()
-    run_magic("\n".join(script) + "\n", BUILD / "magic_detector")
-    if not gds.exists():
-        sys.exit(f"no {gds} was written, see {BUILD / 'magic_detector' / 'magic.log'}")
-    print(f"wrote {gds.relative_to(ROOT)}")
+    write_gds("detector", ports, detector.draw(), detector.geometry, BUILD / "magic_detector",
+              detector.script_extra())
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Draws the trim DAC of cells/trim_dac.sp with Magic and the kit's device generators."""
 
-import sys
 
-from magic_kit import BUILD, ROOT, Drawing, probe, read_subckt, run_magic
+from magic_kit import BUILD, ROOT, Drawing, probe, read_subckt, write_gds
 
 SCHEMATIC = ROOT / "cells" / "trim_dac.sp"
 
@@ -130,17 +129,7 @@ class TrimDac:
 def main():
     ports, devices = read_subckt(SCHEMATIC, "trim_dac")
     dac = TrimDac(ports, devices)
-    drawing = dac.draw()
-    labelled = [net for net, *_ in drawing.labels]
-    assert sorted(labelled) == sorted(ports), f"ports labelled {sorted(labelled)}, expected {sorted(ports)}"
-    gds = BUILD / "trim_dac.gds"
-    if gds.exists():
-        gds.unlink()
-    run_magic(drawing.script("trim_dac", ports, dac.geometry, gds), BUILD / "magic_trim_dac")
-    if not gds.exists():
-        sys.exit(f"no {gds} was written, see {BUILD / 'magic_trim_dac' / 'magic.log'}")
-    print(f"wrote {gds.relative_to(ROOT)}")
-
+    write_gds("trim_dac", ports, dac.draw(), dac.geometry, BUILD / "magic_trim_dac")
 
 if __name__ == "__main__":
     main()

@@ -301,3 +301,23 @@ def read_flat(path, name, prefix="", nets=None):
         flat.update(expanded)
     return ports, flat
 
+
+# output
+
+def write_gds(cell, ports, drawing, geometry, where, extra=()):
+    """Writes build/layout/CELL.gds from a drawing whose labels are exactly the ports.
+
+    extra holds Magic commands that run just before the GDS is written.
+    """
+    labelled = sorted(net for net, *_ in drawing.labels)
+    if labelled != sorted(ports):
+        sys.exit(f"ports labelled {labelled}, expected {sorted(ports)}")
+    gds = BUILD / f"{cell}.gds"
+    gds.unlink(missing_ok=True)
+    script = drawing.script(cell, ports, geometry, gds).splitlines()
+    at = next(k for k, line in enumerate(script) if line.startswith("gds write"))
+    script[at:at] = list(extra)
+    run_magic("\n".join(script) + "\n", where)
+    if not gds.exists():
+        sys.exit(f"no {gds} was written, see {where / 'magic.log'}")
+    print(f"wrote {gds.relative_to(ROOT)}")

@@ -349,6 +349,30 @@ option sparse
 """
 
 
+def top_deck(title, header, netlist, supply, ports, runs, options=""):
+    """The whole analog top behind the package, with the given port elements and control runs."""
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {TOP}
+.param supply={supply} code=8 lag_level=1
+
+vsup board_supply 0 {{supply}}
+xpackage board_supply 0 vdd vss package
+{controls()}
+{ports}
+
+xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision vdd vss gwaps_analog
+
+{options}
+.control
+set num_threads=1
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
 def transistor_deck(header, netlist, supply):
     """S21 of the whole top at the band edges and F0 at every code, both states, the half step on.
 
@@ -362,27 +386,9 @@ def transistor_deck(header, netlist, supply):
             runs += [f"alterparam code={code}", f"alterparam lag_level={level}", "reset",
                      f"sp lin 3 {BAND_EDGES[0]:.6g} {BAND_EDGES[1]:.6g}",
                      f"wrdata transistor_{state}{code}.txt s_2_1"]
-    return f"""* GWAPS transistor S-parameters for the model comparison
-.include {header}
-.include {netlist}
-.include {TOP}
-.param supply={supply} code=8 lag_level=1
-
-vsup board_supply 0 {{supply}}
-xpackage board_supply 0 vdd vss package
-{controls()}
-vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
-
-xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision vdd vss gwaps_analog
-
-.option gminsteps=0
-.control
-set num_threads=1
-{chr(10).join(runs)}
-.endc
-.end
-"""
+    ports = "vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50\nvp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50"
+    return top_deck("GWAPS transistor S-parameters for the model comparison", header, netlist,
+                    supply, ports, runs, options=".option gminsteps=0")
 
 
 def transistor_noise_deck(header, netlist, supply, temperature):
@@ -397,28 +403,11 @@ def transistor_noise_deck(header, netlist, supply, temperature):
                  f"noise v(rf_out) vsource lin 1 {model.F0:.6g} {model.F0:.6g} 1",
                  "let nf = 10 * log10(onoise_spectrum^2 / onoise_rsource^2)",
                  f'echo "transistor_nf_{state}_db = $&nf"']
-    return f"""* GWAPS transistor noise figure for the model comparison
-.include {header}
-.include {netlist}
-.include {TOP}
-.param supply={supply} code=8 lag_level=1
-
-vsup board_supply 0 {{supply}}
-xpackage board_supply 0 vdd vss package
-{controls()}
-vsource tone 0 dc 0 ac 1
-rsource tone rf_in 50 dtemp={model.T_SOURCE - temperature:.4f}
-rload rf_out 0 50 noisy=0
-
-xchip rf_in rf_out lag_on lead_on {" ".join(THERMOMETER)} half az latch decision vdd vss gwaps_analog
-
-.control
-set num_threads=1
-option sparse
-{chr(10).join(runs)}
-.endc
-.end
-"""
+    ports = (f"vsource tone 0 dc 0 ac 1\n"
+             f"rsource tone rf_in 50 dtemp={model.T_SOURCE - temperature:.4f}\n"
+             f"rload rf_out 0 50 noisy=0")
+    return top_deck("GWAPS transistor noise figure for the model comparison", header, netlist,
+                    supply, ports, ["option sparse"] + runs)
 
 
 # extraction

@@ -80,6 +80,7 @@ def test_sp_points_cover_the_held_code_and_its_neighbours(tmp_path):
     assert points[1][2] == tmp_path / "calibration_sp_held"
     assert [code for code, half, _, _ in calibration.sp_points(tmp_path, 15) if half] == [14, 15]
     assert [code for code, half, _, _ in calibration.sp_points(tmp_path, 0) if half] == [0, 1]
+    assert all(wide is None for _, _, _, wide in calibration.sp_points(tmp_path, 9, wide=False))
 
 
 def test_stability_points_are_the_held_code_and_both_ends_and_midscale(tmp_path):

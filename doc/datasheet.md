@@ -11,25 +11,39 @@ on-chip SAR switches slices until the two states have equal gain, holds the code
 
 Every figure below names the run that made it and where it comes from:
 - **Extracted.** The core (both amplifiers, their cascodes, replicas, slices and bias
-  switches, the termination, the drain loads and every MIM of the networks) is simulated from
-  its drawn layout (`make extracted`, Magic with capacitance only, fingers merged into
-  multi-finger devices). The other blocks are transistor-level schematics, and the logic runs
-  in d_cosim.
-- **Schematic.** The block's transistor-level schematic, with estimated wire loads.
+  switches, the termination, the drain loads and every MIM of the networks), the trim DAC, the
+  detector and the comparator are simulated from their drawn layouts (`make extracted`, Magic
+  with capacitance only, fingers merged into multi-finger devices). The logic runs in d_cosim.
+- **Schematic.** The bias reference is drawn too, but the whole circuit still simulates its
+  transistor-level schematic with estimated wire loads, because with its extraction the supply
+  rejection at 10 MHz misses (see Supporting blocks). signoff therefore prints "on the
+  schematic" for every row of the whole circuit.
 - **Model.** The small-signal model, fed by block simulations of the extracted core at the
   same corner.
 - **Routed layout.** The SAR through the kit's stock OpenROAD flow.
 
-A run named after a bench is `signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`
-at the corner of its column. The calibration figures come from
-`signoff sim signoff/gwaps.toml calibration`, which runs the three corners and the five
-mismatch samples that CI runs.
+Unless a table says otherwise, a figure comes from the whole run of the project's sign-off,
+`signoff run signoff/gwaps.toml`, on commit 3a8da5e (the same run as CI makes, at the column's
+corner), and a bench name refers to that run's bench. The calibration bench runs the three
+corners and five fixed-seed mismatch samples at tt.
 
 ![The drawn core](img/core_layout.png)
 
-The drawn core is 54,969 um2 (`signoff run signoff/core.toml`). The coils stay outside it as
-lumped parts with a Q of 10 (6.79 nH in the lag pi, 11.29 nH to ground in the lead T, and a
-3.38 nH shunt coil at rf_in), and so do the decoupling and the output damper.
+Each drawn block is judged on its own by a configuration of kind analog, with DRC, LVS and one
+row on the block alone, between the loads that the chip gives it (`signoff run
+signoff/BLOCK.toml`, same commit).
+
+| Block | Area | Own row | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|---|
+| core | 54,969 um2 | phase difference between 50 ohm ports, code 8 | 88.0 | 90.4 | 88.1 | 78 to 102 deg |
+| trim DAC | 972 um2 | cascode-gate settling after a code step | 8.7 | 8.3 | 7.6 | at most 40 ns |
+| detector | 8,880 um2 | slope near -15 dBm | 4.95 | 6.10 | 4.46 | at least 3 mV/dB |
+| comparator | 18,221 um2 | trip point after auto-zero, five samples at tt | -0.43 to +0.14 | | | -0.7 to 0.7 mV |
+| bias reference | 55,153 um2 | supply rejection of ib_lead at DC | 30.8 | 27.5 | 33.3 | at least 26 dB |
+
+The coils stay outside the drawn blocks as lumped parts with a Q of 10 (6.79 nH in the lag pi,
+11.29 nH to ground in the lead T, and a 3.38 nH shunt coil at rf_in), and so do the 80 pF of
+decoupling and the output damper.
 
 ## Pins
 
@@ -65,7 +79,7 @@ ranges are kept in `doc/crossed_corners.md`.
 The part needs a low-inductance ground, about 45 pH, for example an exposed pad with many
 downbonds. The output current returns through the ground with a phase that differs by 90
 degrees between the states, so ground inductance pulls the phase difference. 45 pH moves it by
-0.87 to 0.96 degrees over the three corners (extracted, `core_sp`, `ground_shift_deg`), and in a
+0.94 to 1.02 degrees over the three corners (extracted, `core_sp`, `ground_shift_deg`), and in a
 scratch run at tt 1 nH moved it by 10 degrees. Every bench places the same package: 0.2 ohm and 1 nH in
 the supply, 45 pH in the ground and 80 pF of MIM decoupling on the die.
 
@@ -73,41 +87,48 @@ the supply, 45 pH in the ground and 80 pF of MIM decoupling on the die.
 
 The calibration bench powers the whole chip (`gwaps`, with the pins above) from a ramp, lets
 it calibrate itself with a -15 dBm tone, reads the phase step and the switching time from the
-transient, and then takes S-parameters with the code that it held (extracted,
-`signoff sim signoff/gwaps.toml calibration`).
+transient, and then takes S-parameters with the code that it held (extracted, `calibration`).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Phase difference, lead minus lag, 2.4 GHz | 88.8 | 90.5 | 89.6 | 78 to 102 | deg |
-| Phase step from the transient | 89.5 | 90.4 | 90.1 | 78 to 102 | deg |
-| rms phase error from 90 deg, 2.3 to 2.5 GHz | 3.10 | 3.38 | 2.42 | | deg |
-| S21 lag, lowest in band | -0.05 | 0.15 | 0.07 | at least -2 | dB |
-| S21 lead, lowest in band | 0.04 | 0.33 | 0.14 | at least -2 | dB |
-| S11, highest in band, both states | -20.2 | -17.3 | -24.0 | at most -7 | dB |
-| S22, highest in band, both states | -12.1 | -11.9 | -12.2 | at most -7 | dB |
-| Stability factor mu, least from 0.1 to 20 GHz | 1.025 | 1.022 | 1.020 | at least 1 | |
-| Gain mismatch after calibration | 0.009 | 0.063 | 0.016 | at most 0.5 | dB |
-| Gain mismatch at code 8, before calibration | 0.090 | 0.493 | 0.723 | | dB |
-| Held code | 7 | 10 | 4 | | |
+| Phase difference, lead minus lag, 2.4 GHz | 88.8 | 90.6 | 89.5 | 78 to 102 | deg |
+| Phase step from the transient | 89.4 | 90.4 | 90.0 | 78 to 102 | deg |
+| rms phase error from 90 deg, 2.3 to 2.5 GHz | 3.12 | 3.39 | 2.44 | | deg |
+| S21 lag, lowest in band | -0.45 | -0.35 | -0.30 | at least -2 | dB |
+| S21 lead, lowest in band | -0.32 | -0.30 | -0.22 | at least -2 | dB |
+| S11, highest in band, both states | -20.3 | -17.3 | -24.0 | at most -7 | dB |
+| S22, highest in band, both states | -10.0 | -9.8 | -10.2 | at most -7 | dB |
+| Stability factor mu, least from 0.1 to 20 GHz, see below | 1.036 | 1.039 | 1.021 | at least 1 | |
+| Gain mismatch after calibration | 0.033 | 0.137 | 0.064 | at most 0.5 | dB |
+| Better neighbouring code, closer to balance by | -0.145 | 0.055 | -0.078 | at most 0.23 | dB |
+| Gain mismatch at code 8, before calibration | 0.065 | 0.473 | 0.675 | | dB |
+| Held code | 7 | 9 | 4 | | |
 | Calibration time from the supply at 1.62 V | 2.314 | 2.304 | 2.322 | at most 3 | us |
 | Switching time, sel_lead to the phase within 1 deg | 43.8 | 72.9 | 30.8 | | ns |
-| Supply power, worse state | 10.76 | 7.11 | 16.63 | at most 14 at tt | mW |
+| Supply power, worse state | 10.79 | 7.11 | 16.53 | at most 14 at tt | mW |
 
-Over five fixed-seed mismatch samples at tt, the logic held codes 5, 6, 7, 9 and 6, and the
-gain mismatch after calibration was 0.064, 0.068, 0.170, 0.103 and 0.133 dB. The phase step
-stayed between 88.8 and 89.9 degrees, and mu above 1.022.
+Over five fixed-seed mismatch samples at tt, the logic held codes 5, 6, 7, 10 and 6, and the
+gain mismatch after calibration was 0.110, 0.175, 0.201, 0.020 and 0.199 dB. In those samples
+a neighbouring code was closer to balance by at most 0.184 dB, and the phase step stayed
+between 88.6 and 89.8 degrees.
 
 The rms phase error is the deviation of the phase difference from 90 degrees over 21 points
 across the band, which is the figure to compare between parts of an array. The switching time
 runs from the edge of sel_lead at the pin to the end of the last tone period whose phase is
 more than 1 degree from its final value. It is set by the bias switches charging the input
-devices' gates, so it is longest at slow_cold.
+devices' gates, so it is longest at slow_cold. The neighbouring-code row takes the S-parameters
+at the held code's two neighbours in the same mismatch draw, and is negative when the held code
+is the closest to balance of the three.
 
-The stability factor is lowest in the lead state between 10 and 13 GHz, where both ports
-reflect about 0.9 of the wave. An output damper (92 ohm and 0.12 pF from rf_out to ground,
-outside the drawn core) holds it at 1.02 or more there for about 0.15 dB of gain in the band. These
-frequencies are beyond what the coils' lumped models describe (a fixed series resistance and no
-self-resonance), so the margin there should be checked again with the drawn coils.
+The stability factor is taken in both states at the held code, and at codes 0, 8 and 15 and the
+held code with the inductance of the cascode-gate path that the extraction leaves out (about
+20 pH from the bypass capacitor to the vcas pin and 80 pH on to the amplifiers' cascode gates,
+estimated from the drawn riser and bar). It is lowest in the lead state near 13 GHz at the top
+code, where both ports reflect about 0.9 of the wave and each slice adds reverse transmission.
+An output damper of 55 ohm and 0.29 pF from rf_out to ground, outside the drawn core, holds it
+at 1.02 or more there and costs about 0.3 dB of gain in the band. These frequencies are beyond
+what the coils' lumped models describe (a fixed series resistance and no self-resonance), so
+the margin there should be checked again with the drawn coils.
 
 ![S-parameters with the held code](img/sparameters.png)
 
@@ -119,9 +140,41 @@ The plots are written by `doc/plots.py sparameters`, `s21` and `stability` from 
 `make touchstone` writes the S-parameters of both states from 0.1 to 20 GHz at each corner as
 Touchstone files (`build/touchstone/gwaps_CORNER_STATE.s2p`, written by `benches/touchstone.py`).
 
-The drawn core alone, between 50 ohm ports with bench currents into its replicas, gives a
-phase difference of 88.0, 90.4 and 88.1 degrees at tt, slow_cold and fast_hot
-(`signoff run signoff/core.toml`).
+## Integration
+
+The figures below are the ones that an RF designer placing the bit in a receive chain needs
+beyond the specification's rows, with the held code (extracted, `calibration`).
+
+| Figure | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| Phase difference at 2.3 GHz | 84.0 | 85.0 | 85.5 | deg |
+| Phase difference at 2.5 GHz | 93.5 | 96.0 | 93.4 | deg |
+| Lead minus lag gain at 2.3 GHz | -0.27 | -0.39 | -0.33 | dB |
+| Lead minus lag gain at 2.4 GHz | -0.03 | -0.14 | -0.06 | dB |
+| Lead minus lag gain at 2.5 GHz | 0.27 | 0.20 | 0.24 | dB |
+| Group delay at 2.4 GHz, lag state | 252 | 273 | 231 | ps |
+| Group delay at 2.4 GHz, lead state | 120 | 119 | 121 | ps |
+| Reverse transmission S12, highest in band, both states | -37.7 | -37.9 | -37.4 | dB |
+
+The lag path has about 130 ps more group delay than the lead path, which is why the phase
+difference runs from about 84 degrees at 2.3 GHz to 93 to 96 degrees at 2.5 GHz. The trim
+moves the gain by about 0.22 dB a code and the phase difference by well under a degree over
+the whole range, as the transistors give it at 2.4 GHz at tt (model bench, transistor columns
+of `model_against_code.csv`):
+
+| Code | 0 | 4 | 7 | 8 | 11 | 15 |
+|---|---|---|---|---|---|---|
+| Lead S21 (dB) | -1.76 | -0.91 | -0.25 | -0.04 | 0.63 | 1.53 |
+| Lead minus lag phase (deg) | 89.13 | 88.94 | 88.79 | 88.74 | 88.56 | 88.30 |
+
+The lag state's S21 stays between -0.21 and -0.23 dB over the codes. The drawn blocks take 138,000 um2 together
+(table above). The SAR routes in 1,642 um2 of standard cells at 41% utilization (routed
+layout, `flow`), about 4,000 um2 of core. The 80 pF of decoupling is four 100 x 100 um MIM
+capacitors, 40,000 um2 of metal 3 and 4, which can sit over the logic but not over the drawn
+blocks' own MIMs. The three coils and the decoupling are not drawn here. They are the
+integrator's to draw (for example as spirals on the top metal, or in the package), with the
+values and Q above, and the coils' self-resonance and their coupling to each other were not
+simulated.
 
 ## Calibration
 
@@ -129,13 +182,19 @@ phase difference of 88.0, 90.4 and 88.1 degrees at tt, slow_cold and fast_hot
 
 The supply ramps to 1.8 V in 100 ns, and rst_n is released when it crosses 1.62 V. The SAR
 waits 18 cycles for the bias to settle, with az already closed so that the comparator's first
-auto-zero starts from its own operating point, then makes four decisions of ten cycles each. In each
-decision the comparator stores the lag state's detector level while az is high, the lead state
-follows with the trial code, and the latch decides whether the lead is louder. `ready` rises
-with the code held and the half slice on, after which sel_lead selects the state. The plot is
-written by `doc/plots.py waveform` from the tt run above. The auto-zero switch opens at least
-40.0 ns before every change of state at the three corners, against the 39 ns that the
-auto-zero needs.
+auto-zero starts from its own operating point, then makes four decisions of ten cycles each. In
+each decision the lag state is selected for two cycles, the comparator stores its detector
+level while az is high for two more, az opens, and one cycle later the lead state follows with
+the trial code. The latch fires four cycles after that, so the lag level is stored and the lead
+level decided at the same distance from their changes of state, and the detector's swing at a
+change of state is alike in both. `ready` rises with the code held and the half slice on, after
+which sel_lead selects the state. The plot is written by `doc/plots.py waveform` from the tt run
+above. The auto-zero switch opens at least 40.0 ns before every change of state at the three
+corners, against the 39 ns that the auto-zero needs.
+
+Recalibration (a second release of rst_n with the tone present) and stopping the clock once
+`ready` is high are shown by the logic's testbench in Icarus only. Neither was simulated on
+transistors.
 
 ## Trim DAC
 
@@ -146,44 +205,53 @@ adds a fixed share of the width already on. A half slice is off during the searc
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Code 15 minus code 8 | 1.567 | 1.588 | 1.525 | at least 1.5 | dB |
-| Code 8 minus code 0 | 1.730 | 1.730 | 1.707 | at least 1.5 | dB |
-| Largest step between codes | 0.233 | 0.238 | 0.225 | at most 0.25 | dB |
-| Supply power at code 15 | 12.42 | 7.75 | 19.90 | at most 14 at tt | mW |
+| Code 15 minus code 8 | 1.563 | 1.585 | 1.523 | at least 1.5 | dB |
+| Code 8 minus code 0 | 1.726 | 1.727 | 1.705 | at least 1.5 | dB |
+| Largest step between codes | 0.233 | 0.237 | 0.225 | at most 0.25 | dB |
+| Supply power at code 15 | 12.41 | 7.77 | 19.62 | at most 14 at tt | mW |
 
-Over ten fixed-seed mismatch samples at tt (`signoff sim signoff/gwaps.toml trim --corner tt`)
-the largest step is 0.230 to 0.242 dB, code 15 minus code 8 is 1.550 to 1.586 dB and code 8
-minus code 0 is 1.704 to 1.738 dB. At the crossing ff, 1.62 V, 85 C with R and C low, code 15
-minus code 8 is 1.488 dB, just under its limit (`make crossed`). `doc/attempts/trim_corners.md`
-records the three attempts that led here.
+Over ten fixed-seed mismatch samples at tt the largest step is 0.230 to 0.241 dB, code 15 minus
+code 8 is 1.547 to 1.580 dB and code 8 minus code 0 is 1.700 to 1.736 dB. At the crossing
+ff, 1.62 V, 85 C with R and C low, code 15 minus code 8 is 1.486 dB, just under its limit
+(`make crossed`, `doc/crossed_corners.md`). `doc/attempts/trim_corners.md` records the three
+attempts that led here.
 
 ## Supporting blocks
 
-The reference, trim DAC, detector and comparator are transistor-level schematics. Where their
-bench also places the core, the core is its extraction.
+Figures of the whole circuit's benches, where the reference is its schematic and the other
+blocks their extractions.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit | Source, run |
 |---|---|---|---|---|---|---|
-| Bias current to the lag replica | 249.9 | 177.2 | 356.3 | | uA | extracted, `bias` |
-| Supply rejection of that current, DC | 35.0 | 31.7 | 36.5 | at least 26 | dB | extracted, `bias` |
-| Supply rejection, 10 MHz | 25.9 | 23.0 | 27.5 | at least 20 | dB | extracted, `bias` |
-| Reference start-up after 1.62 V | 85 | 252 | 238 | at most 500 | ns | extracted, `startup` |
-| Comparator preamp phase margin | 102.2 | 100.6 | 103.6 | at least 60 | deg | schematic, `stability` |
-| Detector slope near -15 dBm | 5.00 | 6.32 | 4.35 | at least 3 | mV/dB | extracted, `detector` |
-| Cascode bias error at the latch after a 0 to 15 code step | 0.000 | 0.014 | 0.001 | at most 2 | mV | extracted, `slice_step` |
-| On amplifier gm at 250 uA of replica current, lag and lead | 51.2, 50.6 | | | at least 50 | mS | extracted, `core_op` |
+| Bias current to each replica | 250.6 | 177.1 | 353.6 | | uA | schematic, `bias` |
+| Supply rejection of the worse replica current, DC | 30.8 | 27.5 | 33.3 | at least 26 | dB | schematic, `bias` |
+| Supply rejection, 10 MHz | 25.4 | 22.5 | 27.8 | at least 20 | dB | schematic, `bias` |
+| Reference start-up after 1.62 V, worse ramp | 304 | 440 | 344 | at most 500 | ns | schematic, `startup` |
+| Comparator preamp phase margin | 98.8 | 98.6 | 101.9 | at least 60 | deg | extracted, `stability` |
+| Comparator preamp gain in auto-zero | 24.3 | 22.7 | 25.3 | | | extracted, `stability` |
+| Detector slope near -15 dBm | 4.52 | 5.66 | 3.94 | at least 3 | mV/dB | extracted, `detector` |
+| Cascode bias error at the latch after a 0 to 15 code step | 0.000 | 0.014 | 0.000 | at most 2 | mV | extracted, `slice_step` |
+| On amplifier gm at the reference's current, lag and lead | 51.3, 50.7 | | | at least 50 | mS | extracted, `core_op` |
 
-Over five fixed-seed mismatch samples at tt (`signoff sim signoff/gwaps.toml comparator
---corner tt`, schematic), the comparator trips at +0.004, -0.204, +0.131, -0.316 and
-+0.057 mV after auto-zero. The supply rejection misses at the crossing ff, 1.62 V, 85 C with R
-and C low (23.6 dB and 17.4 dB, `make crossed`), where the reference's output cascode leaves
-saturation.
+Over five fixed-seed mismatch samples at tt the comparator trips at -0.040, -0.096, +0.172,
+-0.067 and +0.143 mV after auto-zero (extracted, `comparator`). Its bench drives it from a
+detector on the reference and adds the detector's swing at each change of state as a scratch
+whole-chip run at tt gave it. At slow_cold the swing is larger and slower, which the bench does
+not copy, so its figure there is optimistic. The calibration transient sees the real swing at
+every corner.
+
+Both replicas are fed from cascoded outputs of the reference, and the reference's
+supply rejection holds at the five crossings as well (`make crossed`). With the drawn
+reference's extraction in place of its schematic, the rejection at 10 MHz falls to 19.1 dB at
+tt and 16.3 dB at slow_cold, because about a fifth of each bias line's wiring capacitance lands
+on vss. That integration stands in `signoff/pending`, and
+`doc/attempts/psrr_extracted_reference.md` has the attempts so far.
 
 ## Stretch figures
 
 | Figure | tt | Limit | Unit | Source |
 |---|---|---|---|---|
-| Noise figure, worse state, code 8 | 7.62 | at most 6 | dB | extracted, `.noise` estimate, `noise` |
+| Noise figure, worse state, code 8 | 7.66 | at most 6 | dB | extracted, `.noise` estimate, `noise` |
 | Input 1 dB compression, worse state, code 8 | -4.4 | at least -10 | dBm | extracted, `compression` |
 
 The noise figure misses its stretch limit. The input termination and both drain loads add
@@ -202,10 +270,12 @@ extracted, `model`).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Largest phase difference from the transistors, 16 codes | 0.188 | 0.245 | 0.096 | at most 3 | deg |
-| The same over the 13 codes the block runs did not use | 0.188 | 0.245 | 0.096 | at most 3 | deg |
-| Largest lead-minus-lag gain difference, those 13 codes | 0.021 | 0.035 | 0.029 | at most 0.08 | dB |
-| Differential phase at code 8 | 88.95 | 90.87 | 89.46 | 78 to 102 | deg |
+| Largest phase difference from the transistors, 16 codes | 0.188 | 0.241 | 0.100 | at most 3 | deg |
+| The same over the 13 codes the block runs did not use | 0.187 | 0.241 | 0.100 | at most 3 | deg |
+| The same at 2.3 and 2.5 GHz, those 13 codes | 0.239 | 0.293 | 0.139 | at most 3 | deg |
+| Largest lead-minus-lag gain difference, those 13 codes | 0.027 | 0.038 | 0.024 | at most 0.08 | dB |
+| Noise figure against the transistors' .noise, code 8 | 0.029 | 0.042 | 0.033 | at most 0.5 | dB |
+| Differential phase at code 8 | 88.90 | 90.84 | 89.39 | 78 to 102 | deg |
 
 ![Trim law](img/trim.png)
 
@@ -218,7 +288,7 @@ trim range at every corner.
 The SAR passes its self-checking testbench in Icarus with no failure (RTL, `logic`). The
 testbench checks every output at every cycle against a reference model of the search over all
 16 target codes, and its reset test checks each output for an unknown value. Through the kit's
-stock OpenROAD flow it routes with no violation, with 22.02 ns of setup slack and 0.095 ns of
+stock OpenROAD flow it routes with no violation, with 22.12 ns of setup slack and 0.082 ns of
 hold slack, the worse of the ss -40 C 1.60 V and ff 100 C 1.95 V libraries with a 5% derate
 (routed layout, `flow`).
 
@@ -243,7 +313,8 @@ and release it. The held code is lost during reset.
 
 **Stopping the clock.** Once `ready` is high the code is held in flip-flops and the state
 follows sel_lead through logic that needs no clock, so clk may be stopped for the rest of the
-operation, which removes the logic's switching current from the shared supply.
+operation, which removes the logic's switching current from the shared supply. This was shown
+in the logic's testbench only, not on transistors.
 
 **The shared supply.** The analog blocks and the logic share vdd. Clock edges during
 calibration put current steps on the supply that the bias reference must reject (at least

@@ -364,4 +364,5 @@ run held code 11 with the lead 0.31 dB louder, where code 10 was within 0.08 dB,
 three cycles after the change to lead, while the lag level was stored five cycles after its
 own change. Auto-zero now opens four cycles after the change to lag and the latch fires four
 cycles after the change to lead, in the same ten cycles a step, so both levels carry the same
-remainder of the swing.
+remainder of the swing. The slow_cold run now holds code 9, within 0.055 dB of its better
+neighbour.
