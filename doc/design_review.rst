@@ -7,7 +7,8 @@ and benches against the specification's limits, from the work on the trim, the c
 and the drawn core, and from reading the changed circuits once more without simulating them.
 Each row gives the failing case, how bad it was, what was done about it, and the run that now
 shows it. A run is ``signoff sim signoff/gwaps.toml BENCH --corner CORNER --samples 0`` unless
-the row says otherwise, and every bench simulates the extracted core.
+the row says otherwise, and every bench simulates the extracted core, trim DAC, detector and
+comparator.
 
 .. list-table::
    :header-rows: 1

@@ -79,12 +79,12 @@ are in `doc/datasheet.md`.
 | bias reference | 55,153 um2 | supply rejection of ib_lead at DC 27.5 dB | at least 26 dB | `signoff run signoff/bias_ref.toml` |
 
 Every row of the specification is met at the three corners and over the mismatch samples. The
-noise figure misses its stretch limit, which gates nothing. Two items stand in
-`signoff/pending`, the one list of what is not met. With the drawn reference's extraction the
-supply rejection at 10 MHz falls to 19.1 dB at tt and 16.3 dB at slow_cold, so the whole
-circuit keeps the reference's schematic until that is mended. At the crossed corners (`make
-crossed`, `doc/crossed_corners.md`) trim_up misses at ff, 1.62 V, 85 C with R and C low, at
-1.486 dB.
+noise figure misses its stretch limit, which gates nothing. `signoff/pending`, the one list of
+what is not met, holds the 2-bit part, which is not built yet, and two items of the 1-bit part.
+With the drawn reference's extraction the supply rejection at 10 MHz falls to 19.1 dB at tt and
+16.3 dB at slow_cold, so the whole circuit keeps the reference's schematic until that is
+mended. At the crossed corners (`make crossed`, `doc/crossed_corners.md`) trim_up misses at
+ff, 1.62 V, 85 C with R and C low, at 1.486 dB.
 
 ## Ports
 
