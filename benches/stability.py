@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+from calibration import run_ngspice  # noqa: E402
 
 ROOT = Path.cwd()
 TOP = ROOT / "cells" / "gwaps.sp"
@@ -169,14 +169,7 @@ def main():
     opened.write_text(open_comparator(netlist.read_text()))
     path = work / "stability.sp"
     path.write_text(deck(header, opened))
-    log = work / "stability.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=handle,
-                                stderr=subprocess.STDOUT, cwd=work, timeout=1800)
-    text = log.read_text(errors="replace")
-    failed = measure.log_failures(text)
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed on {path} ({failed[:1]}), see {log}")
+    text = run_ngspice(path, work / "stability.log")
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 3 and fields[1] == "=" and fields[0] in (

@@ -545,5 +545,6 @@ def main():
     block = BiasRef(ports, devices)
     write_gds("bias_ref", ports, block.draw(), block.geometry, BUILD / "magic_bias_ref")
 
+
 if __name__ == "__main__":
     main()

@@ -540,5 +540,6 @@ def main():
     comparator = Comparator(devices, ports)
     write_gds("comparator", ports, comparator.draw(), comparator.geometry, WORK / "magic")
 
+
 if __name__ == "__main__":
     main()

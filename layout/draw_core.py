@@ -884,5 +884,6 @@ def main():
     core = Core(devices)
     write_gds("core", ports, core.draw(), core.geometry, BUILD / "magic")
 
+
 if __name__ == "__main__":
     main()

@@ -131,5 +131,6 @@ def main():
     dac = TrimDac(ports, devices)
     write_gds("trim_dac", ports, dac.draw(), dac.geometry, BUILD / "magic_trim_dac")
 
+
 if __name__ == "__main__":
     main()
