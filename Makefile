@@ -26,11 +26,18 @@ build/layout/%.gds: layout/draw_%.py layout/magic_kit.py cells/%.sp
 
 # extraction with merged fingers
 # Every bench simulates these netlists.
-extracted: $(BLOCKS:%=build/layout/%_merged.spice)
+extracted: $(BLOCKS:%=build/layout/%_merged.spice) build/layout/core_fingers.spice
 
 build/layout/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
 	signoff extract layout/extract.toml $* --out build/signoff/extract_$*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# Magic's core finger by finger under another name, which the merged_core bench simulates
+# beside the merged one
+build/layout/core_fingers.spice: build/layout/core_merged.spice
+	sed -e 's/^\.subckt core /.subckt core_fingers /' -e 's/^\.ends core$$/.ends core_fingers/' \
+	    build/extracted/core.spice > $@
+	grep -q '^\.ends core_fingers$$' $@
 
 # The reference's schematic keeps its estimated wire loads while the whole circuit still
 # simulates it, so LVS compares a copy without them.
