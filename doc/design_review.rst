@@ -422,3 +422,9 @@ comparator.
        after the change to lead, within the same ten cycles a step.
      - ``calibration`` at every corner and over five samples (``held_code_best``), the logic
        bench, and ``comparator``.
+   * - 52
+     - The merge wrote each finger group as one summed-width device, which the kit simulates
+       unlike its fingers, so S21 read 0.07 dB low at tt.
+     - low
+     - One finger with m and mult set to the finger count.
+     - ``merged_s21`` at every corner, and ``tests/test_merge_fingers.py``.

@@ -42,8 +42,11 @@ def is_mosfet(fields):
 
 # Magic extracts each finger of a gencell transistor as its own device (about 1,500 in the core),
 # which makes a simulation about 20 times slower than the schematic. Fingers with the same gate,
-# bulk, model, length and finger width, and source and drain on the same two nets, are one device.
-# Their junctions add, with drain and source swapped for a finger extracted the other way round.
+# bulk, model, width and length, and source and drain on the same two nets, become one finger
+# with m and mult set to their count. A summed width with nf fingers does not simulate as the
+# fingers do, because the kit's threshold shifts take the device's whole width. The kit divides
+# a device's mismatch by sqrt(mult), so one draw has the spread of the fingers' mean. Junction areas and perimeters are the fingers' mean, with drain
+# and source swapped for a finger extracted the other way round, so their sums are kept.
 # Every other line, wiring capacitance included, passes unchanged.
 def merge(lines):
     """Netlist lines with parallel fingers merged, in the order of first appearance."""
@@ -61,19 +64,19 @@ def merge(lines):
         for key in ("w", "l", "ad", "as", "pd", "ps"):
             if key not in params:
                 raise NetlistError(f"{name} has no {key}")
-        fingers = params.get("nf", 1.0)
-        finger_w = params["w"] / fingers
-        key = (model, gate, bulk, frozenset((drain, source)), round(finger_w, 4),
+        for key in ("nf", "m", "mult"):
+            if key in params:
+                raise NetlistError(f"{name} has {key}, and only single fingers are merged")
+        key = (model, gate, bulk, frozenset((drain, source)), round(params["w"], 4),
                round(params["l"], 4))
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate,
-                           "bulk": bulk, "model": model, "l": params["l"], "w": 0.0, "nf": 0.0,
-                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+                           "bulk": bulk, "model": model, "w": params["w"], "l": params["l"],
+                           "count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
             out.append(key)
         device = groups[key]
         same_way = drain == device["drain"]
-        device["w"] += params["w"]
-        device["nf"] += fingers
+        device["count"] += 1
         device["ad"] += params["ad"] if same_way else params["as"]
         device["as"] += params["as"] if same_way else params["ad"]
         device["pd"] += params["pd"] if same_way else params["ps"]
@@ -86,10 +89,11 @@ def merge(lines):
             merged.append(item)
             continue
         d = groups[item]
+        count = d["count"]
         merged.append(
             f"{d['name']} {d['drain']} {d['gate']} {d['source']} {d['bulk']} {d['model']} "
-            f"w={d['w']:.6g} l={d['l']:.6g} nf={int(round(d['nf']))} ad={d['ad']:.6g} "
-            f"as={d['as']:.6g} pd={d['pd']:.6g} ps={d['ps']:.6g}")
+            f"w={d['w']:.6g} l={d['l']:.6g} ad={d['ad'] / count:.9g} as={d['as'] / count:.9g} "
+            f"pd={d['pd'] / count:.9g} ps={d['ps'] / count:.9g} m={count} mult={count}")
     return merged
 
 

@@ -125,8 +125,9 @@ def subcircuit(text, name):
 def finger_counts(lines, gate, nets):
     """Fingers of the transistors gated by gate with drain or source on each of nets.
 
-    Devices are counted by their nets, so the schematic and the extraction, whose devices carry
-    Magic's names, give the same counts.
+    A device has nf times m fingers, nf in the schematic and m in the merged extraction. Devices
+    are counted by their nets, so the schematic and the extraction, whose devices carry Magic's
+    names, give the same counts.
     """
     found = dict.fromkeys(nets, 0)
     for line in lines:
@@ -136,10 +137,13 @@ def finger_counts(lines, gate, nets):
         ends = [net for net in (fields[1], fields[3]) if net in found]
         if not ends:
             continue
-        counts = [field[3:] for field in fields if field.lower().startswith("nf=")]
-        if len(counts) != 1 or not counts[0].isdigit() or int(counts[0]) < 1:
+        counts = [field.split("=", 1) for field in fields[5:]
+                  if field.lower().startswith(("nf=", "m="))]
+        keys = [key.lower() for key, _ in counts]
+        if not counts or len(set(keys)) != len(keys) \
+                or not all(value.isdigit() and int(value) >= 1 for _, value in counts):
             raise BenchError(f"{fields[0]} has no finger count")
-        found[ends[0]] += int(counts[0])
+        found[ends[0]] += math.prod(int(value) for _, value in counts)
     missing = [net for net, count in found.items() if count == 0]
     if missing:
         raise BenchError(f"no device on {', '.join(missing)}")

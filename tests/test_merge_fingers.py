@@ -20,25 +20,40 @@ def params(line):
                 (field.split("=") for field in line.split()[6:]))
 
 
-def test_fingers_merge_with_reversed_junctions():
+def test_fingers_become_one_finger_counted_by_m_and_mult():
     merged = devices(merge_fingers.merge(CASE.read_text().splitlines()))
-    assert set(merged) == {"X0", "X3", "X4"}
+    assert set(merged) == {"X0", "X3", "X4", "X5"}
     first = params(merged["X0"])
-    assert first["nf"] == 3
-    assert first["w"] == pytest.approx(3 * 0.84)
-    # drain strips of 0.1 each, the reversed finger's as well
-    assert first["ad"] == pytest.approx(0.3)
-    assert first["as"] == pytest.approx(0.9)
-    assert first["pd"] == pytest.approx(3.0)
-    assert first["ps"] == pytest.approx(6.0)
+    assert first["w"] == pytest.approx(0.84)
+    assert first["l"] == pytest.approx(0.15)
+    assert first["m"] == 3 and first["mult"] == 3
+    assert "nf" not in first
     assert merged["X0"].split()[1:5] == ["d1", "g1", "s1", "vss"]
 
 
-def test_other_nets_and_lines_stay():
+def test_junctions_are_the_fingers_mean_with_the_reversed_one_swapped():
+    first = params(devices(merge_fingers.merge(CASE.read_text().splitlines()))["X0"])
+    # drain strips of 0.1 each, the reversed finger's as well
+    assert first["ad"] == pytest.approx(0.1)
+    assert first["pd"] == pytest.approx(1.0)
+    assert first["as"] == pytest.approx((0.3 + 0.3 + 0.6) / 3)
+    assert first["ps"] == pytest.approx((2.0 + 2.0 + 3.5) / 3)
+
+
+def test_other_nets_widths_and_lines_stay():
     lines = merge_fingers.merge(CASE.read_text().splitlines())
-    assert params(devices(lines)["X3"])["nf"] == 1
+    assert params(devices(lines)["X3"])["m"] == 1
+    assert params(devices(lines)["X5"])["w"] == pytest.approx(1.68)
+    assert params(devices(lines)["X5"])["m"] == 1
     assert "Cw0 d1 vss 1.5e-15" in lines
     assert devices(lines)["X4"].endswith("l=9.22")
+
+
+@pytest.mark.parametrize("extra", ["nf=2", "m=2", "mult=2"])
+def test_a_device_already_counted_fails(extra):
+    line = "X9 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0 as=0.3 ps=2.0 w=0.84 l=0.15"
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge([f"{line} {extra}"])
 
 
 def run(tmp_path, text):

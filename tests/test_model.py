@@ -359,8 +359,15 @@ def test_on_fingers_of_the_core_grow_by_each_slice():
     assert np.all(np.diff(fingers) > 0)
 
 
-@pytest.mark.parametrize("edit", [("nf=10", "nf=ten"), ("nf=10", "w=8.4"),
-                                  ("nf=11", "nf=0"), ("mid_lead2 gate", "mid_lead5 gate"),
+def test_fingers_multiply_nf_by_m():
+    lines = ["X1 mid gate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 m=3",
+             "X2 vss gate mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=5 mult=5"]
+    assert bench.finger_counts(lines, "gate", ["mid"]) == {"mid": 11}
+
+
+@pytest.mark.parametrize("edit", [("m=10 ", "m=ten "), ("m=10 mult=10", ""),
+                                  ("m=11 ", "m=0 "), ("m=9 ", "m=9 m=9 "),
+                                  ("mid_lead2 gate", "mid_lead5 gate"),
                                   ("X30 mid_leadh gate_lead", "X30 mid_leadh gate_lag"),
                                   (".subckt core", ".subckt core_test"),
                                   (".ends core", "* end")])

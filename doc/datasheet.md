@@ -13,7 +13,8 @@ Every figure below names the run that made it and where it comes from:
 - **Extracted.** The core (both amplifiers, their cascodes, replicas, slices and bias
   switches, the termination, the drain loads and every MIM of the networks), the trim DAC, the
   detector and the comparator are simulated from their drawn layouts (`make extracted`, Magic
-  with capacitance only, fingers merged into multi-finger devices). The logic runs in d_cosim.
+  with capacitance only, each group of parallel fingers simulated as one finger with m set to
+  the finger count). The logic runs in d_cosim.
 - **Schematic.** The bias reference is drawn too, but the whole circuit still simulates its
   transistor-level schematic with estimated wire loads, because with its extraction the supply
   rejection at 10 MHz misses (see Supporting blocks). signoff therefore prints "on the

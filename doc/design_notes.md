@@ -38,8 +38,7 @@ off path's drain load moved the state balance by 0.29 dB. 80 pF brings it to 0.1
 **Extracted core twenty times slower.** Magic extracts each finger of a gencell transistor as a
 device of its own, so the first extraction held 1,508 nfets, and `core_sp` at tt took 140 s of
 CPU against 7 s on the schematic. `layout/merge_fingers.py` merges parallel fingers back into
-one device with nf fingers and summed junctions. The merged netlist gives the same phase within
-0.1 degree and the same S11 in 9 s, and it is the netlist that the benches simulate.
+one device, and the merged netlist is the one that the benches simulate.
 
 **Ground inductance pulls the phase.** The output current returns through the ground, and its
 phase differs by 90 degrees between the states. A scratch run of the tt S-parameters at code 8
@@ -104,8 +103,21 @@ costs about 0.28 dB of S21 at 2.4 GHz against the old damper.
 and pfet wells then sat on the gates' side of that inductance and rang with it. In the layout
 the trim DAC joins vcas at the core's pin, which the bypass reaches over a 32 um riser of about
 20 pH, and the amplifiers' cascode gates hang about 80 pH further along the bar. The
-calibration bench now places the two parts there, and scratch runs of its deck gave mu above
-1.02 at every corner and code with the new damper.
+calibration bench now places the two parts there.
+
+**Merged extraction not the extraction.** The finger merge first wrote each group of parallel
+fingers as one device with the summed width and nf equal to the finger count. The kit scales a
+corner's threshold shift, and an nfet's mismatch, by the device's whole width, so such a device
+does not simulate as its fingers do. At tt the least in-band S21 of the core alone read 0.069 dB
+low in the lag state and 0.047 dB low in the lead state against Magic's netlist finger by finger
+(`signoff sim signoff/core.toml merged_core --corner tt`), and every extracted figure carried
+that error. A group is now one finger of its own width and length, with m and mult set to the
+finger count and the fingers' mean junction areas and perimeters, and the same run agrees within
+2e-5 dB. The kit divides a device's mismatch by sqrt(mult), so one draw has the spread of the
+fingers' mean. A scratch check of one mismatch sample (seed 1, not kept) read the threshold draw
+of each of the core's 40 groups of 0.84 um fingers. In units of the spread expected for the
+group's mean, the merged draws had an rms of 0.995 and the means of the fingers' own draws 1.064,
+where the summed width had given 0.566.
 
 ## Bias reference and trim DAC
 
