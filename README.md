@@ -59,7 +59,7 @@ are in `doc/datasheet.md`.
 | Power at trim code 15 | 12.41 mW | at most 14 mW at tt | extracted, trim | met |
 | Trim span, code 8 to 15 and 0 to 8 | 1.523 and 1.705 dB worst (fast_hot) | at least 1.5 dB | extracted, trim | met |
 | Trim step | 0.237 dB worst (slow_cold), 0.241 dB worst of 10 samples | at most 0.25 dB | extracted, trim | met |
-| Supply rejection of both replicas' bias currents | 27.5 dB DC and 22.5 dB at 10 MHz worst | at least 26 and 20 dB | schematic, bias | met |
+| Supply rejection of both replicas' bias currents | 27.5 dB DC and 22.5 dB at 10 MHz worst | at least 26 and 20 dB | schematic, bias | met on the schematic, missed with the drawn reference (pending) |
 | Reference start-up | 440 ns worst | at most 500 ns | schematic, startup | met |
 | Comparator preamp phase margin | 98.6 deg worst | at least 60 deg | extracted, stability | met |
 | Model against transistors, differential phase, 16 codes | 0.24 deg worst | at most 3 deg | model, model | met |
@@ -78,13 +78,14 @@ are in `doc/datasheet.md`.
 | comparator | 18,221 um2 | trip point -0.43 to +0.14 mV over 5 samples | -0.7 to 0.7 mV | `signoff run signoff/comparator.toml` |
 | bias reference | 55,153 um2 | supply rejection of ib_lead at DC 27.5 dB | at least 26 dB | `signoff run signoff/bias_ref.toml` |
 
-Every row of the specification is met at the three corners and over the mismatch samples. The
-noise figure misses its stretch limit, which gates nothing. `signoff/pending`, the one list of
-what is not met, holds the 2-bit part, which is not built yet, and two items of the 1-bit part.
-With the drawn reference's extraction the supply rejection at 10 MHz falls to 19.1 dB at tt and
-16.3 dB at slow_cold, so the whole circuit keeps the reference's schematic until that is
-mended. At the crossed corners (`make crossed`, `doc/crossed_corners.md`) trim_up misses at
-ff, 1.62 V, 85 C with R and C low, at 1.486 dB.
+Every row of the specification except the supply rejection at 10 MHz with the drawn reference
+is met at the three corners and over the mismatch samples. The noise figure misses its stretch
+limit, which gates nothing. `signoff/pending`, the one list of what is not met, holds the 2-bit
+part, which is not built yet, and two items of the 1-bit part. With the drawn reference's
+extraction the supply rejection at 10 MHz falls to 19.1 dB at tt and 16.3 dB at slow_cold, so
+the whole circuit keeps the reference's schematic until that is mended. At the crossed corners
+(`make crossed`, `doc/crossed_corners.md`) trim_up misses at ff, 1.62 V, 85 C with R and C low,
+at 1.479 dB.
 
 ## Ports
 
@@ -94,7 +95,7 @@ ff, 1.62 V, 85 C with R and C low, at 1.486 dB.
 | rf_out | output | 50 ohm RF output, 0 V DC |
 | vdd, vss | supply | 1.62 to 1.98 V, shared by the analog blocks and the logic |
 | clk | input | 25 MHz calibration clock, which may stop once `ready` is high |
-| rst_n | input | active-low reset, and calibration starts when it is released |
+| rst_n | input | active-low reset, held low until vdd reaches 1.62 V because the part has no power-on reset, and calibration starts when it is released |
 | sel_lead | input | state after `ready` (0 lag, 1 lead), followed without the clock |
 | ready | output | calibration done, code held |
 

@@ -55,7 +55,7 @@ decoupling and the output damper.
 | vdd | supply | 1.62 to 1.98 V | 80 pF of MIM on the die, 7 to 17 mW | supply of the analog blocks and the logic |
 | vss | ground | 0 V | at most about 45 pH to the board's ground | ground |
 | clk | input | CMOS, 0 V and vdd | 2.1 fF (clkbuf_4 input) | 25 MHz calibration clock |
-| rst_n | input | CMOS, active low | 1.7 fF (buf_2 input) | calibration starts at its release |
+| rst_n | input | CMOS, active low | 1.7 fF (buf_2 input) | calibration starts at its release. The part has no power-on reset. Hold rst_n low until vdd has reached 1.62 V, then release it. `ready` follows about 2.3 us later, within the specification's 3 us. |
 | sel_lead | input | CMOS | 1.7 fF (buf_2 input) | state once `ready` is high: 0 lag, 1 lead |
 | ready | output | CMOS | buf_2, tested with 100 fF | calibration done, code held |
 
@@ -213,7 +213,7 @@ adds a fixed share of the width already on. A half slice is off during the searc
 
 Over ten fixed-seed mismatch samples at tt the largest step is 0.230 to 0.241 dB, code 15 minus
 code 8 is 1.547 to 1.580 dB and code 8 minus code 0 is 1.700 to 1.736 dB. At the crossing
-ff, 1.62 V, 85 C with R and C low, code 15 minus code 8 is 1.486 dB, just under its limit
+ff, 1.62 V, 85 C with R and C low, code 15 minus code 8 is 1.479 dB, just under its limit
 (`make crossed`, `doc/crossed_corners.md`). `doc/attempts/trim_corners.md` records the three
 attempts that led here.
 
@@ -306,9 +306,10 @@ larger share of the decision.
 50 ohm load during calibration. An open or reflective output changes the two states' levels
 differently and the held code with them.
 
-**Reset and recalibration.** Calibration starts when rst_n is released and ends with `ready`
-about 2.3 us later (58 clock cycles at 25 MHz, of which the first 18 synchronise the reset and
-let the bias settle). rst_n clears the logic at once, without the clock. To recalibrate, for
+**Reset and recalibration.** The part has no power-on reset. Hold rst_n low until vdd has
+reached 1.62 V, then release it. `ready` follows about 2.3 us later, within the specification's
+3 us (58 clock cycles at 25 MHz, of which the first 18 synchronise the reset and let the bias
+settle). rst_n clears the logic at once, without the clock. To recalibrate, for
 example after a large change of temperature or supply, pull rst_n low with the tone present
 and release it. The held code is lost during reset.
 
