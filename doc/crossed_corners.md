@@ -34,21 +34,21 @@ failure.
 
 | Row | Figure | Limit | Unit | ss_1v62_85c_rchigh | ff_1v62_85c_rclow | ff_1v98_m40c_rclow | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_difference | core_sp.phase_diff_deg | 78 to 102 | deg | 90.0 | 89.8 | 90.7 | 91.1 | 89.1 | met on the schematic |
-| s21_lag | core_sp.s21_lag_min_db | at least -2 | dB | -0.367 | -0.69 | -0.769 | -1.03 | 0.413 | met on the schematic |
-| s21_lead | core_sp.s21_lead_min_db | at least -2 | dB | -0.913 | 0.229 | 0.479 | 0.0734 | -0.00973 | met on the schematic |
-| s11 | core_sp.s11_max_db | at most -7 | dB | -16.4 | -23.9 | -25.2 | -25.3 | -16.2 | met on the schematic |
-| s22 | core_sp.s22_max_db | at most -7 | dB | -9.95 | -10.1 | -10.1 | -10.0 | -9.99 | met on the schematic |
-| ground_pull | core_sp.ground_shift_deg | at most 2 | deg | 1.01 | 0.952 | 0.958 | 0.991 | 0.981 | met on the schematic |
-| trim_up | trim.trim_up_db | at least 1.5 | dB | 1.56 | 1.49 | 1.56 | 1.57 | 1.56 | missed on the schematic |
-| trim_down | trim.trim_down_db | at least 1.5 | dB | 1.72 | 1.68 | 1.74 | 1.72 | 1.73 | met on the schematic |
-| trim_step | trim.trim_step_max_db | at most 0.25 | dB | 0.232 | 0.22 | 0.231 | 0.235 | 0.231 | met on the schematic |
-| psrr_dc | bias.psrr_dc_db | at least 26 | dB | 31.5 | 30.9 | 29.0 | 29.5 | 31.4 | met on the schematic |
-| psrr_10mhz | bias.psrr_10mhz_db | at least 20 | dB | 25.5 | 26.2 | 24.4 | 24.2 | 26.0 | met on the schematic |
-| reference_startup | startup.ref_start_ns | at most 500 | ns | 325.9 | 384.8 | 266.6 | 323.3 | 273.9 | met on the schematic |
-| reference_final | startup.ref_final_error_pct | at most 5 | % | 0.000379 | 0.000159 | 0.000308 | 0.000339 | 0.000349 | met on the schematic |
-| detector_slope | detector.det_slope_mv_per_db | at least 3 | mV/dB | 4.16 | 3.51 | 4.48 | 4.54 | 4.94 | met on the schematic |
-| comparator_trip | comparator.cmp_trip_mv | -0.7 to 0.7 | mV | 0.389 | 0.0867 | 0.104 | 0.104 | 0.304 | met on the schematic |
-| preamp_stability | stability.preamp_pm_deg | at least 60 | deg | 98.3 | 101.7 | 99.7 | 94.6 | 102.9 | met on the schematic |
+| phase_difference | core_sp.phase_diff_deg | 78 to 102 | deg | 89.9 | 89.7 | 90.7 | 91.0 | 89.0 | met on the schematic |
+| s21_lag | core_sp.s21_lag_min_db | at least -2 | dB | -0.357 | -0.54 | -0.647 | -1.03 | 0.544 | met on the schematic |
+| s21_lead | core_sp.s21_lead_min_db | at least -2 | dB | -0.929 | 0.35 | 0.571 | 0.072 | 0.0844 | met on the schematic |
+| s11 | core_sp.s11_max_db | at most -7 | dB | -16.3 | -23.8 | -25.2 | -25.2 | -16.1 | met on the schematic |
+| s22 | core_sp.s22_max_db | at most -7 | dB | -9.94 | -10.1 | -10.1 | -10.0 | -9.99 | met on the schematic |
+| ground_pull | core_sp.ground_shift_deg | at most 2 | deg | 1 | 0.948 | 0.956 | 0.988 | 0.979 | met on the schematic |
+| trim_up | trim.trim_up_db | at least 1.5 | dB | 1.56 | 1.48 | 1.54 | 1.58 | 1.54 | missed on the schematic |
+| trim_down | trim.trim_down_db | at least 1.5 | dB | 1.72 | 1.67 | 1.71 | 1.73 | 1.71 | met on the schematic |
+| trim_step | trim.trim_step_max_db | at most 0.25 | dB | 0.232 | 0.218 | 0.229 | 0.235 | 0.229 | met on the schematic |
+| psrr_dc | bias.psrr_dc_db | at least 26 | dB | 31.3 | 31.4 | 29.0 | 29.4 | 31.4 | met on the schematic |
+| psrr_10mhz | bias.psrr_10mhz_db | at least 20 | dB | 25.3 | 26.6 | 24.5 | 24.1 | 26.0 | met on the schematic |
+| reference_startup | startup.ref_start_ns | at most 500 | ns | 326.0 | 384.8 | 266.6 | 323.4 | 273.9 | met on the schematic |
+| reference_final | startup.ref_final_error_pct | at most 5 | % | 0.000544 | 0.000306 | 0.000522 | 0.000298 | 0.000438 | met on the schematic |
+| detector_slope | detector.det_slope_mv_per_db | at least 3 | mV/dB | 4.14 | 3.63 | 4.59 | 4.53 | 5.07 | met on the schematic |
+| comparator_trip | comparator.cmp_trip_mv | -0.7 to 0.7 | mV | 0.0159 | -0.072 | -0.05 | -0.0671 | -0.011 | met on the schematic |
+| preamp_stability | stability.preamp_pm_deg | at least 60 | deg | 98.3 | 101.7 | 99.6 | 94.6 | 102.9 | met on the schematic |
 
 The run ended with FAIL.
