@@ -45,8 +45,9 @@ def is_mosfet(fields):
 # bulk, model, width and length, and source and drain on the same two nets, become one finger
 # with m and mult set to their count. A summed width with nf fingers does not simulate as the
 # fingers do, because the kit's threshold shifts take the device's whole width. The kit divides
-# a device's mismatch by sqrt(mult), so one draw has the spread of the fingers' mean. Junction areas and perimeters are the fingers' mean, with drain
-# and source swapped for a finger extracted the other way round, so their sums are kept.
+# a device's mismatch by sqrt(mult), so one draw has the spread of the fingers' mean. Junction
+# areas and perimeters are the fingers' mean, with drain and source swapped for a finger
+# extracted the other way round, so their sums are kept.
 # Every other line, wiring capacitance included, passes unchanged.
 def merge(lines):
     """Netlist lines with parallel fingers merged, in the order of first appearance."""
