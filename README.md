@@ -40,42 +40,43 @@ simulated from their extractions (`make extracted`) in every bench, and the SAR 
 d_cosim. The bias reference's own configuration passes DRC, LVS and its row, but the whole
 circuit still simulates its schematic, because with its extraction the supply rejection at
 10 MHz misses (below). signoff therefore says "on the schematic" for every row of the whole
-circuit. The figures come from `signoff run` on each configuration at commit 3a8da5e, the
-same runs as CI makes, and are at tt unless a range over the three corners (tt, slow_cold,
-fast_hot) is given. A bench name refers to that run of `signoff/gwaps.toml`. The full tables
-are in `doc/datasheet.md`.
+circuit. The figures come from the CI run (`.ci/run`, which runs `signoff run` on each
+configuration) at commit 843ae4a, and are at tt unless a range over the three corners (tt,
+slow_cold, fast_hot) is given. A bench name refers to that run of `signoff/gwaps.toml`. The
+full tables are in `doc/datasheet.md`.
 
 | Figure | Result | Limit | Source, run | Status |
 |---|---|---|---|---|
-| Phase difference at 2.4 GHz, held code | 88.8 to 90.6 deg | 78 to 102 deg | extracted, calibration | met |
-| Phase step from the transient after calibration | 89.4 to 90.4 deg | 78 to 102 deg | extracted, calibration | met |
-| S21, each state, 2.3 to 2.5 GHz | -0.45 dB worst (lag, tt) | at least -2 dB | extracted, calibration | met |
-| S11 and S22, both states | -17.3 and -9.8 dB worst | at most -7 dB | extracted, calibration | met |
-| Gain mismatch after calibration | 0.033 dB at tt, 0.137 dB worst corner, 0.201 dB worst of 5 samples | at most 0.5 dB | extracted, calibration | met |
+| Phase difference at 2.4 GHz, held code | 88.7 to 90.5 deg | 78 to 102 deg | extracted, calibration | met |
+| Phase step from the transient after calibration | 89.3 to 90.2 deg | 78 to 102 deg | extracted, calibration | met |
+| S21, each state, 2.3 to 2.5 GHz | -0.38 dB worst (lag, tt) | at least -2 dB | extracted, calibration | met |
+| S11 and S22, both states | -17.2 and -9.8 dB worst | at most -7 dB | extracted, calibration | met |
+| Gain mismatch after calibration | 0.044 dB at tt, 0.127 dB worst corner, 0.145 dB worst of 5 samples | at most 0.5 dB | extracted, calibration | met |
 | Calibration time | 2.32 us worst | at most 3 us | extracted, calibration | met |
 | Power, worse state after calibration | 10.79 mW | at most 14 mW at tt | extracted, calibration | met |
-| Stability factor mu, 0.1 to 20 GHz, codes 0, 8, 15 and held | 1.021 worst (lead, near 13 GHz, fast_hot) | at least 1 | extracted, calibration | met |
-| Held code against its neighbours | 0.055 dB worst corner, 0.184 dB worst of 5 samples | at most 0.23 dB | extracted, calibration | met |
+| Stability factor mu, 0.1 to 20 GHz, codes 0, 8, 15 and held | 1.006 worst (lead, code 15, near 13.2 GHz, fast_hot) | at least 1 | extracted, calibration | met |
+| Held code against its neighbours | 0.034 dB worst corner, 0.076 dB worst of 5 samples | at most 0.23 dB | extracted, calibration | met |
 | Power at trim code 15 | 12.41 mW | at most 14 mW at tt | extracted, trim | met |
-| Trim span, code 8 to 15 and 0 to 8 | 1.523 and 1.705 dB worst (fast_hot) | at least 1.5 dB | extracted, trim | met |
-| Trim step | 0.237 dB worst (slow_cold), 0.241 dB worst of 10 samples | at most 0.25 dB | extracted, trim | met |
-| Supply rejection of both replicas' bias currents | 27.5 dB DC and 22.5 dB at 10 MHz worst | at least 26 and 20 dB | schematic, bias | met on the schematic, missed with the drawn reference (pending) |
+| Trim span, code 8 to 15 and 0 to 8 | 1.513 and 1.688 dB worst (fast_hot) | at least 1.5 dB | extracted, trim | met |
+| Trim step | 0.238 dB worst (slow_cold), 0.248 dB worst of 10 samples | at most 0.25 dB | extracted, trim | met |
+| Supply rejection of both replicas' bias currents | 27.4 dB DC and 22.5 dB at 10 MHz worst | at least 26 and 20 dB | schematic, bias | met on the schematic, missed with the drawn reference (pending) |
 | Reference start-up | 440 ns worst | at most 500 ns | schematic, startup | met |
 | Comparator preamp phase margin | 98.6 deg worst | at least 60 deg | extracted, stability | met |
-| Model against transistors, differential phase, 16 codes | 0.24 deg worst | at most 3 deg | model, model | met |
-| Model against transistors, phase at 2.3 and 2.5 GHz, 13 codes not used by its fit | 0.29 deg worst | at most 3 deg | model, model | met |
-| Model against transistors, lead-minus-lag gain, those 13 codes | 0.038 dB worst | at most 0.08 dB | model, model | met |
+| Model against transistors, differential phase, 16 codes | 0.22 deg worst | at most 3 deg | model, model | met |
+| Model against transistors, phase at 2.3 and 2.5 GHz, 13 codes not used by its fit | 0.27 deg worst | at most 3 deg | model, model | met |
+| Model against transistors, lead-minus-lag gain, those 13 codes | 0.037 dB worst | at most 0.08 dB | model, model | met |
 | Logic testbench failures | 0 | 0 | RTL in Icarus, logic | met |
 | Setup and hold slack, routing violations | 22.12 and 0.082 ns, 0 | at least 0, 0 | routed layout, flow | met |
-| Noise figure (stretch) | 7.66 dB | at most 6 dB | extracted, noise | not met |
+| Noise figure (stretch) | 7.58 dB | at most 6 dB | extracted, noise | not met |
 | Input P1dB (stretch) | -4.4 dBm | at least -10 dBm | extracted, compression | met |
 
 | Drawn block | Area | Own row, worst of three corners | Limit | Run |
 |---|---|---|---|---|
-| core | 54,969 um2 | phase difference 88.0 to 90.4 deg | 78 to 102 deg | `signoff run signoff/core.toml` |
+| core | 54,969 um2 | phase difference 88.0 to 90.2 deg | 78 to 102 deg | `signoff run signoff/core.toml` |
+| core | | least in-band S21 of the merged netlist against Magic's fingers, 1.5e-5 dB | at most 0.01 dB | `signoff run signoff/core.toml` |
 | trim DAC | 972 um2 | cascode-gate settling 8.7 ns | at most 40 ns | `signoff run signoff/trim_dac.toml` |
-| detector | 8,880 um2 | slope 4.46 mV/dB | at least 3 mV/dB | `signoff run signoff/detector.toml` |
-| comparator | 18,221 um2 | trip point -0.43 to +0.14 mV over 5 samples | -0.7 to 0.7 mV | `signoff run signoff/comparator.toml` |
+| detector | 8,880 um2 | slope 4.48 mV/dB | at least 3 mV/dB | `signoff run signoff/detector.toml` |
+| comparator | 18,221 um2 | trip point -0.44 to +0.14 mV over 5 samples | -0.7 to 0.7 mV | `signoff run signoff/comparator.toml` |
 | bias reference | 55,153 um2 | supply rejection of ib_lead at DC 27.5 dB | at least 26 dB | `signoff run signoff/bias_ref.toml` |
 
 Every row of the specification except the supply rejection at 10 MHz with the drawn reference

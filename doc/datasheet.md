@@ -23,23 +23,24 @@ Every figure below names the run that made it and where it comes from:
   same corner.
 - **Routed layout.** The SAR through the kit's stock OpenROAD flow.
 
-Unless a table says otherwise, a figure comes from the whole run of the project's sign-off,
-`signoff run signoff/gwaps.toml`, on commit 3a8da5e (the same run as CI makes, at the column's
-corner), and a bench name refers to that run's bench. The calibration bench runs the three
-corners and five fixed-seed mismatch samples at tt.
+Unless a table says otherwise, a figure comes from the CI run (`.ci/run`, which runs `signoff
+run` on every configuration in `signoff/`) on commit 843ae4a, at the column's corner, and a
+bench name refers to that run's bench of `signoff/gwaps.toml`. The calibration bench runs the
+three corners and five fixed-seed mismatch samples at tt.
 
 ![The drawn core](img/core_layout.png)
 
 Each drawn block is judged on its own by a configuration of kind analog, with DRC, LVS and one
 row on the block alone, between the loads that the chip gives it (`signoff run
-signoff/BLOCK.toml`, same commit).
+signoff/BLOCK.toml`, same CI run).
 
 | Block | Area | Own row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|---|
-| core | 54,969 um2 | phase difference between 50 ohm ports, code 8 | 88.0 | 90.4 | 88.1 | 78 to 102 deg |
+| core | 54,969 um2 | phase difference between 50 ohm ports, code 8 | 88.0 | 90.2 | 88.1 | 78 to 102 deg |
+| core | | least in-band S21, merged netlist against Magic's fingers, code 8 | 1.5e-5 | 1e-5 | 1e-5 | at most 0.01 dB |
 | trim DAC | 972 um2 | cascode-gate settling after a code step | 8.7 | 8.3 | 7.6 | at most 40 ns |
-| detector | 8,880 um2 | slope near -15 dBm | 4.95 | 6.10 | 4.46 | at least 3 mV/dB |
-| comparator | 18,221 um2 | trip point after auto-zero, five samples at tt | -0.43 to +0.14 | | | -0.7 to 0.7 mV |
+| detector | 8,880 um2 | slope near -15 dBm | 4.95 | 6.10 | 4.48 | at least 3 mV/dB |
+| comparator | 18,221 um2 | trip point after auto-zero, five samples at tt | -0.44 to +0.14 | | | -0.7 to 0.7 mV |
 | bias reference | 55,153 um2 | supply rejection of ib_lead at DC | 30.8 | 27.5 | 33.3 | at least 26 dB |
 
 The coils stay outside the drawn blocks as lumped parts with a Q of 10 (6.79 nH in the lag pi,
@@ -92,26 +93,26 @@ transient, and then takes S-parameters with the code that it held (extracted, `c
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Phase difference, lead minus lag, 2.4 GHz | 88.8 | 90.6 | 89.5 | 78 to 102 | deg |
-| Phase step from the transient | 89.4 | 90.4 | 90.0 | 78 to 102 | deg |
-| rms phase error from 90 deg, 2.3 to 2.5 GHz | 3.12 | 3.39 | 2.44 | | deg |
-| S21 lag, lowest in band | -0.45 | -0.35 | -0.30 | at least -2 | dB |
-| S21 lead, lowest in band | -0.32 | -0.30 | -0.22 | at least -2 | dB |
-| S11, highest in band, both states | -20.3 | -17.3 | -24.0 | at most -7 | dB |
+| Phase difference, lead minus lag, 2.4 GHz | 88.7 | 90.5 | 89.5 | 78 to 102 | deg |
+| Phase step from the transient | 89.3 | 90.2 | 90.0 | 78 to 102 | deg |
+| rms phase error from 90 deg, 2.3 to 2.5 GHz | 3.15 | 3.39 | 2.45 | | deg |
+| S21 lag, lowest in band | -0.38 | -0.34 | -0.18 | at least -2 | dB |
+| S21 lead, lowest in band | -0.28 | -0.30 | -0.12 | at least -2 | dB |
+| S11, highest in band, both states | -20.1 | -17.2 | -23.9 | at most -7 | dB |
 | S22, highest in band, both states | -10.0 | -9.8 | -10.2 | at most -7 | dB |
-| Stability factor mu, least from 0.1 to 20 GHz, see below | 1.036 | 1.039 | 1.021 | at least 1 | |
-| Gain mismatch after calibration | 0.033 | 0.137 | 0.064 | at most 0.5 | dB |
-| Better neighbouring code, closer to balance by | -0.145 | 0.055 | -0.078 | at most 0.23 | dB |
-| Gain mismatch at code 8, before calibration | 0.065 | 0.473 | 0.675 | | dB |
+| Stability factor mu, least from 0.1 to 20 GHz, see below | 1.023 | 1.028 | 1.006 | at least 1 | |
+| Gain mismatch after calibration | 0.044 | 0.127 | 0.075 | at most 0.5 | dB |
+| Better neighbouring code, closer to balance by | -0.124 | 0.034 | -0.053 | at most 0.23 | dB |
+| Gain mismatch at code 8, before calibration | 0.055 | 0.468 | 0.658 | | dB |
 | Held code | 7 | 9 | 4 | | |
 | Calibration time from the supply at 1.62 V | 2.314 | 2.304 | 2.322 | at most 3 | us |
-| Switching time, sel_lead to the phase within 1 deg | 43.8 | 72.9 | 30.8 | | ns |
-| Supply power, worse state | 10.79 | 7.11 | 16.53 | at most 14 at tt | mW |
+| Switching time, sel_lead to the phase within 1 deg | 43.8 | 73.3 | 30.8 | | ns |
+| Supply power, worse state | 10.79 | 7.03 | 16.64 | at most 14 at tt | mW |
 
-Over five fixed-seed mismatch samples at tt, the logic held codes 5, 6, 7, 10 and 6, and the
-gain mismatch after calibration was 0.110, 0.175, 0.201, 0.020 and 0.199 dB. In those samples
-a neighbouring code was closer to balance by at most 0.184 dB, and the phase step stayed
-between 88.6 and 89.8 degrees.
+Over five fixed-seed mismatch samples at tt, the logic held codes 4, 6, 8, 12 and 6, and the
+gain mismatch after calibration was 0.044, 0.145, 0.124, 0.133 and 0.122 dB. In those samples
+a neighbouring code was closer to balance by at most 0.076 dB, and the phase step stayed
+between 87.8 and 90.1 degrees.
 
 The rms phase error is the deviation of the phase difference from 90 degrees over 21 points
 across the band, which is the figure to compare between parts of an array. The switching time
@@ -126,8 +127,9 @@ held code with the inductance of the cascode-gate path that the extraction leave
 20 pH from the bypass capacitor to the vcas pin and 80 pH on to the amplifiers' cascode gates,
 estimated from the drawn riser and bar). It is lowest in the lead state near 13 GHz at the top
 code, where both ports reflect about 0.9 of the wave and each slice adds reverse transmission.
-An output damper of 55 ohm and 0.29 pF from rf_out to ground, outside the drawn core, holds it
-at 1.02 or more there and costs about 0.3 dB of gain in the band. These frequencies are beyond
+An output damper of 55 ohm and 0.29 pF from rf_out to ground, outside the drawn core, keeps it
+above 1 there, with little margin (1.006 at fast_hot near 13.2 GHz), and costs about 0.3 dB of
+gain in the band. These frequencies are beyond
 what the coils' lumped models describe (a fixed series resistance and no self-resonance), so
 the margin there should be checked again with the drawn coils.
 
@@ -148,14 +150,14 @@ beyond the specification's rows, with the held code (extracted, `calibration`).
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| Phase difference at 2.3 GHz | 84.0 | 85.0 | 85.5 | deg |
-| Phase difference at 2.5 GHz | 93.5 | 96.0 | 93.4 | deg |
-| Lead minus lag gain at 2.3 GHz | -0.27 | -0.39 | -0.33 | dB |
-| Lead minus lag gain at 2.4 GHz | -0.03 | -0.14 | -0.06 | dB |
-| Lead minus lag gain at 2.5 GHz | 0.27 | 0.20 | 0.24 | dB |
-| Group delay at 2.4 GHz, lag state | 252 | 273 | 231 | ps |
-| Group delay at 2.4 GHz, lead state | 120 | 119 | 121 | ps |
-| Reverse transmission S12, highest in band, both states | -37.7 | -37.9 | -37.4 | dB |
+| Phase difference at 2.3 GHz | 83.9 | 84.9 | 85.5 | deg |
+| Phase difference at 2.5 GHz | 93.4 | 96.0 | 93.3 | deg |
+| Lead minus lag gain at 2.3 GHz | -0.28 | -0.38 | -0.34 | dB |
+| Lead minus lag gain at 2.4 GHz | -0.04 | -0.13 | -0.08 | dB |
+| Lead minus lag gain at 2.5 GHz | 0.25 | 0.21 | 0.23 | dB |
+| Group delay at 2.4 GHz, lag state | 252 | 274 | 231 | ps |
+| Group delay at 2.4 GHz, lead state | 120 | 120 | 121 | ps |
+| Reverse transmission S12, highest in band, both states | -37.7 | -38.0 | -37.5 | dB |
 
 The lag path has about 130 ps more group delay than the lead path, which is why the phase
 difference runs from about 84 degrees at 2.3 GHz to 93 to 96 degrees at 2.5 GHz. The trim
@@ -165,10 +167,10 @@ of `model_against_code.csv`):
 
 | Code | 0 | 4 | 7 | 8 | 11 | 15 |
 |---|---|---|---|---|---|---|
-| Lead S21 (dB) | -1.76 | -0.91 | -0.25 | -0.04 | 0.63 | 1.53 |
-| Lead minus lag phase (deg) | 89.13 | 88.94 | 88.79 | 88.74 | 88.56 | 88.30 |
+| Lead S21 (dB) | -1.71 | -0.85 | -0.20 | 0.01 | 0.68 | 1.57 |
+| Lead minus lag phase (deg) | 89.05 | 88.86 | 88.71 | 88.67 | 88.48 | 88.23 |
 
-The lag state's S21 stays between -0.21 and -0.23 dB over the codes. The drawn blocks take 138,000 um2 together
+The lag state's S21 stays between -0.15 and -0.16 dB over the codes. The drawn blocks take 138,000 um2 together
 (table above). The SAR routes in 1,642 um2 of standard cells at 41% utilization (routed
 layout, `flow`), about 4,000 um2 of core. The 80 pF of decoupling is four 100 x 100 um MIM
 capacitors, 40,000 um2 of metal 3 and 4, which can sit over the logic but not over the drawn
@@ -206,13 +208,13 @@ adds a fixed share of the width already on. A half slice is off during the searc
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Code 15 minus code 8 | 1.563 | 1.585 | 1.523 | at least 1.5 | dB |
-| Code 8 minus code 0 | 1.726 | 1.727 | 1.705 | at least 1.5 | dB |
-| Largest step between codes | 0.233 | 0.237 | 0.225 | at most 0.25 | dB |
-| Supply power at code 15 | 12.41 | 7.77 | 19.62 | at most 14 at tt | mW |
+| Code 15 minus code 8 | 1.560 | 1.594 | 1.513 | at least 1.5 | dB |
+| Code 8 minus code 0 | 1.722 | 1.746 | 1.688 | at least 1.5 | dB |
+| Largest step between codes | 0.232 | 0.238 | 0.224 | at most 0.25 | dB |
+| Supply power at code 15 | 12.41 | 7.75 | 19.67 | at most 14 at tt | mW |
 
-Over ten fixed-seed mismatch samples at tt the largest step is 0.230 to 0.241 dB, code 15 minus
-code 8 is 1.547 to 1.580 dB and code 8 minus code 0 is 1.700 to 1.736 dB. At the crossing
+Over ten fixed-seed mismatch samples at tt the largest step is 0.232 to 0.248 dB, code 15 minus
+code 8 is 1.531 to 1.586 dB and code 8 minus code 0 is 1.674 to 1.736 dB. At the crossing
 ff, 1.62 V, 85 C with R and C low, code 15 minus code 8 is 1.479 dB, just under its limit
 (`make crossed`, `doc/crossed_corners.md`). `doc/attempts/trim_corners.md` records the three
 attempts that led here.
@@ -224,18 +226,18 @@ blocks their extractions.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit | Source, run |
 |---|---|---|---|---|---|---|
-| Bias current to each replica | 250.6 | 177.1 | 353.6 | | uA | schematic, `bias` |
-| Supply rejection of the worse replica current, DC | 30.8 | 27.5 | 33.3 | at least 26 | dB | schematic, `bias` |
+| Bias current to each replica | 250.6 | 177.1 | 353.7 | | uA | schematic, `bias` |
+| Supply rejection of the worse replica current, DC | 30.8 | 27.4 | 33.3 | at least 26 | dB | schematic, `bias` |
 | Supply rejection, 10 MHz | 25.4 | 22.5 | 27.8 | at least 20 | dB | schematic, `bias` |
 | Reference start-up after 1.62 V, worse ramp | 304 | 440 | 344 | at most 500 | ns | schematic, `startup` |
 | Comparator preamp phase margin | 98.8 | 98.6 | 101.9 | at least 60 | deg | extracted, `stability` |
 | Comparator preamp gain in auto-zero | 24.3 | 22.7 | 25.3 | | | extracted, `stability` |
-| Detector slope near -15 dBm | 4.52 | 5.66 | 3.94 | at least 3 | mV/dB | extracted, `detector` |
+| Detector slope near -15 dBm | 4.58 | 5.64 | 4.04 | at least 3 | mV/dB | extracted, `detector` |
 | Cascode bias error at the latch after a 0 to 15 code step | 0.000 | 0.014 | 0.000 | at most 2 | mV | extracted, `slice_step` |
 | On amplifier gm at the reference's current, lag and lead | 51.3, 50.7 | | | at least 50 | mS | extracted, `core_op` |
 
-Over five fixed-seed mismatch samples at tt the comparator trips at -0.040, -0.096, +0.172,
--0.067 and +0.143 mV after auto-zero (extracted, `comparator`). Its bench drives it from a
+Over five fixed-seed mismatch samples at tt the comparator trips at -0.045, -0.092, +0.170,
+-0.060 and +0.138 mV after auto-zero (extracted, `comparator`). Its bench drives it from a
 detector on the reference and adds the detector's swing at each change of state as a scratch
 whole-chip run at tt gave it. At slow_cold the swing is larger and slower, which the bench does
 not copy, so its figure there is optimistic. The calibration transient sees the real swing at
@@ -252,7 +254,7 @@ on vss. That integration stands in `signoff/pending`, and
 
 | Figure | tt | Limit | Unit | Source |
 |---|---|---|---|---|
-| Noise figure, worse state, code 8 | 7.66 | at most 6 | dB | extracted, `.noise` estimate, `noise` |
+| Noise figure, worse state, code 8 | 7.58 | at most 6 | dB | extracted, `.noise` estimate, `noise` |
 | Input 1 dB compression, worse state, code 8 | -4.4 | at least -10 | dBm | extracted, `compression` |
 
 The noise figure misses its stretch limit. The input termination and both drain loads add
@@ -271,12 +273,12 @@ extracted, `model`).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Largest phase difference from the transistors, 16 codes | 0.188 | 0.241 | 0.100 | at most 3 | deg |
-| The same over the 13 codes the block runs did not use | 0.187 | 0.241 | 0.100 | at most 3 | deg |
-| The same at 2.3 and 2.5 GHz, those 13 codes | 0.239 | 0.293 | 0.139 | at most 3 | deg |
-| Largest lead-minus-lag gain difference, those 13 codes | 0.027 | 0.038 | 0.024 | at most 0.08 | dB |
-| Noise figure against the transistors' .noise, code 8 | 0.029 | 0.042 | 0.033 | at most 0.5 | dB |
-| Differential phase at code 8 | 88.90 | 90.84 | 89.39 | 78 to 102 | deg |
+| Largest phase difference from the transistors, 16 codes | 0.173 | 0.220 | 0.089 | at most 3 | deg |
+| The same over the 13 codes the block runs did not use | 0.172 | 0.218 | 0.089 | at most 3 | deg |
+| The same at 2.3 and 2.5 GHz, those 13 codes | 0.224 | 0.269 | 0.131 | at most 3 | deg |
+| Largest lead-minus-lag gain difference, those 13 codes | 0.026 | 0.037 | 0.025 | at most 0.08 | dB |
+| Noise figure against the transistors' .noise, code 8 | 0.030 | 0.044 | 0.019 | at most 0.5 | dB |
+| Differential phase at code 8 | 88.81 | 90.76 | 89.33 | 78 to 102 | deg |
 
 ![Trim law](img/trim.png)
 

@@ -117,7 +117,9 @@ finger count and the fingers' mean junction areas and perimeters, and the same r
 fingers' mean. A scratch check of one mismatch sample (seed 1, not kept) read the threshold draw
 of each of the core's 40 groups of 0.84 um fingers. In units of the spread expected for the
 group's mean, the merged draws had an rms of 0.995 and the means of the fingers' own draws 1.064,
-where the summed width had given 0.566.
+where the summed width had given 0.566. The samples therefore drew too little mismatch before,
+and the largest trim step over ten samples at tt rose from 0.241 to 0.248 dB with the mend
+(`trim_step_samples` in the CI runs before and after).
 
 ## Bias reference and trim DAC
 
