@@ -110,8 +110,8 @@ fingers as one device with the summed width and nf equal to the finger count. Th
 corner's threshold shift, and an nfet's mismatch, by the device's whole width, so such a device
 does not simulate as its fingers do. At tt the least in-band S21 of the core alone read 0.069 dB
 low in the lag state and 0.047 dB low in the lead state against Magic's netlist finger by finger
-(`signoff sim signoff/core.toml merged_core --corner tt`), and every extracted figure carried
-that error. A group is now one finger of its own width and length, with m and mult set to the
+(`signoff sim signoff/core.toml merged_core --corner tt`), and the extracted gains of the
+whole circuit carried errors of that size. A group is now one finger of its own width and length, with m and mult set to the
 finger count and the fingers' mean junction areas and perimeters, and the same run agrees within
 2e-5 dB. The kit divides a device's mismatch by sqrt(mult), so one draw has the spread of the
 fingers' mean. A scratch check of one mismatch sample (seed 1, not kept) read the threshold draw
