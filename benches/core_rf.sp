@@ -1,48 +1,16 @@
 * GWAPS core alone, S-parameters of both states at trim code 8
+.include $ROOT/cells/gwaps.sp
+.include $ROOT/benches/core_fixture.sp
 
 .param lag_level=1 lead_level=0
-
-* supply through the package
-vsup supply 0 {vdd}
-xpackage supply 0 vdd vss package
-
-* replica currents
-iblag supply ib_lag 250u
-iblead supply ib_lead 250u
-
-* state controls
-vlag lag_src 0 {lag_level * vdd}
-rlag lag_src lag_on 1k
-vlead lead_src 0 {lead_level * vdd}
-rlead lead_src lead_on 1k
-
-* cascode gates at code 8
-rcg0 cg0 vcas 2k   ; a DAC switch's resistance
-rcg1 cg1 vcas 2k
-rcg2 cg2 vcas 2k
-rcg3 cg3 vcas 2k
-rcg4 cg4 vcas 2k
-rcg5 cg5 vcas 2k
-rcg6 cg6 vcas 2k
-rcg7 cg7 vcas 2k
-rcghalf cghalf vcas 2k
-rcg8 cg8 vss 2k
-rcg9 cg9 vss 2k
-rcg10 cg10 vss 2k
-rcg11 cg11 vss 2k
-rcg12 cg12 vss 2k
-rcg13 cg13 vss 2k
-rcg14 cg14 vss 2k
 
 * RF ports
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
-* core with coils and decoupling
-.include $ROOT/cells/gwaps.sp
-xcoils lag_a lag_b lead_m vss coils
-xinput_coil rf_in vss input_coil
-xdecoupling vdd vss decoupling
+* core in its surroundings
+xfixture rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas
++ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss core_fixture
 xcore rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas
 + cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss core
 

@@ -1,42 +1,11 @@
 * GWAPS merged core against Magic's fingers, least in-band S21 of both states at trim code 8
 .include $ROOT/cells/gwaps.sp
 .include $ROOT/build/layout/core_fingers.spice
+.include $ROOT/benches/core_fixture.sp
 
 .param lag_level=1 lead_level=0
 
-* core_rf's surroundings, once for each netlist
-.subckt core_fixture rf_in rf_out lag_a lag_b lead_m ib_lag ib_lead lag_on lead_on vcas
-+ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cghalf vdd vss
-vsup supply 0 {vdd}
-xpackage supply 0 vdd vss package
-iblag supply ib_lag 250u
-iblead supply ib_lead 250u
-vlag lag_src 0 {lag_level * vdd}
-rlag lag_src lag_on 1k
-vlead lead_src 0 {lead_level * vdd}
-rlead lead_src lead_on 1k
-rcg0 cg0 vcas 2k
-rcg1 cg1 vcas 2k
-rcg2 cg2 vcas 2k
-rcg3 cg3 vcas 2k
-rcg4 cg4 vcas 2k
-rcg5 cg5 vcas 2k
-rcg6 cg6 vcas 2k
-rcg7 cg7 vcas 2k
-rcghalf cghalf vcas 2k
-rcg8 cg8 vss 2k
-rcg9 cg9 vss 2k
-rcg10 cg10 vss 2k
-rcg11 cg11 vss 2k
-rcg12 cg12 vss 2k
-rcg13 cg13 vss 2k
-rcg14 cg14 vss 2k
-xcoils lag_a lag_b lead_m vss coils
-xinput_coil rf_in vss input_coil
-xdecoupling vdd vss decoupling
-.ends core_fixture
-
-* merged, ports 1 and 2
+* merged in core_rf's surroundings, ports 1 and 2
 vp1 m_rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 m_rf_out 0 dc 0 ac 0 portnum 2 z0 50
 xfixture_merged m_rf_in m_rf_out m_lag_a m_lag_b m_lead_m m_ib_lag m_ib_lead m_lag_on m_lead_on
@@ -46,7 +15,7 @@ xcore_merged m_rf_in m_rf_out m_lag_a m_lag_b m_lead_m m_ib_lag m_ib_lead m_lag_
 + m_vcas m_cg0 m_cg1 m_cg2 m_cg3 m_cg4 m_cg5 m_cg6 m_cg7 m_cg8 m_cg9 m_cg10 m_cg11 m_cg12 m_cg13
 + m_cg14 m_cghalf m_vdd m_vss core
 
-* finger by finger, ports 3 and 4
+* finger by finger in the same surroundings, ports 3 and 4
 vp3 f_rf_in 0 dc 0 ac 0 portnum 3 z0 50
 vp4 f_rf_out 0 dc 0 ac 0 portnum 4 z0 50
 xfixture_fingers f_rf_in f_rf_out f_lag_a f_lag_b f_lead_m f_ib_lag f_ib_lead f_lag_on f_lead_on
