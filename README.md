@@ -82,11 +82,11 @@ full tables are in `doc/datasheet.md`.
 Every row of the specification except the supply rejection at 10 MHz with the drawn reference
 is met at the three corners and over the mismatch samples. The noise figure misses its stretch
 limit, which gates nothing. `signoff/pending`, the one list of what is not met, holds the 2-bit
-part, which is not built yet, and two items of the 1-bit part. With the drawn reference's
-extraction the supply rejection at 10 MHz falls to 19.1 dB at tt and 16.3 dB at slow_cold, so
-the whole circuit keeps the reference's schematic until that is mended. At the crossed corners
-(`make crossed`, `doc/crossed_corners.md`) trim_up misses at ff, 1.62 V, 85 C with R and C low,
-at 1.479 dB.
+part, which is not built yet, and three items of the 1-bit part, that stretch row among them.
+With the drawn reference's extraction the supply rejection at 10 MHz falls to 19.1 dB at tt and
+16.3 dB at slow_cold, so the whole circuit keeps the reference's schematic until that is
+mended. At the crossed corners (`make crossed`, `doc/crossed_corners.md`) trim_up misses at
+ff, 1.62 V, 85 C with R and C low, at 1.479 dB.
 
 ## Ports
 
